@@ -1,0 +1,3 @@
+"""laygo2 template-and-grid layout primitives for SKY130."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,65 @@
+"""Unit patterns: one letter a unit, D a dummy, '/' between rows."""
+
+import re
+
+DUMMY = "D"
+
+
+def parse(pattern, units=None, dummies=None):
+    """Rows of unit letters, checked against the unit counts and the dummies per end."""
+    if not isinstance(pattern, str) or not pattern.strip():
+        raise ValueError("empty pattern")
+    rows = pattern.strip().split("/")
+    for index, row in enumerate(rows):
+        if not row:
+            raise ValueError(f"pattern {pattern!r}: row {index} is empty")
+        bad = sorted(set(re.sub(r"[A-Z]", "", row)))
+        if bad:
+            raise ValueError(f"pattern {pattern!r}: unknown letter {''.join(bad)!r} "
+                             "(units are capital letters, D a dummy)")
+    if len({len(row) for row in rows}) != 1:
+        raise ValueError(f"pattern {pattern!r}: rows of unequal length "
+                         + ", ".join(str(len(row)) for row in rows))
+
+    if dummies is not None:
+        for row in rows:
+            left = len(row) - len(row.lstrip(DUMMY))
+            right = len(row) - len(row.rstrip(DUMMY))
+            if DUMMY not in row:
+                continue
+            if left != dummies or right != dummies:
+                raise ValueError(f"pattern {pattern!r}: {left} dummies on the left and "
+                                 f"{right} on the right, {dummies} asked for at each end")
+        if all(DUMMY not in row for row in rows) and dummies:
+            rows = [DUMMY * dummies + row + DUMMY * dummies for row in rows]
+
+    for row in rows:
+        inner = row.strip(DUMMY)
+        if DUMMY in inner:
+            raise ValueError(f"pattern {pattern!r}: a dummy inside the row; dummies sit at the ends")
+        if not inner:
+            raise ValueError(f"pattern {pattern!r}: a row of dummies only")
+
+    counts = {}
+    for row in rows:
+        for letter in row:
+            if letter != DUMMY:
+                counts[letter] = counts.get(letter, 0) + 1
+    if units is not None:
+        if set(units) != set(counts) or any(units[k] != counts[k] for k in counts):
+            raise ValueError(f"pattern {pattern!r} holds units {counts}, asked for {dict(units)}")
+    return rows, counts
+
+
+def interdigitated(units):
+    """One row, the device with fewest units spread through the others (A B B A B B ...)."""
+    letters = sorted(units, key=lambda k: (units[k], k))
+    total = sum(units.values())
+    slots = [None] * total
+    for letter in letters[:-1]:
+        count = units[letter]
+        free = [i for i, s in enumerate(slots) if s is None]
+        step = len(free) / count
+        for j in range(count):
+            slots[free[int((j + 0.5) * step)]] = letter
+    return "".join(s if s is not None else letters[-1] for s in slots)

@@ -1,0 +1,165 @@
+"""SKY130 layers, design rules, devices and grids, in integer nanometres."""
+
+from dataclasses import dataclass
+
+# LAYERS (GDS layer, datatype)
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "li1": (67, 20),
+    "li1.label": (67, 5),
+    "li1.pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin": (70, 16),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "hvtp": (78, 44),
+    "hvi": (75, 20),
+    "lvid": (81, 60),
+    "boundary": (235, 4),
+}
+
+
+@dataclass(frozen=True)
+class Rule:
+    value: int      # nm
+    name: str       # rule in the SkyWater SKY130 periphery rules
+    text: str
+
+
+def _r(value, name, text):
+    return Rule(value, name, text)
+
+
+# DESIGN RULES used by the generators (nm)
+RULES = {
+    "poly_width": _r(150, "poly.1a", "poly width"),
+    "poly_space": _r(210, "poly.2", "poly spacing"),
+    "poly_ext": _r(130, "poly.8", "poly extension beyond diff"),
+    "sd_ext": _r(250, "poly.7", "diff extension beyond gate"),
+    "diff_width": _r(150, "difftap.1", "diff width"),
+    "difftap_space": _r(270, "difftap.3", "diff to tap spacing"),
+    "licon": _r(170, "licon.1", "licon size"),
+    "licon_space": _r(170, "licon.2", "licon spacing"),
+    "diff_enc_licon": _r(60, "licon.5c", "diff enclosure of licon, along the finger"),
+    "diff_enc_licon_end": _r(40, "licon.5a", "diff enclosure of licon at a row end"),
+    "tap_enc_licon": _r(120, "licon.7", "tap enclosure of licon"),
+    "poly_enc_licon": _r(50, "licon.8", "poly enclosure of licon"),
+    "poly_enc_licon_end": _r(80, "licon.8a", "poly enclosure of licon, two opposite sides"),
+    "licon_gate_space": _r(55, "licon.11", "licon on diff to gate spacing"),
+    "polylicon_diff_space": _r(190, "licon.14", "poly licon to diff spacing"),
+    "npc_enc_licon": _r(100, "licon.15", "npc enclosure of poly licon"),
+    "li_width": _r(170, "li.1", "li1 width"),
+    "li_space": _r(170, "li.3", "li1 spacing"),
+    "li_enc_licon": _r(80, "li.5", "li1 enclosure of licon, two adjacent sides"),
+    "mcon": _r(170, "ct.1", "mcon size"),
+    "mcon_space": _r(190, "ct.2", "mcon spacing"),
+    "m1_width": _r(140, "m1.1", "met1 width"),
+    "m1_space": _r(140, "m1.2", "met1 spacing"),
+    "m1_enc_mcon": _r(30, "m1.4", "met1 enclosure of mcon"),
+    "m1_enc_mcon_end": _r(60, "m1.5", "met1 enclosure of mcon, two adjacent sides"),
+    "via": _r(150, "via.1a", "via size"),
+    "via_space": _r(170, "via.2", "via spacing"),
+    "m1_enc_via": _r(55, "via.4a", "met1 enclosure of via"),
+    "m1_enc_via_end": _r(85, "via.5a", "met1 enclosure of via, two adjacent sides"),
+    "m2_width": _r(140, "m2.1", "met2 width"),
+    "m2_space": _r(140, "m2.2", "met2 spacing"),
+    "m2_enc_via": _r(55, "m2.4", "met2 enclosure of via"),
+    "m2_enc_via_end": _r(85, "m2.5", "met2 enclosure of via, two adjacent sides"),
+    "implant_enc": _r(125, "nsd.5a", "nsdm or psdm enclosure of diff or tap"),
+    "implant_width": _r(380, "nsd.1", "nsdm or psdm width"),
+    "nwell_enc_pdiff": _r(180, "difftap.8", "nwell enclosure of p+ diff"),
+    "nwell_enc_ntap": _r(180, "difftap.10", "nwell enclosure of n+ tap"),
+    "nwell_width": _r(840, "nwell.1", "nwell width"),
+    "lvtn_enc_gate": _r(180, "lvtn.4b", "lvtn enclosure of gate"),
+    "hvi_enc_diff": _r(180, "hvi.5", "hvi enclosure of diff and tap"),
+    "hvi_width": _r(600, "hvi.1", "hvi width"),
+}
+
+GRID_NM = 5          # manufacturing grid
+RING_TAP_PITCH = 680  # licon pitch along a ring side, under the 2 um limit
+
+
+def rule(name):
+    return RULES[name].value
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str          # "n" or "p"
+    w_min: int             # nm, smallest finger width with a model bin
+    l_min: int             # nm
+    markers: tuple         # extra layers over the gates
+    thick_oxide: bool
+    model: str
+    pitch_extra: int = 0   # nm added to the finger pitch
+    ring_margin: int = 300 # nm between device layers and the ring
+
+    @property
+    def implant(self):
+        return "nsdm" if self.polarity == "n" else "psdm"
+
+    @property
+    def tap_implant(self):
+        return "psdm" if self.polarity == "n" else "nsdm"
+
+
+DEVICES = {
+    "nfet_01v8": Device("nfet_01v8", "n", 360, 150, (), False,
+                        "sky130_fd_pr__nfet_01v8"),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", 420, 150, ("lvtn",), False,
+                            "sky130_fd_pr__nfet_01v8_lvt"),
+    "pfet_01v8": Device("pfet_01v8", "p", 420, 150, (), False,
+                        "sky130_fd_pr__pfet_01v8"),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", 420, 350, ("lvtn",), False,
+                            "sky130_fd_pr__pfet_01v8_lvt"),
+    "nfet_03v3_nvt": Device("nfet_03v3_nvt", "n", 420, 500, ("lvtn", "lvid"), True,
+                            "sky130_fd_pr__nfet_03v3_nvt", pitch_extra=0,
+                            ring_margin=400),
+}
+
+
+def device(name):
+    try:
+        return DEVICES[name]
+    except KeyError:
+        raise ValueError(f"unknown device {name!r}: sky130 devices are "
+                         + ", ".join(sorted(DEVICES))) from None
+
+
+def snap_up(value, grid=GRID_NM):
+    return -(-value // grid) * grid
+
+
+# GRIDS
+def finger_pitch(dev, length):
+    """Gate pitch of a row: L plus a licon and two licon-to-gate spaces."""
+    gap = rule("licon") + 2 * rule("licon_gate_space") + dev.pitch_extra
+    return snap_up(length + gap)
+
+
+PLACEMENT_PITCH = (10, 10)   # nm, x and y, origins of instances in a cell
+
+# routing tracks (pitch, offset) in nm, measured from the cell origin
+TRACKS = {
+    "li1": {"pitch": rule("li_width") + rule("li_space"), "offset": 0, "direction": "vertical"},
+    "met1": {"pitch": None, "offset": 0, "direction": "vertical"},   # the row's S/D pitch
+    "met2": {"pitch": 400, "offset": 0, "direction": "horizontal"},
+    "met3": {"pitch": 600, "offset": 0, "direction": "vertical"},
+}

@@ -1,0 +1,3 @@
+[[row]
+name = "row_broken"
+device = "nfet_01v8"

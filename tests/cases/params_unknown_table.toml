@@ -1,0 +1,2 @@
+[[resistor]]
+name = "r1"

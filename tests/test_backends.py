@@ -1,0 +1,58 @@
+import os
+
+import klayout.db as kdb
+
+from bigrid.grid import probe, select_backend
+
+
+def test_probe_runs_the_whole_laygo2_path():
+    assert probe() is None
+
+
+def test_forced_fallback(monkeypatch):
+    monkeypatch.setenv("BIGRID_BACKEND", "klayout")
+    backend, reason = select_backend()
+    assert backend.name == "klayout" and "BIGRID_BACKEND" in reason
+
+
+def _xor_count(first, second, name):
+    layouts = []
+    for path in (first, second):
+        layout = kdb.Layout()
+        layout.read(path)
+        layouts.append(layout)
+    a, b = layouts
+    differences = 0
+    layers = {(info.layer, info.datatype) for layout in layouts for info in layout.layer_infos()}
+    for layer, datatype in layers:
+        region_a = kdb.Region(a.cell(name).begin_shapes_rec(a.layer(layer, datatype)))
+        region_b = kdb.Region(b.cell(name).begin_shapes_rec(b.layer(layer, datatype)))
+        differences += (region_a ^ region_b).count()
+        texts_a = sorted((t.string, t.x, t.y) for t in
+                         kdb.Texts(a.cell(name).begin_shapes_rec(a.layer(layer, datatype))).each())
+        texts_b = sorted((t.string, t.x, t.y) for t in
+                         kdb.Texts(b.cell(name).begin_shapes_rec(b.layer(layer, datatype))).each())
+        differences += texts_a != texts_b
+    return differences
+
+
+def test_backends_draw_the_same_gds(built):
+    folder_laygo2, names = built["laygo2"]
+    folder_own, names_own = built["klayout"]
+    assert names == names_own and names
+    for name in names:
+        first = os.path.join(folder_laygo2, "gds", f"{name}.gds")
+        second = os.path.join(folder_own, "gds", f"{name}.gds")
+        assert _xor_count(first, second, name) == 0, name
+
+
+def test_xor_sees_a_moved_shape(tmp_path, built):
+    folder, names = built["laygo2"]
+    name = names[0]
+    layout = kdb.Layout()
+    layout.read(os.path.join(folder, "gds", f"{name}.gds"))
+    cell = layout.cell(name)
+    cell.shapes(layout.layer(68, 20)).insert(kdb.Box(0, 0, 140, 140))
+    moved = tmp_path / "moved.gds"
+    layout.write(str(moved))
+    assert _xor_count(os.path.join(folder, "gds", f"{name}.gds"), str(moved), name) > 0
