@@ -121,3 +121,64 @@ the open item.
        with a long or cascoded I_D source.
      - Not built yet: the sizing comparison of fitted poles (pending row
        tia:cell:bigrid_tia).
+   * - R1
+     - At ss the ID pin was said to have no room left for a real sink, while
+       the benches' ideal sink hides the loss. At ss and 27 °C this is wrong:
+       a diode-connected pfet_01v8 at 30 µA keeps V(ID) at 0.137 to 0.139 V
+       against 0.150 V at tt, and an nfet_01v8 mirror sink still delivers 27
+       µA of 30. The collapse does occur at the ss, −40 °C crossing (V(ID)
+       25 to 27 mV, the sink 28 to 37 % short), and at every corner the sink
+       runs 7 to 10 % short because its V_DS is only about 0.15 V.
+     - high
+     - Every bigrid_tia bench must print no figure when v(ID) is below a
+       stated sink compliance, and the ss, −40 °C crossing must be run before
+       the corners count as closed. The choice between pfet_01v8 and
+       pfet_01v8_lvt for MD1 and MD2 belongs to the sizing study, which must
+       weigh the lvt device's noise and output conductance (not simulated
+       here).
+     - benches/review/case1_md1_width.sp and case1_md1_headroom.sp, reported
+       in doc/review_cases.md. Not built yet: the compliance guard in the
+       benches (pending row bigrid:review:id_compliance).
+   * - R2
+     - With V_F fixed at its tt value, MP_f leaves saturation at the kit's
+       ``fs`` corner (slow NMOS, fast PMOS; the case named it ``sf``). V_SD
+       falls to 0.04 to 0.10 V for I_f of 100 to 300 nA, below V_DSsat,
+       where ff costs only 30 to 55 mV. No signoff corner runs ``fs``.
+     - high
+     - The sf and fs corners, at the fixed bias, join the crossings that
+       ``make characterise`` runs before the corners count as closed, and V_F
+       is chosen with them in view.
+     - benches/review/case2_mpf_headroom.sp, reported in doc/review_cases.md.
+       Not built yet (pending row bigrid:review:cross_corners).
+   * - R3
+     - Phase margin and rise time are judged with nothing on OUTV. In the
+       two-pole model a design at exactly 60° with 200 fF of its own falls to
+       46.1° with 200 fF more, by a closed-form crossover and by an ngspice
+       .ac of the same linear model (the two agree within 0.01°).
+     - high
+     - The pin table and the datasheet state a maximum OUTV load, size()
+       takes it, and every bigrid_tia bench puts that capacitor on OUTV.
+     - benches/review/case3_two_pole.py and case3_two_pole_macromodel.sp,
+       reported in doc/review_cases.md. Not built yet (pending row
+       bigrid:review:outv_load).
+   * - R4
+     - A centroid check that takes each unit's device from the sidecar passes
+       an ABBA array whose wires make it BBAA, two pitches off centre, and LVS
+       passes it too.
+     - high
+     - The centroid check finds each unit's device by tracing its gate,
+       source and drain nets in the GDS, and fails where the sidecar
+       disagrees. A test case swaps only the wires.
+     - Reasoned in doc/review_cases.md. Not built yet (pending row
+       bigrid:check:centroid).
+   * - R5
+     - A guard ring whose licons reach no supply passes a ring check that
+       reads only tap diffusion, and LVS joins it through the substrate.
+     - high
+     - The ring check traces li1, metal and vias alone from every ring contact
+       to the ring's named supply pin, never through diffusion, well or
+       substrate. A test case deletes one via.
+     - Reasoned in doc/review_cases.md. Not built yet (pending row
+       bigrid:check:ring). tests/test_ring.py, which stands in for lvs on the
+       two ring cells, requires one met1 frame carrying the supply label, but
+       does not trace each contact.
