@@ -202,6 +202,8 @@ def guarded(backend, name, inner, bulk, ports, source_to_bulk=None):
         top.record["rings"].append(entry)
     for key in ("device", "w_nm", "l_nm", "pitch_nm", "pattern"):
         top.record[key] = inner.record[key]
+    top.record["track_grids"] = {layer: dict(grid, origin=[sx, sy])
+                                 for layer, grid in inner.record["track_grids"].items()}
     top.record["strips"] = [[x + sx, net] for x, net in inner.record["strips"]]
     top.record["tracks"] = {net: list(box) for net, box in tracks.items()}
     top.ports = ports

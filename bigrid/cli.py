@@ -31,7 +31,6 @@ def build_all(params, out, backend_name=None, only=None, log=print):
         sidecar.update({"kind": kind, "params": entry, "ports": cell.ports,
                         "units_of_length": "nm", "backend_reason": reason,
                         "grids": {"placement_nm": list(tech.PLACEMENT_PITCH),
-                                  "tracks": {k: dict(v) for k, v in tech.TRACKS.items()},
                                   "finger_pitch_nm": cell.record.get("pitch_nm")},
                         "children": _children(cell)})
         with open(os.path.join(out, "gds", f"{cell.name}.json"), "w") as handle:

@@ -40,3 +40,14 @@ def test_sidecar_of_a_pmos_row(built):
     assert all(d["g"] == "B" and d["s"] == d["d"] == "S" for d in data["dummies"])
     assert data["ports"] == ["D", "G", "S", "B"]
     assert {w["net"] for w in data["wires"]} >= {"D", "G", "S", "B"}
+
+
+def test_tracks_lie_on_their_grids(built):
+    for name in ("mirror_n_1to4", "row_nfet_01v8_lvt_w5_l0p15", "row_pfet_01v8_w0p42_l0p15"):
+        data = sidecar(built, name)
+        grids = data["track_grids"]
+        ox, oy = grids["met2"]["origin"]
+        for net, (x0, y0, x1, y1) in data["tracks"].items():
+            assert ((y0 + y1) // 2 - oy) % grids["met2"]["pitch"] == 0, (name, net)
+        for x, net in data["strips"]:
+            assert (x - ox - grids["met1"]["offset"]) % grids["met1"]["pitch"] == 0, (name, net)

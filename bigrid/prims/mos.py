@@ -9,7 +9,7 @@ from bigrid.tech.sky130 import rule
 
 # VERTICAL PLAN of a row (nm from the diffusion edge, outwards)
 BAR_LICON = 400       # poly licon of a gate bar, from the diffusion edge
-TRACK_FIRST = 1000    # centre of the first met2 track
+TRACK_CLEAR = 1000    # least distance from the diffusion to the first met2 track
 TRACK_PITCH = tech.TRACKS["met2"]["pitch"]
 STRIP_HALF = rule("licon") // 2 + rule("m1_enc_mcon")          # met1 over an S/D strip
 VIA_PAD = (rule("via") // 2 + rule("m1_enc_via"), rule("via") // 2 + rule("m1_enc_via_end"))
@@ -137,11 +137,14 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, gate_side
     down = [s for s in strips if s.role == "s"]
     tracks_top = _track_nets(top_gate_nets, [s.net for s in up])
     tracks_bottom = _track_nets(bottom_gate_nets, [s.net for s in down])
+    # met2 tracks lie on multiples of the track pitch from the row's origin
+    first_top = -(-(w + TRACK_CLEAR) // TRACK_PITCH) * TRACK_PITCH
+    first_bottom = -(-TRACK_CLEAR // TRACK_PITCH) * TRACK_PITCH
     track_y = {}
     for k, net in enumerate(tracks_top):
-        track_y[("top", net)] = w + TRACK_FIRST + k * TRACK_PITCH
+        track_y[("top", net)] = first_top + k * TRACK_PITCH
     for k, net in enumerate(tracks_bottom):
-        track_y[("bottom", net)] = -TRACK_FIRST - k * TRACK_PITCH
+        track_y[("bottom", net)] = -first_bottom - k * TRACK_PITCH
 
     ext = rule("poly_ext")
     groups = _gate_groups(gates, gate_side)
@@ -199,7 +202,11 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, gate_side
             entry["b"] = bulk
             cell.record["units"].append(entry)
     cell.record.update({"device": device, "w_nm": w, "l_nm": l, "pitch_nm": pitch,
-                        "pattern": row_pattern, "strips": [[s.x, s.net] for s in strips]})
+                        "pattern": row_pattern, "strips": [[s.x, s.net] for s in strips],
+                        "track_grids": {
+                            "li1": {"pitch": pitch, "offset": strips[0].x, "direction": "vertical"},
+                            "met1": {"pitch": pitch, "offset": strips[0].x, "direction": "vertical"},
+                            "met2": {"pitch": TRACK_PITCH, "offset": 0, "direction": "horizontal"}}})
     cell.strips = strips
     cell.dev = dev
     cell.devices = _device_list(row_pattern, fingers, nets, bulk, terminals, dev, w, l)
