@@ -137,7 +137,7 @@ the open item.
        weigh the lvt device's noise and output conductance (not simulated
        here).
      - benches/review/case1_md1_width.sp and case1_md1_headroom.sp, reported
-       in doc/review_cases.md. Not built yet: the compliance guard in the
+       in "Second review of the bigrid_tia plan, five cases". Not built yet: the compliance guard in the
        benches (pending row bigrid:review:id_compliance).
    * - R2
      - With V_F fixed at its tt value, MP_f leaves saturation at the kit's
@@ -148,7 +148,7 @@ the open item.
      - The sf and fs corners, at the fixed bias, join the crossings that
        ``make characterise`` runs before the corners count as closed, and V_F
        is chosen with them in view.
-     - benches/review/case2_mpf_headroom.sp, reported in doc/review_cases.md.
+     - benches/review/case2_mpf_headroom.sp, reported in "Second review of the bigrid_tia plan, five cases".
        Not built yet (pending row bigrid:review:cross_corners).
    * - R3
      - Phase margin and rise time are judged with nothing on OUTV. In the
@@ -159,7 +159,7 @@ the open item.
      - The pin table and the datasheet state a maximum OUTV load, size()
        takes it, and every bigrid_tia bench puts that capacitor on OUTV.
      - benches/review/case3_two_pole.py and case3_two_pole_macromodel.sp,
-       reported in doc/review_cases.md. Not built yet (pending row
+       reported in "Second review of the bigrid_tia plan, five cases". Not built yet (pending row
        bigrid:review:outv_load).
    * - R4
      - A centroid check that takes each unit's device from the sidecar passes
@@ -169,7 +169,7 @@ the open item.
      - The centroid check finds each unit's device by tracing its gate,
        source and drain nets in the GDS, and fails where the sidecar
        disagrees. A test case swaps only the wires.
-     - Reasoned in doc/review_cases.md. Not built yet (pending row
+     - Reasoned in "Second review of the bigrid_tia plan, five cases". Not built yet (pending row
        bigrid:check:centroid).
    * - R5
      - A guard ring whose licons reach no supply passes a ring check that
@@ -178,7 +178,7 @@ the open item.
      - The ring check traces li1, metal and vias alone from every ring contact
        to the ring's named supply pin, never through diffusion, well or
        substrate. A test case deletes one via.
-     - Reasoned in doc/review_cases.md. Not built yet (pending row
+     - Reasoned in "Second review of the bigrid_tia plan, five cases". Not built yet (pending row
        bigrid:check:ring). tests/test_ring.py, which stands in for lvs on the
        two ring cells, requires one met1 frame carrying the supply label, but
        does not trace each contact.
