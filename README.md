@@ -75,3 +75,21 @@ check and fault of the specification not built yet, each with its reason.
 keyed `tia:` and `bigrid:` are the project's own.
 
 The design review table is doc/design_review.rst.
+
+## Measured times
+
+Commit 4bb6232, a clean clone with an empty HOME and a copy of the shared
+folder beside it, `bash .ci/run` on the 8-core development machine and under
+`taskset -c 0,1`. The group times are those that `signoff run
+signoff/prims.toml` printed inside that run.
+
+| what | 8 cores | 2 cores |
+|---|---|---|
+| .ci/run, whole | 28.5 s | 29.7 s |
+| make test (venv, build, pytest, signoff) | 26 s | 28 s |
+| pytest | 1.9 s | 1.4 s |
+| signoff run, whole (run again in the same clone) | 4.6 s | 6.4 s |
+| drc | 4 s | 6 s |
+| lvs | 1 s | 6 s |
+| pex | 1 s | 6 s |
+| lock, lef, rebuilt, spec | under 1 s each | under 1 s each |
