@@ -1,6 +1,6 @@
 """MOS row: units of one or more devices on one diffusion, with end dummies."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from bigrid.grid import Layout
 from bigrid.prims import pattern as patterns
@@ -10,16 +10,10 @@ from bigrid.tech.sky130 import rule
 # VERTICAL PLAN of a row (nm from the diffusion edge, outwards)
 BAR_LICON = 400       # poly licon of a gate bar, from the diffusion edge
 TRACK_CLEAR = 1000    # least distance from the diffusion to the first met2 track
-TRACK_PITCH = tech.TRACKS["met2"]["pitch"]
+TRACK_PITCH = tech.TRACK_PITCH["met2"]
 STRIP_HALF = rule("licon") // 2 + rule("m1_enc_mcon")          # met1 over an S/D strip
 VIA_PAD = (rule("via") // 2 + rule("m1_enc_via"), rule("via") // 2 + rule("m1_enc_via_end"))
 TRACK_HALF = rule("via") // 2 + rule("m2_enc_via")
-
-
-@dataclass
-class Unit:
-    letter: str
-    fingers: list = field(default_factory=list)   # gate x0 of each finger
 
 
 @dataclass

@@ -156,10 +156,10 @@ def finger_pitch(dev, length):
 
 PLACEMENT_PITCH = (10, 10)   # nm, x and y, origins of instances in a cell
 
-# routing tracks (pitch, offset) in nm, measured from the cell origin
-TRACKS = {
-    "li1": {"pitch": rule("li_width") + rule("li_space"), "offset": 0, "direction": "vertical"},
-    "met1": {"pitch": None, "offset": 0, "direction": "vertical"},   # the row's S/D pitch
-    "met2": {"pitch": 400, "offset": 0, "direction": "horizontal"},
-    "met3": {"pitch": 600, "offset": 0, "direction": "vertical"},
+# routing track pitch (nm) of the layers with a fixed pitch; met1 straps follow
+# a row's finger pitch, and a cell's sidecar gives each row's track origins
+TRACK_PITCH = {
+    "li1": rule("li_width") + rule("li_space"),
+    "met2": 400,
+    "met3": 600,
 }
