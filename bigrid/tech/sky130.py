@@ -87,7 +87,8 @@ RULES = {
     "nwell_enc_ntap": _r(180, "difftap.10", "nwell enclosure of n+ tap"),
     "nwell_width": _r(840, "nwell.1", "nwell width"),
     "lvtn_enc_gate": _r(180, "lvtn.4b", "lvtn enclosure of gate"),
-    "hvi_enc_diff": _r(180, "hvi.5", "hvi enclosure of diff and tap"),
+    # the periphery rules name no hvi enclosure of thick-oxide diff; difftap.8's value is kept
+    "hvi_enc_diff": _r(180, "difftap.8", "hvi margin around thick-oxide diff and tap"),
     "hvi_width": _r(600, "hvi.1", "hvi width"),
 }
 
