@@ -113,3 +113,29 @@ def test_build_command_fails_on_a_bad_file(tmp_path):
     status = main(["build", "--params", os.path.join(CASES, "params_garbled.toml"),
                    "--out", str(tmp_path), "--backend", "klayout"])
     assert status == 1
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"polarity": "x"}, "ring polarity 'x'"),
+    ({"hole": [0.2, 3.0]}, "too small"),
+    ({"hole": 4.0}, r"give \[width, height\]"),
+])
+def test_bad_ring(changes, message):
+    params = {"name": "case", "polarity": "n", "hole": [4.0, 3.0]}
+    params.update(changes)
+    with pytest.raises(ValueError, match=message):
+        cells.build_ring(BACKEND, params)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"ratio": [1]}, "give two unit counts"),
+    ({"ratio": [0, 4]}, "give two unit counts"),
+    ({"pattern": "ABAB/ABAB", "ratio": [4, 4]}, "a mirror is one row"),
+    ({"pattern": "ABBB"}, "holds units"),
+])
+def test_bad_mirror(changes, message):
+    params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 2,
+              "ratio": [1, 4], "pattern": "interdigitated", "dummies": 1}
+    params.update(changes)
+    with pytest.raises(ValueError, match=message):
+        cells.build_mirror(BACKEND, params)

@@ -197,10 +197,7 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, gate_side
             cell.record["units"].append(entry)
     cell.record.update({"device": device, "w_nm": w, "l_nm": l, "pitch_nm": pitch,
                         "pattern": row_pattern, "strips": [[s.x, s.net] for s in strips],
-                        "track_grids": {
-                            "li1": {"pitch": pitch, "offset": strips[0].x, "direction": "vertical"},
-                            "met1": {"pitch": pitch, "offset": strips[0].x, "direction": "vertical"},
-                            "met2": {"pitch": TRACK_PITCH, "offset": 0, "direction": "horizontal"}}})
+                        "track_grids": tech.tracks(dev, l, strips[0].x)})
     cell.strips = strips
     cell.dev = dev
     cell.devices = _device_list(row_pattern, fingers, nets, bulk, terminals, dev, w, l)

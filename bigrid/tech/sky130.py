@@ -157,10 +157,20 @@ def finger_pitch(dev, length):
 
 PLACEMENT_PITCH = (10, 10)   # nm, x and y, origins of instances in a cell
 
-# routing track pitch (nm) of the layers with a fixed pitch; met1 straps follow
-# a row's finger pitch, and a cell's sidecar gives each row's track origins
+# routing track pitch (nm) of the layers with a fixed pitch
 TRACK_PITCH = {
     "li1": rule("li_width") + rule("li_space"),
     "met2": 400,
     "met3": 600,
 }
+
+
+def tracks(dev, length, first_strip):
+    """Routing tracks of a row, from its origin: li1 and met1 straps follow the S/D strips."""
+    pitch = finger_pitch(dev, length)
+    return {
+        "li1": {"pitch": pitch, "offset": first_strip, "direction": "vertical"},
+        "met1": {"pitch": pitch, "offset": first_strip, "direction": "vertical"},
+        "met2": {"pitch": TRACK_PITCH["met2"], "offset": 0, "direction": "horizontal"},
+        "met3": {"pitch": TRACK_PITCH["met3"], "offset": first_strip, "direction": "vertical"},
+    }

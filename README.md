@@ -43,7 +43,7 @@ from the generator's device list, and build/lef/CELL.lef from the GDS.
 |---|---|
 | row_DEVICE_wW_lL | one device of `units` units of `fingers` fingers, one dummy unit at each end, in its ring; ports D G S B |
 | ring_ptap_4x3, ring_ntap_4x3 | a p+ tap ring in the substrate and an n+ tap ring in an n-well around a 4 um by 3 um hole |
-| mirror_n_1to1, mirror_n_1to4 | NMOS mirrors (nfet_01v8, 2/1 um fingers) with patterns DABBAD and DBBABBD, in a p+ ring; ports IN OUT VSS |
+| mirror_n_1to1, mirror_n_1to4 | NMOS mirrors (nfet_01v8, 2/1 um fingers) interdigitated as DBABAD and DBBABBD, in a p+ ring; ports IN OUT VSS |
 
 Rows are drawn for nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt
 (L of at least 0.35 um) and nfet_03v3_nvt (L of at least 0.5 um), two sizes
