@@ -78,18 +78,19 @@ The design review table is doc/design_review.rst.
 
 ## Measured times
 
-Commit 4bb6232, a clean clone with an empty HOME and a copy of the shared
+Commit 6e7fe1c, a clean clone with an empty HOME and a copy of the shared
 folder beside it, `bash .ci/run` on the 8-core development machine and under
 `taskset -c 0,1`. The group times are those that `signoff run
-signoff/prims.toml` printed inside that run.
+signoff/prims.toml` printed inside that run, and the whole signoff run was
+timed once more in the same clone.
 
 | what | 8 cores | 2 cores |
 |---|---|---|
-| .ci/run, whole | 28.5 s | 29.7 s |
-| make test (venv, build, pytest, signoff) | 26 s | 28 s |
-| pytest | 1.9 s | 1.4 s |
-| signoff run, whole (run again in the same clone) | 4.6 s | 6.4 s |
-| drc | 4 s | 6 s |
-| lvs | 1 s | 6 s |
-| pex | 1 s | 6 s |
+| .ci/run, whole | 26.3 s | 27.1 s |
+| make test (venv, build, pytest, signoff) | 24 s | 24 s |
+| pytest | 1.5 s | 1.2 s |
+| signoff run, whole (run again in the same clone) | 5.1 s | 5.5 s |
+| drc | 4 s | 5 s |
+| lvs | 1 s | 5 s |
+| pex | 1 s | 5 s |
 | lock, lef, rebuilt, spec | under 1 s each | under 1 s each |
