@@ -25,9 +25,10 @@ the open item.
        outer unit's outer net (bigrid.prims.mos, strips_of and the device
        list). The netlist holds each dummy with that wiring.
      - ``signoff run signoff/prims.toml``, group lvs, on every row and mirror
-       (each has one dummy unit at each end). A dummy drawn with its gate on
-       IN, or with a drain on IN, fails lvs on mirror_n_1to4 (both edits of
-       the netlist were run once against the layout and failed). The dummies
+       (each has one dummy unit at each end). A netlist of mirror_n_1to4 with
+       one dummy's gate moved to IN, and one with a dummy's drain moved to IN,
+       each failed lvs against the layout (each edit was run once with
+       ``signoff run signoff/prims.toml --only lvs`` and then undone). The dummies
        geometry check is not built yet (pending row bigrid:check:dummies).
    * - D2
      - The loop probe had no place on the extracted cell, because MP_f's drain
