@@ -69,8 +69,8 @@ def strips_of(row, nets, fingers):
     return terminals, gates
 
 
-def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, gate_side=None):
-    """Draw one row.
+def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk):
+    """Draw one row, its gates joined above the diffusion and its dummies' below.
 
     nets maps each unit letter to {"d", "g", "s"} nets. The layout returned carries
     .tracks (net -> met2 box), .dummy_bars (li1 boxes to join to the bulk) and .bbox.
@@ -79,7 +79,6 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, gate_side
     check_size(dev, w, l)
     if fingers < 1:
         raise ValueError(f"{name}: {fingers} fingers a unit")
-    gate_side = gate_side or {}
     cell = Layout(name, backend)
     pitch = tech.finger_pitch(dev, l)
     to_gate = rule("licon") // 2 + rule("licon_gate_space") + dev.pitch_extra // 2
@@ -116,21 +115,14 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, gate_side
             cell.rect("mcon", (s.x - half, y, s.x + half, y + rule("mcon")))
 
     # GATES
-    top_gate_nets = []
-    bottom_gate_nets = []
-    for letter in nets:
-        side = gate_side.get(letter, "top")
-        target = top_gate_nets if side == "top" else bottom_gate_nets
-        if nets[letter]["g"] not in target:
-            target.append(nets[letter]["g"])
-    if len(top_gate_nets) > 1 or len(bottom_gate_nets) > 1:
-        raise ValueError(f"{name}: one gate net a side, got top {top_gate_nets} "
-                         f"and bottom {bottom_gate_nets}")
+    gate_nets = sorted({nets[letter]["g"] for letter in nets})
+    if len(gate_nets) > 1:
+        raise ValueError(f"{name}: a row joins all its gates on one bar, got nets {gate_nets}")
 
     up = [s for s in strips if s.role == "d"]
     down = [s for s in strips if s.role == "s"]
-    tracks_top = _track_nets(top_gate_nets, [s.net for s in up])
-    tracks_bottom = _track_nets(bottom_gate_nets, [s.net for s in down])
+    tracks_top = _track_nets(gate_nets, [s.net for s in up])
+    tracks_bottom = _track_nets([], [s.net for s in down])
     # met2 tracks lie on multiples of the track pitch from the row's origin
     first_top = -(-(w + TRACK_CLEAR) // TRACK_PITCH) * TRACK_PITCH
     first_bottom = -(-TRACK_CLEAR // TRACK_PITCH) * TRACK_PITCH
@@ -141,7 +133,7 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, gate_side
         track_y[("bottom", net)] = -first_bottom - k * TRACK_PITCH
 
     ext = rule("poly_ext")
-    groups = _gate_groups(gates, gate_side)
+    groups = _gate_groups(gates)
     cell.dummy_bars = []
     for side, member, indices in groups:
         for i in indices:
@@ -154,7 +146,7 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, gate_side
             continue
         net = nets[member]["g"]
         lo, hi = gate_x0[indices[0]] - to_gate, gate_x0[indices[-1]] + l + to_gate
-        pads = [s.x for s in (down if side == "top" else up) if lo <= s.x <= hi]
+        pads = [s.x for s in down if lo <= s.x <= hi]
         _gate_bar(cell, side, indices, gate_x0, l, w, pads)
         for x in pads:
             _gate_pad(cell, x, side, w, track_y[(side, net)], net)
@@ -171,7 +163,8 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, gate_side
         _via(cell, s.x, ty, s.net)
 
     # TRACKS
-    tx0, tx1 = strips[0].x - VIA_PAD[1] - 75, strips[-1].x + VIA_PAD[1] + 75
+    reach = VIA_PAD[1] + rule("via") // 2
+    tx0, tx1 = strips[0].x - reach, strips[-1].x + reach
     cell.tracks = {}
     for (side, net), y in track_y.items():
         box = (tx0, y - TRACK_HALF, tx1, y + TRACK_HALF)
@@ -179,7 +172,6 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, gate_side
         cell.tracks[net] = box
 
     # SIDECAR
-    units = []
     finger = 0
     letters = row_pattern
     for position, letter in enumerate(letters):
@@ -197,7 +189,7 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, gate_side
             cell.record["units"].append(entry)
     cell.record.update({"device": device, "w_nm": w, "l_nm": l, "pitch_nm": pitch,
                         "pattern": row_pattern, "strips": [[s.x, s.net] for s in strips],
-                        "track_grids": tech.tracks(dev, l, strips[0].x)})
+                        "track_grids": tech.tracks(pitch, strips[0].x)})
     cell.strips = strips
     cell.dev = dev
     cell.devices = _device_list(row_pattern, fingers, nets, bulk, terminals, dev, w, l)
@@ -222,29 +214,18 @@ def _track_nets(gate_nets, strap_nets):
     return order
 
 
-def _gate_groups(gates, gate_side):
-    """Runs of gates joined by one bar: (side, letter or D, finger indices)."""
+def _gate_groups(gates):
+    """Gates joined by one bar: each run of dummies below the row, the devices above."""
     groups = []
-    dummy_runs = []
-    current = []
-    for i, letter in enumerate(gates):
+    run = []
+    for i, letter in enumerate(gates + [None]):
         if letter == patterns.DUMMY:
-            current.append(i)
-        elif current:
-            dummy_runs.append(current)
-            current = []
-    if current:
-        dummy_runs.append(current)
-    for run in dummy_runs:
-        groups.append(("bottom", patterns.DUMMY, run))
-    by_letter = {}
-    for i, letter in enumerate(gates):
-        if letter != patterns.DUMMY:
-            side = gate_side.get(letter, "top")
-            by_letter.setdefault(side, []).append(i)
-    for side, indices in by_letter.items():
-        members = sorted({gates[i] for i in indices})
-        groups.append((side, members[0], indices))
+            run.append(i)
+        elif run:
+            groups.append(("bottom", patterns.DUMMY, run))
+            run = []
+    devices = [i for i, letter in enumerate(gates) if letter != patterns.DUMMY]
+    groups.append(("top", gates[devices[0]], devices))
     return groups
 
 

@@ -159,15 +159,13 @@ PLACEMENT_PITCH = (10, 10)   # nm, x and y, origins of instances in a cell
 
 # routing track pitch (nm) of the layers with a fixed pitch
 TRACK_PITCH = {
-    "li1": rule("li_width") + rule("li_space"),
     "met2": 400,
     "met3": 600,
 }
 
 
-def tracks(dev, length, first_strip):
+def tracks(pitch, first_strip):
     """Routing tracks of a row, from its origin: li1 and met1 straps follow the S/D strips."""
-    pitch = finger_pitch(dev, length)
     return {
         "li1": {"pitch": pitch, "offset": first_strip, "direction": "vertical"},
         "met1": {"pitch": pitch, "offset": first_strip, "direction": "vertical"},
