@@ -5,7 +5,9 @@ This table follows each finding of the plan's design review ("Design review of
 the plan", items D1 to D12) and of the second review of the plan (items R1 to
 R5) to the test or run that covers it. Where that test is not built yet, the
 row names the part of the work that will build it, and signoff/pending holds
-the open item.
+the open item. The figures in rows R1 to R3 come from the decks in
+benches/review at commit 3e39ad8, run with the commands that "Second review
+of the bigrid_tia plan, five cases" gives beside each deck.
 
 .. list-table::
    :header-rows: 1
