@@ -1,0 +1,109 @@
+"""Batch ngspice runs on the SKY130 kit's models, one thread each."""
+
+import math
+import os
+import re
+import subprocess
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^[ \t]*(Error|ERROR)\b|could not find a valid modelname|singular matrix|"
+                   r"Timestep too small|doAnalyses: (?!OK)|simulation\(s\) aborted", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_library():
+    """The kit's combined model library, which loads several times faster than libs.tech/ngspice's."""
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = os.path.join(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not os.path.isfile(path):
+        raise SimulationError(f"the kit's model library is missing: {path}")
+    return path
+
+
+def lib_line(corner):
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}; use one of {', '.join(CORNERS)}")
+    return f".lib {kit_library()} {corner}"
+
+
+def run(deck, folder, name, timeout=600):
+    """Write DECK as FOLDER/NAME.sp, run ngspice in FOLDER and return its log."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        # stdout and stderr apart: interleaved, an error note can split a value line
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                              stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                              text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: ngspice ran past {timeout} s") from None
+    log = done.stdout
+    with open(os.path.join(folder, f"{name}.out"), "w") as handle:
+        handle.write(log)
+    with open(os.path.join(folder, f"{name}.err"), "w") as handle:
+        handle.write(done.stderr)
+    bad = ERROR.search(log) or ERROR.search(done.stderr)
+    if done.returncode != 0 or bad:
+        where = bad.group(0) if bad else f"exit {done.returncode}"
+        raise SimulationError(f"{path}: ngspice failed ({where.strip()}); log in {name}.out and {name}.err")
+    return log
+
+
+def values(log, names=None):
+    """The 'name = number' lines of a log; every name asked for must be there and finite."""
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if not match:
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    for name in names or ():
+        if name not in found:
+            raise SimulationError(f"no value for {name} in the log")
+        if not math.isfinite(found[name]):
+            raise SimulationError(f"{name} = {found[name]} is not a finite number")
+    return found
+
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file (with 'set wr_vecnames'), every line parsed."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except FileNotFoundError:
+        raise SimulationError(f"{path}: no such data file") from None
+    if not lines:
+        raise SimulationError(f"{path}: empty data file")
+    header = lines[0]
+    index = {}
+    for column in columns:
+        if column not in header:
+            raise SimulationError(f"{path}: no column {column!r} (has {' '.join(header)})")
+        index[column] = header.index(column)
+    table = {column: [] for column in columns}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise SimulationError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
+        for column, where in index.items():
+            try:
+                value = float(fields[where])
+            except ValueError:
+                raise SimulationError(f"{path}:{number}: {fields[where]!r} is not a number") from None
+            if not math.isfinite(value):
+                raise SimulationError(f"{path}:{number}: {column} = {value}")
+            table[column].append(value)
+    if len(table[columns[0]]) == 0:
+        raise SimulationError(f"{path}: no data rows")
+    return table

@@ -1,0 +1,367 @@
+"""bigrid sizing: the sized bigrid_tia netlist simulated at tt, ss and ff beside the two-pole equations."""
+
+import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from bigrid import tia
+from bigrid.sizing import enc, equations, ngspice
+
+CORNERS = ("tt", "ss", "ff")
+RF_TARGETS = (150e3, 300e3, 450e3)
+SEARCH_STEPS = 8          # secant steps on log R_f against log I_B
+SEARCH_TOLERANCE = 0.02   # a search that ends further off prints no figure
+AGREEMENT = 0.20          # prediction against simulation
+PULSE_CHARGE = 1e-15      # C, fired as a 1 ns rectangle drawn from IN
+
+# DEVICES AND THEIR ROLES
+# Devices that must stay saturated; the lower devices of the MB stacks and the MOS capacitors do not.
+SATURATED = ("M1", "M2", "MPF", "MP0", "MD1", "MD2", "MB1A", "MB2A")
+WEAK_GM_ID = 20.0         # 1/V at 27 C: above it weak inversion
+STRONG_GM_ID = 10.0       # below it strong inversion
+OP_FIELDS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "vgs", "vds", "cgg", "cgso", "cgdo", "capbd", "capbs")
+NOISE_DEVICES = ("M1", "M2", "MD1", "MD2", "MB1A", "MB1B", "MB2A", "MB2B", "MPF", "MP0", "RFD", "RFB")
+
+
+def kit_name(model):
+    return f"sky130_fd_pr__{model}"
+
+
+def instance(name, model):
+    """The ngspice path of a device inside the bench's xdut instance of bigrid_tia."""
+    return f"m.xdut.x{name.lower()}.m{kit_name(model)}"
+
+
+# DECK
+def deck(corner, netlist, bias, design, c_in, c_out, full=True):
+    """One corner: an I_B search, loop and closed-loop runs at each R_f, and .noise and .tran at 300 kOhm."""
+    devices = {name: d for name, d in design["devices"].items() if "fingers" in d}
+    lines = [
+        f"bigrid_tia sizing run, corner {corner}",
+        ngspice.lib_line(corner),
+        f".include {netlist}",
+        f".include {bias}",
+        f"vdd vdd 0 {tia.VDD}",
+        "vss vss 0 0",
+        "vcas vcas 0 {v_cas}",
+        "vf vf 0 {v_f}",
+        "v0 v0 0 {v_0}",
+        "iref id 0 {i_ref}",
+        "iib vdd ib {i_b_seed}",
+        "xdut vdd vss in fb outv outi vcas vf v0 ib id bigrid_tia",
+        "vprobe in fb dc 0 ac 0",
+        "iprobe 0 in dc 0 ac 0",
+        "vouti outi 0 0",
+        f"cin in 0 {c_in}",
+        f"cout outv 0 {c_out}",
+        f"iin in 0 dc 0 ac 1 pulse(0 {PULSE_CHARGE / 1e-9:g} 10n 0.1n 0.1n 1n 1)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "setplot const",
+        "let ib_now = @iib[dc]",
+    ]
+    order = [300e3, 150e3, 450e3] if full else [300e3]
+    for target in order:
+        tag = f"{target / 1e3:.0f}k"
+        lines += _search(target, tag)
+        lines += _op_values(devices, tag)
+        lines += [
+            f"ac dec 20 1k 1g",
+            f"wrdata ac_{tag}.dat vr(outv) vi(outv)",
+            "alter iin acmag=0",
+            "alter vprobe acmag=1",
+            "ac dec 20 1k 1g",
+            "let iprobe_branch = i(vprobe)",
+            f"wrdata tian1_{tag}.dat vr(in) vi(in) real(iprobe_branch) imag(iprobe_branch)",
+            "alter vprobe acmag=0",
+            "alter iprobe acmag=1",
+            "ac dec 20 1k 1g",
+            "let iprobe_branch = i(vprobe)",
+            f"wrdata tian2_{tag}.dat vr(in) vi(in) real(iprobe_branch) imag(iprobe_branch)",
+            "alter iprobe acmag=0",
+            "alter iin acmag=1",
+        ]
+        if target == 300e3:
+            lines += [
+                "noise v(outv) iin dec 20 1k 1g 1",
+                "setplot previous",
+                "wrdata noise.dat all",
+                "tran 0.05n 300n",
+                "let dv = v(outv) - v(outv)[0]",
+                "meas tran vpk_300k max dv",
+                "let lo = 0.1*vpk_300k",
+                "let hi = 0.9*vpk_300k",
+                "meas tran t10_300k when dv=lo rise=1",
+                "meas tran t90_300k when dv=hi rise=1",
+                "let rise = (t90_300k - t10_300k)*1e9",
+                "echo rise_ns_300k = $&rise",
+                "echo peak_mv_300k = $&vpk_300k",
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _search(target, tag):
+    """Secant on log R_f against log I_B, with alter and no reset; R_f is |v(OUTV)| per A at 10 kHz.
+
+    ngspice keeps a let vector in the plot of the analysis before it, so the search state lives in
+    the const plot and each result crosses over as a string variable.
+    """
+    def measure(into):
+        return ["ac lin 1 10k 10k",
+                f"let rf_now = abs(v(outv))",
+                "set rf_text = $&rf_now",
+                "setplot const",
+                f"let {into} = ln($rf_text) - ln(target)"]
+
+    return [
+        "setplot const",
+        f"let target = {target:g}",
+        "let x0 = ln(ib_now)",
+        "alter iib dc = $&ib_now",
+    ] + measure("y0") + [
+        "let x1 = x0 - y0",
+        "let ib_try = exp(x1)",
+        "let y1 = y0",
+        "let step = 0",
+        "while step < " + str(SEARCH_STEPS),
+        "  let ib_try = exp(x1)",
+        "  alter iib dc = $&ib_try",
+    ] + ["  " + line for line in measure("y1")] + [
+        "  if abs(y1) < 0.002",
+        "    break",
+        "  end",
+        "  let x2 = x1 - y1*(x1 - x0)/(y1 - y0)",
+        "  let x0 = x1",
+        "  let y0 = y1",
+        "  let x1 = x2",
+        "  let step = step + 1",
+        "end",
+        "let ib_now = ib_try",
+        "let rf_found = exp(y1)*target",
+        "let err = abs(y1)",
+        f"echo ib_{tag} = $&ib_now",
+        f"echo rf_{tag} = $&rf_found",
+        f"echo search_err_{tag} = $&err",
+        "op",
+    ]
+
+
+def _op_values(devices, tag):
+    lines = []
+    for name, device in devices.items():
+        path = instance(name, device["model"])
+        for field in OP_FIELDS:
+            lines.append(f"echo op_{tag}_{name}_{field} = $&@{path}[{field}]")
+    for node in ("in", "outv", "xdut.x", "id", "xdut.gd", "xdut.gb", "ib"):
+        lines.append(f"echo v_{tag}_{node.replace('xdut.', '')} = $&v({node})")
+    lines.append(f"echo idd_{tag} = $&i(vdd)")
+    return lines
+
+
+# RUN
+def run_corner(corner, work, design, c_in, c_out, netlist=tia.NETLIST, bias=tia.BIAS, full=True):
+    folder = os.path.join(work, corner)
+    text = deck(corner, os.path.abspath(netlist), os.path.abspath(bias), design, c_in, c_out, full)
+    log = ngspice.run(text, folder, "sizing")
+    return folder, ngspice.values(log)
+
+
+def op_of(values, tag, name):
+    fields = {}
+    for field in OP_FIELDS:
+        key = f"op_{tag}_{name}_{field}"
+        if key not in values:
+            raise ngspice.SimulationError(f"no {field} of {name} at {tag} in the log")
+        fields[field] = values[key]
+    return fields
+
+
+def region(op):
+    """Inversion level from gm/ID, and the saturation margin |V_DS| - V_DSsat in volts."""
+    if op["id"] == 0:
+        raise ValueError("a device with no drain current has no region")
+    gm_id = abs(op["gm"] / op["id"])
+    level = "weak" if gm_id > WEAK_GM_ID else "strong" if gm_id < STRONG_GM_ID else "moderate"
+    return {"gm_id": gm_id, "level": level, "margin": abs(op["vds"]) - abs(op["vdsat"])}
+
+
+def worst_saturation(regions, names=SATURATED):
+    """The device of NAMES with the least saturation margin, and that margin."""
+    present = [name for name in names if name in regions]
+    if not present:
+        raise ValueError("none of the devices that must saturate is in the table")
+    name = min(present, key=lambda n: regions[n]["margin"])
+    return name, regions[name]["margin"]
+
+
+def two_pole_from_op(values, tag, design, c_in, c_out):
+    """g_m1, g_msf, g_ms0, g_o, C_T and C_L from the .op of the netlist, and the two-pole figures."""
+    op = {name: op_of(values, tag, name) for name in ("M1", "M2", "MPF", "MP0", "MD2", "MB2A")}
+    g_m1 = op["M1"]["gm"]
+    g_msf = op["MPF"]["gm"] + op["MPF"]["gds"]        # bulk tied to source
+    g_ms0 = op["MP0"]["gm"] + op["MP0"]["gds"]
+    cascode = op["M2"]["gds"] * op["M1"]["gds"] / (op["M2"]["gm"] + op["M2"]["gmbs"] + op["M2"]["gds"])
+    c_gd2 = op["MD2"]["cgdo"] + abs(op["MD2"]["cgg"]) * 0.0
+    filtered = equations.filtered_mirror_g(op["MD2"]["gm"], op["MD2"]["cgdo"], design["filters"]["c_f"])
+    g_o = op["MD2"]["gds"] + cascode + filtered
+    c_t = c_in + op["M1"]["cgg"] + op["M1"]["cgso"] + op["M1"]["cgdo"] + op["MB2A"]["capbd"] + op["MPF"]["capbd"]
+    c_l = (c_out + c_gd2 + op["MD2"]["capbd"] + op["M2"]["cgdo"] + op["M2"]["capbd"]
+           + op["MPF"]["cgso"] + op["MP0"]["cgso"] + op["MP0"]["capbd"])
+    model = equations.two_pole(g_m1, g_msf, g_ms0, g_o, c_t, c_l)
+    return model, {"g_m1": g_m1, "g_msf": g_msf, "g_ms0": g_ms0, "g_o": g_o, "g_o_filtered": filtered,
+                   "c_t": c_t, "c_l": c_l}
+
+
+# ANALYSIS OF THE AC RUNS
+def read_complex(path):
+    columns = _columns(path)
+    freq = np.array(columns[0][1])
+    real = np.array(columns[1][1])
+    imag = np.array(columns[2][1])
+    return freq, real + 1j * imag
+
+
+def _columns(path):
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except FileNotFoundError:
+        raise ngspice.SimulationError(f"{path}: no such data file") from None
+    if len(rows) < 3:
+        raise ngspice.SimulationError(f"{path}: too few rows")
+    header = rows[0]
+    data = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(header):
+            raise ngspice.SimulationError(f"{path}:{number}: {len(row)} fields, {len(header)} expected")
+        try:
+            data.append([float(field) for field in row])
+        except ValueError:
+            raise ngspice.SimulationError(f"{path}:{number}: a field is not a number") from None
+    array = np.array(data)
+    if np.any(np.diff(array[:, 0]) <= 0):
+        raise ngspice.SimulationError(f"{path}: the frequency does not rise")
+    return [(name, array[:, i]) for i, name in enumerate(header)]
+
+
+def fit_poles(freq, transfer, top_fraction=0.1):
+    """Fit 1/H = c0 (1 + s/omega_u + s^2/omega_c^2) below the frequency where |H| falls to TOP_FRACTION."""
+    magnitude = np.abs(transfer)
+    below = np.nonzero(magnitude < top_fraction * magnitude[0])[0]
+    if len(below) == 0:
+        raise ValueError("the transfer never falls to the fraction the fit needs")
+    stop = below[0]
+    if stop < 6:
+        raise ValueError("too few points below the fit's top frequency")
+    scale = 2 * np.pi * freq[stop]        # normalise s so the three columns are of one size
+    s = 2j * np.pi * freq[:stop] / scale
+    inverse = 1 / transfer[:stop]
+    weights = 1 / np.abs(inverse)
+    matrix = np.stack([np.ones_like(s), s, s * s], axis=1) * weights[:, None]
+    rhs = inverse * weights
+    stacked = np.concatenate([matrix.real, matrix.imag])
+    target = np.concatenate([rhs.real, rhs.imag])
+    c0, c1, c2 = np.linalg.lstsq(stacked, target, rcond=None)[0]
+    if c0 == 0 or c1 / c0 <= 0 or c2 / c0 <= 0:
+        raise ValueError("the fitted denominator has no pair of left-half-plane poles")
+    omega_u = scale * c0 / c1
+    omega_c = scale * math.sqrt(c0 / c2)
+    return {"r_f": abs(1 / c0), "omega_d": omega_u, "omega_c": omega_c, "omega_n": omega_c ** 2 / omega_u,
+            "xi": omega_u / omega_c, "pm_deg": equations.phase_margin(omega_u, omega_c ** 2 / omega_u)}
+
+
+def tian(v1, i1, v2, i2):
+    """Loop gain from Tian's two injections: voltage (run 1) and current (run 2) at the break."""
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def tian_loop(first, second):
+    runs = []
+    for path in (first, second):
+        columns = _columns(path)
+        if len(columns) != 5:
+            raise ngspice.SimulationError(f"{path}: {len(columns)} columns, 5 expected")
+        runs.append((columns[0][1], columns[1][1] + 1j * columns[2][1], columns[3][1] + 1j * columns[4][1]))
+    (f1, v1, i1), (f2, v2, i2) = runs
+    if len(f1) != len(f2) or np.any(f1 != f2):
+        raise ngspice.SimulationError(f"{first} and {second} are on different grids")
+    return f1, tian(v1, i1, v2, i2)
+
+
+def loop_phase_margin(freq, loop):
+    """Phase margin and unity-gain frequency of a loop gain T (negative feedback, T > 0 at DC)."""
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise ValueError("the loop gain is below one at the lowest frequency")
+    crossing = np.nonzero(magnitude < 1)[0]
+    if len(crossing) == 0:
+        raise ValueError("the loop gain never falls below one")
+    i = crossing[0]
+    fraction = math.log(magnitude[i - 1]) / (math.log(magnitude[i - 1]) - math.log(magnitude[i]))
+    ugf = math.exp(math.log(freq[i - 1]) + fraction * (math.log(freq[i]) - math.log(freq[i - 1])))
+    phase = np.unwrap(np.angle(loop))
+    at = phase[i - 1] + fraction * (phase[i] - phase[i - 1])
+    return 180.0 + math.degrees(at), ugf
+
+
+def analyse(folder, values, design, c_in, c_out, targets=RF_TARGETS):
+    """Predicted against simulated figures at each R_f, device regions, ENC and its split."""
+    result = {"points": {}}
+    for target in targets:
+        tag = f"{target / 1e3:.0f}k"
+        error = values.get(f"search_err_{tag}")
+        if error is None or error > math.log(1 + SEARCH_TOLERANCE):
+            result["points"][tag] = {"failed": f"the I_B search ended {error} off in log R_f"}
+            continue
+        model, parts = two_pole_from_op(values, tag, design, c_in, c_out)
+        freq, transfer = read_complex(os.path.join(folder, f"ac_{tag}.dat"))
+        fit = fit_poles(freq, transfer)
+        lfreq, loop = tian_loop(os.path.join(folder, f"tian1_{tag}.dat"), os.path.join(folder, f"tian2_{tag}.dat"))
+        pm, ugf = loop_phase_margin(lfreq, loop)
+        devices = [n for n, d in design["devices"].items() if "fingers" in d and d["d"] != d["s"]]
+        regions = {n: region(op_of(values, tag, n)) for n in devices}
+        point = {
+            "i_b": values[f"ib_{tag}"], "rf_sim": abs(transfer[0]), "model": model, "parts": parts,
+            "fit": fit, "pm_loop": pm, "ugf_loop": ugf, "regions": regions,
+            "worst": worst_saturation(regions), "idd": abs(values[f"idd_{tag}"]),
+            "nodes": {k.split("_", 2)[2]: v for k, v in values.items() if k.startswith(f"v_{tag}_")},
+        }
+        result["points"][tag] = point
+    if "rise_ns_300k" in values:
+        result["rise_ns"] = values["rise_ns_300k"]
+        result["peak_mv"] = values["peak_mv_300k"] * 1e3
+    noise_path = os.path.join(folder, "noise.dat")
+    if os.path.exists(noise_path):
+        run = enc.read_run([noise_path, os.path.join(folder, "ac_300k.dat")], output="outv")
+        total = enc.enc_from_data(run.freq, run.onoise, run.transfer)
+        split = enc.enc_by_device(run.freq, run.devices, run.transfer, onoise=run.onoise)
+        result["enc"] = total
+        result["enc_split"] = _by_device(split)
+    return result
+
+
+def _by_device(split):
+    """Device ENC keyed by the schematic's names (M1 thermal and 1/f apart)."""
+    out = {}
+    for name, item in split.items():
+        match = re.search(r"xdut\.x([a-z0-9]+)", name)
+        key = match.group(1).upper() if match else name
+        out[key] = out.get(key, 0.0) + item.enc_e ** 2
+    return {key: math.sqrt(value) for key, value in sorted(out.items(), key=lambda kv: -kv[1])}
+
+
+def run_all(design, work, corners=CORNERS, jobs=2, netlist=tia.NETLIST, bias=tia.BIAS, full=True):
+    c_in, c_out = design["inputs"]["c_in"], design["inputs"]["c_out"]
+
+    def one(corner):
+        folder, values = run_corner(corner, work, design, c_in, c_out, netlist, bias, full)
+        return corner, analyse(folder, values, design, c_in, c_out, RF_TARGETS if full else (300e3,))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(one, corners))
