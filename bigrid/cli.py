@@ -53,6 +53,28 @@ def _children(cell):
     return found
 
 
+def sizing(args):
+    from bigrid import tia
+    from bigrid.sizing import ngspice, report
+
+    corners = tuple(c for c in args.corners.split(",") if c)
+    try:
+        params = tia.read_params()
+        results = report.run_all(params, args.work, corners, args.jobs)
+        text = report.format_report(results)
+        if args.faults:
+            faults = report.fault_runs(params, os.path.join(args.work, "faults"), corners, args.jobs)
+            text += "\n" + report.format_faults(results, faults)
+    except (ValueError, ngspice.SimulationError) as error:
+        print(f"error: {error}")
+        return 1
+    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+    with open(args.out, "w") as handle:
+        handle.write(text + "\n")
+    print(text)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bigrid")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -62,7 +84,16 @@ def main(argv=None):
     b.add_argument("--backend", choices=["laygo2", "klayout"])
     b.add_argument("--only", nargs="*")
     sub.add_parser("backend", help="print the backend that the probe chooses")
+    z = sub.add_parser("sizing", help="simulate the sized bigrid_tia beside the two-pole equations")
+    z.add_argument("--corners", default="tt,ss,ff")
+    z.add_argument("--work", default="build/sizing")
+    z.add_argument("--out", default="build/sizing/report.md")
+    z.add_argument("--faults", action="store_true", help="also predict the two spec faults")
+    z.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
+
+    if args.command == "sizing":
+        return sizing(args)
 
     if args.command == "backend":
         backend, reason = select_backend()

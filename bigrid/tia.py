@@ -209,6 +209,37 @@ def _check_kit_size(name, device):
                           f"lies below the kit's least W = {least_w} um, L = {least_l} um")
 
 
+REQUIRED = ("inputs", "bias", "filters", "estimates", "predictions", "devices")
+DEVICE_NAMES = ("M1", "M2", "MPF", "MP0", "MD1", "MD2", "MB1A", "MB1B", "MB2A", "MB2B", "CFD", "CFB", "RFD", "RFB")
+
+
+def read_params(path=PARAMS):
+    """The sized design back from its parameter file, every table and device present."""
+    import tomllib
+    try:
+        with open(path, "rb") as handle:
+            design = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no sizes file; run python3 -m bigrid.tia") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not TOML ({error})") from None
+    unknown = sorted(set(design) - set(REQUIRED))
+    missing = [table for table in REQUIRED if table not in design]
+    if unknown or missing:
+        raise SizingError(f"{path}: unknown tables {unknown}, missing tables {missing}")
+    absent = [name for name in DEVICE_NAMES if name not in design["devices"]]
+    extra = sorted(set(design["devices"]) - set(DEVICE_NAMES))
+    if absent or extra:
+        raise SizingError(f"{path}: missing devices {absent}, unknown devices {extra}")
+    for name, device in design["devices"].items():
+        keys = set(_mos("m", 1, 1, 1, 1, "", "", "", "")) if "fingers" in device else {"model", "l", "p", "n", "b"}
+        if set(device) != keys:
+            raise SizingError(f"{path}: {name} has keys {sorted(device)}, expected {sorted(keys)}")
+        if "fingers" in device:
+            _check_kit_size(name, device)
+    return design
+
+
 # VIEWS
 def schematic_devices(design):
     """The device list of the schematic: a MOSFET's W and nf cover all its fingers and units."""

@@ -365,3 +365,172 @@ def run_all(design, work, corners=CORNERS, jobs=2, netlist=tia.NETLIST, bias=tia
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(pool.map(one, corners))
+
+
+# VARIANTS
+def variant(netlist_text, device, w=None, l=None, nf=None):
+    """A copy of the netlist with one device's W, L or nf changed (for faults and studies)."""
+    pattern = re.compile(rf"^(X{re.escape(device)}\s.*)$", re.M | re.I)
+    match = pattern.search(netlist_text)
+    if not match:
+        raise ValueError(f"no device {device} in the netlist")
+    line = match.group(1)
+    for key, value in (("W", w), ("L", l), ("nf", nf)):
+        if value is None:
+            continue
+        line, count = re.subn(rf"\b{key}=[^\s]+", f"{key}={value:g}", line, count=1)
+        if count != 1:
+            raise ValueError(f"{device} has no {key}= to change")
+    return netlist_text[:match.start(1)] + line + netlist_text[match.end(1):]
+
+
+def device_size(netlist_text, device):
+    line = re.search(rf"^X{re.escape(device)}\s.*$", netlist_text, re.M | re.I)
+    if not line:
+        raise ValueError(f"no device {device} in the netlist")
+    sizes = {}
+    for key in ("W", "L", "nf"):
+        found = re.search(rf"\b{key}=([0-9.eE+-]+)", line.group(0))
+        if found:
+            sizes[key] = float(found.group(1))
+    return sizes
+
+
+def run_variant(design, work, name, netlist_text, corners=CORNERS, full=True, jobs=2):
+    os.makedirs(work, exist_ok=True)
+    path = os.path.join(work, f"{name}.spice")
+    with open(path, "w") as handle:
+        handle.write(netlist_text)
+    return run_all(design, os.path.join(work, name), corners, jobs, netlist=path, full=full)
+
+
+# REPORT
+def _pct(predicted, simulated):
+    return 100.0 * (predicted / simulated - 1.0)
+
+
+REASONS = {
+    "r_f": "MP_f leaves weak inversion as I_f grows, so its g_ms falls below I_f/(n U_T) "
+           "(the paper's section 4 reports the same above 200 nA)",
+    "omega_c": "C_L from the .op holds overlap and junction capacitance only, not the intrinsic "
+               "drain charge of MD2 and M2",
+    "omega_n": "C_L from the .op holds overlap and junction capacitance only",
+    "omega_d": "the input node also sees C_gd of M1 through the cascode and the MB2 stack",
+    "xi": "xi follows the omega_d and omega_c errors",
+    "kappa": "g_o at OUTV moves with V_DS of MD2 and the cascode, which the .op values give at one point",
+    "pm_deg": "poles and zeros beyond the two-pole model (the cascode node, MD2's gate filter)",
+    "rise_ns": "the 1 ns pulse is not an impulse, and the pulse drives the input slew",
+}
+
+
+def rows_of(corner, result):
+    """(quantity, point, predicted, simulated) for one corner."""
+    rows = []
+    for tag, point in result["points"].items():
+        if "failed" in point:
+            rows.append(("search", tag, None, None))
+            continue
+        model, fit = point["model"], point["fit"]
+        c_t, g_m1 = point["parts"]["c_t"], point["parts"]["g_m1"]
+        rows += [
+            ("r_f", tag, model.r_f, point["rf_sim"]),
+            ("a_0", tag, model.a0, g_m1 * point["rf_sim"]),
+            ("kappa", tag, model.kappa, fit["omega_d"] * c_t / g_m1),
+            ("omega_d", tag, model.omega_d, fit["omega_d"]),
+            ("omega_n", tag, model.omega_n, fit["omega_n"]),
+            ("omega_c", tag, model.omega_c, fit["omega_c"]),
+            ("xi", tag, model.xi, fit["xi"]),
+            ("pm_deg", tag, model.phase_margin, point["pm_loop"]),
+        ]
+        if tag == "300k" and "rise_ns" in result:
+            rows.append(("rise_ns", tag, model.rise_time * 1e9, result["rise_ns"]))
+    return rows
+
+
+def format_report(results, title="bigrid_tia sizing"):
+    out = [f"# {title}", ""]
+    for corner, result in results.items():
+        out += [f"## Corner {corner}", "",
+                "| quantity | R_f | predicted | simulated | difference |", "|---|---|---|---|---|"]
+        notes = []
+        for quantity, tag, predicted, simulated in rows_of(corner, result):
+            if predicted is None:
+                out.append(f"| I_B search | {tag} | | failed | no figure |")
+                continue
+            difference = _pct(predicted, simulated)
+            flag = ""
+            if abs(difference) > 100 * AGREEMENT:
+                flag = " (over 20 %)"
+                notes.append(f"- {quantity} at {tag}: {REASONS.get(quantity, 'see the study')}.")
+            out.append(f"| {quantity} | {tag} | {predicted:.4g} | {simulated:.4g} | {difference:+.1f} %{flag} |")
+        out.append("")
+        if notes:
+            out += ["Differences over 20 %:", ""] + notes + [""]
+        out += ["| R_f | I_B | I(VDD) | IN | X | OUTV | ID | worst saturation margin |", "|---|---|---|---|---|---|---|---|"]
+        for tag, point in result["points"].items():
+            if "failed" in point:
+                continue
+            nodes = point["nodes"]
+            name, margin = point["worst"]
+            out.append(f"| {tag} | {point['i_b'] * 1e9:.1f} nA | {point['idd'] * 1e6:.1f} uA | {nodes['in']:.3f} V | "
+                       f"{nodes['x']:.3f} V | {nodes['outv']:.3f} V | {nodes['id']:.3f} V | {name} {margin * 1e3:.0f} mV |")
+        out.append("")
+        if "300k" in result["points"] and "regions" in result["points"]["300k"]:
+            regions = result["points"]["300k"]["regions"]
+            out += ["| device at 300 kOhm | gm/ID (1/V) | region | saturated | V_DS - V_DSsat |", "|---|---|---|---|---|"]
+            for name, item in regions.items():
+                must = name in SATURATED
+                state = ("yes" if item["margin"] > 0 else "NO") if must else "not required"
+                out.append(f"| {name} | {item['gm_id']:.1f} | {item['level']} | {state} | {item['margin'] * 1e3:.0f} mV |")
+            out.append("")
+        if "enc" in result:
+            total = result["enc"]
+            out += [f"ENC at 300 kOhm: {total.enc_e:.0f} e rms (CR-RC^2 of 25 ns on the charge signal); "
+                    f"{total.enc_direct_e:.0f} e rms with CR-RC^2 on OUTV directly, for information. "
+                    f"Rise time {result.get('rise_ns', float('nan')):.2f} ns, peak {result.get('peak_mv', float('nan')):.2f} mV for 1 fC.", "",
+                    "| device | ENC (e rms) | share of the noise power |", "|---|---|---|"]
+            power = total.enc_e ** 2
+            for name, value in result["enc_split"].items():
+                if value >= 1.0:
+                    out.append(f"| {name} | {value:.0f} | {100 * value ** 2 / power:.1f} % |")
+            out.append("")
+    return "\n".join(out)
+
+
+def fault_runs(design, work, corners=CORNERS, jobs=2, netlist=tia.NETLIST):
+    """The two spec faults of the plan on copies of the netlist: M1 at W/4, and MP_0 at four times W."""
+    with open(netlist) as handle:
+        text = handle.read()
+    m1 = device_size(text, "M1")
+    mp0 = device_size(text, "MP0")
+    quarter = variant(text, "M1", w=m1["W"] / 4)
+    wide = variant(text, "MP0", w=mp0["W"] * 4, nf=mp0["nf"] * 4)
+    return {
+        "input_quarter_width": run_variant(design, work, "input_quarter_width", quarter, corners, full=False, jobs=jobs),
+        "mp0_four_times_width": run_variant(design, work, "mp0_four_times_width", wide, corners, full=True, jobs=jobs),
+    }
+
+
+LIMITS = {"enc": 600.0, "pm_deg": 60.0, "rise_ns": 30.0}
+
+
+def format_faults(clean, faults):
+    out = ["## Fault predictions", "",
+           "| fault | corner | figure | clean | faulted | limit | fails |", "|---|---|---|---|---|---|---|"]
+    for corner in clean:
+        base = clean[corner]
+        quarter = faults["input_quarter_width"][corner]
+        out.append(f"| M1 at W/4 | {corner} | ENC at 300 kOhm (e) | {base['enc'].enc_e:.0f} | "
+                   f"{quarter['enc'].enc_e:.0f} | 600 | {'yes' if quarter['enc'].enc_e > LIMITS['enc'] else 'no'} |")
+        wide = faults["mp0_four_times_width"][corner]
+        for tag in ("150k", "300k", "450k"):
+            pm_clean = base["points"][tag]["pm_loop"]
+            pm_wide = wide["points"][tag]["pm_loop"]
+            predicted = wide["points"][tag]["model"].phase_margin
+            out.append(f"| MP_0 at 4 W | {corner} | PM at {tag} (deg; two-pole {predicted:.1f}) | {pm_clean:.1f} | "
+                       f"{pm_wide:.1f} | 60 | {'yes' if pm_wide < LIMITS['pm_deg'] else 'no'} |")
+        rise_predicted = wide["points"]["300k"]["model"].rise_time * 1e9
+        out.append(f"| MP_0 at 4 W | {corner} | rise at 300k (ns; two-pole {rise_predicted:.1f}) | "
+                   f"{base['rise_ns']:.2f} | {wide['rise_ns']:.2f} | 30 | {'yes' if wide['rise_ns'] > LIMITS['rise_ns'] else 'no'} |")
+    out.append("")
+    return "\n".join(out)
