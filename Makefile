@@ -1,4 +1,4 @@
-# bigrid: build every primitive cell and its views, then sign off.
+# bigrid: build every primitive cell and its views, size bigrid_tia, then sign off.
 
 PYTHON3 ?= python3
 VENV    := .venv
@@ -6,9 +6,9 @@ PY      := $(VENV)/bin/python
 BIGRID  := $(VENV)/bin/bigrid
 PARAMS  := cells/prims.toml
 
-.PHONY: all venv build views signoff pytest test pending clean
+.PHONY: all venv build views signoff pytest test pending clean sizing tia tables study
 
-all: build signoff pending
+all: build sizing signoff pending
 
 venv: $(VENV)/.installed
 
@@ -25,9 +25,27 @@ build: venv
 
 # refresh the committed netlists and LEFs from build/ (signoff's rebuilt check compares them)
 views: build
-	rm -f cells/*.spice lef/*.lef
+	rm -f cells/row_*.spice cells/ring_*.spice cells/mirror_*.spice lef/*.lef
 	cp build/spice/*.spice cells/
 	cp build/lef/*.lef lef/
+
+# bigrid_tia at schematic level: the sized netlist at tt, ss and ff beside the two-pole equations,
+# with the two spec faults predicted; the report goes to build/sizing/report.md
+sizing: venv
+	$(BIGRID) sizing --faults --out build/sizing/report.md
+
+# size bigrid_tia again from the gm/ID tables: cells/bigrid_tia.toml, benches/bias.inc,
+# xschem/bigrid_tia.sch and the netlist cells/bigrid_tia.spice that xschem writes from it
+tia: venv
+	$(PY) -m bigrid.tia
+
+# the gm/ID tables in bigrid/sizing/tables, from ngspice sweeps of the kit's models
+tables: venv
+	$(PY) -m bigrid.sizing.gmid generate --out bigrid/sizing/tables
+
+# the long noise study for doc/sizing.md (not run in CI)
+study: venv
+	$(PY) -m bigrid.sizing.study --out doc
 
 signoff: build
 	signoff run signoff/prims.toml
