@@ -181,3 +181,16 @@ def test_clean_design_within_the_rows_at_tt(tt):
     assert result["rise_ns"] < 30
     assert all(point["pm_loop"] > 60 for point in result["points"].values())
     assert all(point["worst"][1] > 0 for point in result["points"].values())
+
+
+def test_weak_inversion_slope_is_physical():
+    for corner in ("tt", "ss", "ff"):
+        assert 1.0 < report.weak_slope(corner) < 1.8
+
+
+def test_report_flags_a_difference_over_20_percent_with_its_reason(tt):
+    _, result = tt
+    text = report.format_report({"tt": result})
+    assert "| r_f_weak | 150k |" in text
+    assert "(over 20 %)" in text and "MP_f leaves weak inversion" in text
+    assert "| r_f | 300k |" in text and "ENC at 300 kOhm" in text

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from bigrid import tia
-from bigrid.sizing import enc, equations, ngspice
+from bigrid.sizing import enc, equations, gmid, ngspice
 
 CORNERS = ("tt", "ss", "ff")
 RF_TARGETS = (150e3, 300e3, 450e3)
@@ -410,8 +410,9 @@ def _pct(predicted, simulated):
 
 
 REASONS = {
-    "r_f": "MP_f leaves weak inversion as I_f grows, so its g_ms falls below I_f/(n U_T) "
+    "r_f_weak": "MP_f leaves weak inversion as I_f grows, so its g_ms falls below I_f/(n U_T) "
            "(the paper's section 4 reports the same above 200 nA)",
+    "r_f": "g_ms of MP_f from the .op is a small-signal value at the searched I_B",
     "omega_c": "C_L from the .op holds overlap and junction capacitance only, not the intrinsic "
                "drain charge of MD2 and M2",
     "omega_n": "C_L from the .op holds overlap and junction capacitance only",
@@ -423,9 +424,16 @@ REASONS = {
 }
 
 
+def weak_slope(corner):
+    """Slope factor n of MP_f in deep weak inversion, from the peak gm/ID of its table."""
+    table = gmid.load(tia.MP["model"], corner, tia.MP["l"])
+    return 1.0 / (float(np.max(table["gm_id"])) * equations.thermal_voltage())
+
+
 def rows_of(corner, result):
     """(quantity, point, predicted, simulated) for one corner."""
     rows = []
+    slope = weak_slope(corner) if corner in gmid.CORNERS else None
     for tag, point in result["points"].items():
         if "failed" in point:
             rows.append(("search", tag, None, None))
@@ -434,6 +442,10 @@ def rows_of(corner, result):
         c_t, g_m1 = point["parts"]["c_t"], point["parts"]["g_m1"]
         rows += [
             ("r_f", tag, model.r_f, point["rf_sim"]),
+        ]
+        if slope is not None:
+            rows.append(("r_f_weak", tag, equations.rf_weak(point["i_b"], slope), point["rf_sim"]))
+        rows += [
             ("a_0", tag, model.a0, g_m1 * point["rf_sim"]),
             ("kappa", tag, model.kappa, fit["omega_d"] * c_t / g_m1),
             ("omega_d", tag, model.omega_d, fit["omega_d"]),
