@@ -30,9 +30,9 @@ views: build
 	cp build/lef/*.lef lef/
 
 # bigrid_tia at schematic level: the sized netlist at tt, ss and ff beside the two-pole equations,
-# with the two spec faults predicted; the report goes to build/sizing/report.md
+# with the two spec faults predicted and the linearity pulse train; the report goes to build/sizing/report.md
 sizing: venv
-	$(BIGRID) sizing --faults --out build/sizing/report.md
+	$(BIGRID) sizing --faults --lin --out build/sizing/report.md
 
 # size bigrid_tia again from the gm/ID tables: cells/bigrid_tia.toml, benches/bias.inc,
 # xschem/bigrid_tia.sch and the netlist cells/bigrid_tia.spice that xschem writes from it

@@ -65,6 +65,8 @@ def sizing(args):
         if args.faults:
             faults = report.fault_runs(params, os.path.join(args.work, "faults"), corners, args.jobs)
             text += "\n" + report.format_faults(results, faults)
+        if args.lin:
+            text += "\n" + report.format_lin(report.run_lin(params, args.work, corners, args.jobs))
     except (ValueError, ngspice.SimulationError) as error:
         print(f"error: {error}")
         return 1
@@ -89,6 +91,7 @@ def main(argv=None):
     z.add_argument("--work", default="build/sizing")
     z.add_argument("--out", default="build/sizing/report.md")
     z.add_argument("--faults", action="store_true", help="also predict the two spec faults")
+    z.add_argument("--lin", action="store_true", help="also run the linearity pulse train at I_B = 300 nA")
     z.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 

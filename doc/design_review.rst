@@ -2,10 +2,13 @@ Design review table
 ===================
 
 This table follows each finding of the plan's design review ("Design review of
-the plan", items D1 to D12) and of the second review of the plan (items R1 to
-R5) to the test or run that covers it. Where that test is not built yet, the
+the plan", items D1 to D12, and of its second round, items D15 to D17 so far)
+and of the second review of the plan (items R1 to R5) to the test or run that
+covers it. Where that test is not built yet, the
 row names the part of the work that will build it, and signoff/pending holds
-the open item. The figures in rows R1 to R3 come from the decks in
+the open item. The figures in rows D3, D6, D10, D12 and D15 to D17 come from
+``make sizing`` (``bigrid sizing --faults``) at commit COMMIT, on the sized
+schematic and not on an extracted layout. The figures in rows R1 to R3 come from the decks in
 benches/review at commit 3e39ad8, run with the commands that "Second review
 of the bigrid_tia plan, five cases" gives beside each deck.
 
@@ -47,9 +50,15 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - high
      - The fault keeps its written form. A second entry with the same patch
        must fail the rise time. Neither MP_0 nor kappa is retuned to catch it.
-     - Not built yet: the sizing report's fault prediction and both fault
-       entries (pending rows tia:fault:mp0_four_times_width_pm and
-       tia:fault:mp0_four_times_width_rise).
+     - ``bigrid sizing --faults`` (``make sizing``) runs the sized netlist with
+       MP_0 at four times its width at tt, ss and ff and prints the phase
+       margin and rise time beside the two-pole prediction. Neither row
+       fails: the phase margin rises and the rise time falls, because the
+       fast pole moves out while omega_c holds (tests/test_equations.py,
+       test_wider_mp0_at_fixed_load). Both entries are listed misses in
+       signoff/pending (tia:fault:mp0_four_times_width_pm and
+       tia:fault:mp0_four_times_width_rise), and the fault entries are not
+       planted yet.
    * - D4
      - Adding the I_D reference to I(VDD) counts MD1's current twice.
      - medium
@@ -71,8 +80,10 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - high
      - The sizing report prints the faulted ENC beside the clean one. A fault
        that the clean design does not fail is a listed miss.
-     - Not built yet: the sizing report and the fault entry (pending row
-       tia:fault:input_quarter_width).
+     - ``bigrid sizing --faults`` runs the netlist with M1 at W/4 at tt, ss
+       and ff. The ENC rises by 5 to 7 % and stays under 600 e, so the fault
+       is a listed miss (pending row tia:fault:input_quarter_width). The
+       fault entry is not planted yet.
    * - D7
      - A CI budget set on 8 cores overruns 60 minutes on 2.
      - high
@@ -99,7 +110,11 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - high
      - The shaper acts on the charge signal (weighting 1/(1 + s tau)^3 on
        OUTV, tau = 25 ns), and the other figure is printed for information.
-     - Not built yet: the ENC script and its closed-form tests (pending row
+     - bigrid/sizing/enc.py with tests/test_enc.py: the closed forms of
+       CR-RC^n against numerical integration, 4kT/R of a lone resistor and
+       its parallel ENC, and a white series noise, each within 2 % of the
+       closed form through ngspice (benches/enc). The sizing report prints
+       both figures. The noise bench is not built yet (pending row
        tia:bench:noise).
    * - D10
      - The bias mirrors' noise, with gain N through a 1:N mirror, dominates
@@ -108,8 +123,12 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - Both mirrors filter their gate with an RC whose pole is below 50 kHz,
        MB runs at low g_m/I, and the sizing report gives the ENC device by
        device.
-     - Not built yet: the per-device ENC table of the sizing study (pending
-       rows tia:spec:enc and tia:cell:bigrid_tia).
+     - The sizing report's ENC table, device by device at tt, ss and ff,
+       with MD1 and MB1 behind their gate filters (16 kHz), and
+       tests/test_report.py, which compares the ENC of M1 and of MP_f in
+       the split with closed forms from the gm/ID table and 2qI_f within
+       30 %. The ENC on the extracted netlist is issue work still open
+       (pending row tia:spec:enc).
    * - D11
      - Rows with samples were judged at tt only, so the binding rows never ran
        at ss and ff.
@@ -122,8 +141,14 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - high
      - The sizing uses kappa = g_msf/(g_msf + g_ms0 + g_o) and keeps g_o small
        with a long or cascoded I_D source.
-     - Not built yet: the sizing comparison of fitted poles (pending row
-       tia:cell:bigrid_tia).
+     - ``bigrid sizing`` predicts kappa, omega_d, omega_N, omega_c and xi
+       from the .op of the netlist with g_o = g_ds of MD2, the cascode's
+       output conductance and the filtered-gate term of D17, and compares
+       them with poles fitted to the .ac at 150, 300 and 450 kOhm. At
+       tt, ss and ff they agree within 10 %. g_o is ten times g_msf, so
+       V_0 - V_F has little authority, as the finding says, and the loop is
+       overdamped (phase margin above 80 deg). tests/test_report.py holds
+       the fit and the Tian probe against known loops.
    * - R1
      - At ss the ID pin was said to have no room left for a real sink, while
        the benches' ideal sink hides the loss. At ss and 27 °C this is wrong:
@@ -185,3 +210,34 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        bigrid:check:ring). tests/test_ring.py, which stands in for lvs on the
        two ring cells, requires one met1 frame carrying the supply label, but
        does not trace each contact.
+   * - D15
+     - MD2's channel noise reaches OUTV as M1's drain noise does, so near
+       threshold it adds some three quarters of M1's thermal noise power.
+     - high
+     - The budget names MD2 and the MB2 stack. MB2 runs as two series
+       nfet_01v8 of 0.5/20 um at low g_m/I_D (6.9 1/V), and MD2 at 14.2 1/V.
+     - The sizing report's ENC table: at tt M1 316 e, MP_f 264 e, MD2 219 e
+       and the MB2 stack 208 e of 512 e. The ENC on the extracted netlist
+       is not built yet (pending row tia:spec:enc).
+   * - D16
+     - The least phase margin sits at 450 kOhm, not 150 kOhm.
+     - high
+     - size() sets V_0 - V_F for its kappa at 450 kOhm, and the sizing report
+       prints the two-pole prediction and the Tian probe's phase margin at
+       150, 300 and 450 kOhm at each corner.
+     - ``bigrid sizing``. With g_o ten times g_msf the loop is overdamped
+       and the least margin moves to 150 kOhm (80.2 deg at ff); the three
+       points lie within 4 deg of each other at each corner. The loop bench
+       is not built yet (pending row tia:bench:loop).
+   * - D17
+     - Above its filter pole MD2's gate follows OUTV through C_gd/(C_gd + C_f),
+       a load at OUTV that the .op g_ds leaves out.
+     - high
+     - The term g_m C_gd/(C_gd + C_f) joins g_o in kappa and omega_N
+       (bigrid.sizing.equations.filtered_mirror_g, about 2.9 uS with
+       C_f = 10.1 pF).
+     - ``bigrid sizing``: the prediction against the poles fitted to the .ac
+       at 150 and 450 kOhm agrees within 10 % at tt, ss and ff;
+       tests/test_equations.py checks the term at one point by hand. The
+       comparison on the extracted netlist is not built yet (issue work of
+       the top level).

@@ -199,3 +199,33 @@ def test_report_flags_a_difference_over_20_percent_with_its_reason(tt):
     assert "| r_f_weak | 150k |" in text
     assert "(over 20 %)" in text and "MP_f leaves weak inversion" in text
     assert "| r_f | 300k |" in text and "ENC at 300 kOhm" in text
+
+
+# LINEARITY
+def test_inl_of_a_straight_line_is_zero():
+    charges = np.array(report.LIN_CHARGES)
+    assert report.inl(charges, 5e12 * charges + 1e-4) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_inl_by_hand():
+    # peaks 0, 1, 2, 4 at charges 0..3: line 1.3 q - 0.2, residuals 0.2, -0.1, -0.4, 0.3, full scale 4
+    assert report.inl([0, 1, 2, 3], [0, 1, 2, 4]) == pytest.approx(100 * 0.4 / 4)
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_inl_finds_the_outlier_at_either_end(where):
+    charges = np.arange(1.0, 10.0)
+    peaks = charges.copy()
+    peaks[where] += 0.5
+    assert report.inl(charges, peaks) > 3.0
+
+
+@pytest.mark.parametrize("charges, peaks", [([1, 2], [1, 2]), ([1, 2, 3], [1, 2]), ([1, 2, 3], [1, float("nan"), 3])])
+def test_inl_refuses_short_or_garbled_input(charges, peaks):
+    with pytest.raises(ValueError):
+        report.inl(charges, peaks)
+
+
+def test_lin_peaks_of_a_missing_file_fail(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        report.lin_peaks(str(tmp_path / "lin.dat"))

@@ -546,3 +546,104 @@ def format_faults(clean, faults):
                    f"{base['rise_ns']:.2f} | {wide['rise_ns']:.2f} | 30 | {'yes' if wide['rise_ns'] > LIMITS['rise_ns'] else 'no'} |")
     out.append("")
     return "\n".join(out)
+
+
+# LINEARITY AT THE SCHEMATIC LEVEL
+LIN_CHARGES = (0.5e-15, 1e-15, 2e-15, 3e-15, 4.5e-15, 6e-15, 8e-15, 10e-15, 12e-15)
+LIN_I_B = 300e-9
+LIN_SPACING = 400e-9       # s between pulses; OUTV settles in about 300 ns
+LIN_WIDTH = 1e-9
+
+
+def lin_deck(corner, netlist, bias, c_in, c_out):
+    """One transient with the nine charges as a pulse train drawn from IN, I_B fixed at 300 nA."""
+    points = ["0 0"]
+    for k, charge in enumerate(LIN_CHARGES):
+        start = 50e-9 + k * LIN_SPACING
+        current = charge / LIN_WIDTH
+        points += [f"{start:.4e} 0", f"{start + 0.1e-9:.4e} {current:.4e}",
+                   f"{start + LIN_WIDTH:.4e} {current:.4e}", f"{start + LIN_WIDTH + 0.1e-9:.4e} 0"]
+    stop = 50e-9 + len(LIN_CHARGES) * LIN_SPACING
+    lines = [
+        f"bigrid_tia linearity run, corner {corner}",
+        ngspice.lib_line(corner),
+        f".include {netlist}",
+        f".include {bias}",
+        f"vdd vdd 0 {tia.VDD}",
+        "vss vss 0 0",
+        "vcas vcas 0 {v_cas}",
+        "vf vf 0 {v_f}",
+        "v0 v0 0 {v_0}",
+        "iref id 0 {i_ref}",
+        f"iib vdd ib {LIN_I_B:g}",
+        "xdut vdd vss in fb outv outi vcas vf v0 ib id bigrid_tia",
+        "vfb in fb 0",
+        "vouti outi 0 0",
+        f"cin in 0 {c_in}",
+        f"cout outv 0 {c_out}",
+        "iin in 0 pwl(" + " ".join(points) + ")",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 0.1n {stop:.4e}",
+        "wrdata lin.dat v(outv)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def inl(charges, peaks):
+    """Largest residual from the least-squares line through (charge, peak), over the largest peak, in %."""
+    charges = np.asarray(charges, dtype=float)
+    peaks = np.asarray(peaks, dtype=float)
+    if len(charges) != len(peaks) or len(charges) < 3:
+        raise ValueError("the linearity fit needs three or more charges, each with its peak")
+    if not np.all(np.isfinite(peaks)):
+        raise ValueError("a peak is not a finite number")
+    slope, offset = np.polyfit(charges, peaks, 1)
+    residual = peaks - (slope * charges + offset)
+    full_scale = peaks[np.argmax(np.abs(charges))]
+    if full_scale == 0:
+        raise ValueError("the full-scale peak is zero")
+    return 100.0 * float(np.max(np.abs(residual)) / abs(full_scale))
+
+
+def lin_peaks(path):
+    columns = _columns(path)
+    time, outv = columns[0][1], columns[1][1]
+    peaks = []
+    for k in range(len(LIN_CHARGES)):
+        start = 50e-9 + k * LIN_SPACING
+        window = (time >= start - 5e-9) & (time < start + LIN_SPACING - 10e-9)
+        before = (time >= start - 20e-9) & (time < start - 1e-9)
+        if not window.any() or not before.any():
+            raise ngspice.SimulationError(f"{path}: no samples around pulse {k + 1}")
+        baseline = float(np.mean(outv[before]))
+        peaks.append(float(np.max(np.abs(outv[window] - baseline))))
+    return peaks
+
+
+def run_lin(design, work, corners=CORNERS, jobs=2, netlist=tia.NETLIST, bias=tia.BIAS):
+    c_in, c_out = design["inputs"]["c_in"], design["inputs"]["c_out"]
+
+    def one(corner):
+        folder = os.path.join(work, f"lin_{corner}")
+        ngspice.run(lin_deck(corner, os.path.abspath(netlist), os.path.abspath(bias), c_in, c_out), folder, "lin")
+        peaks = lin_peaks(os.path.join(folder, "lin.dat"))
+        return corner, {"peaks": peaks, "inl_pct": inl(LIN_CHARGES, peaks)}
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(one, corners))
+
+
+def format_lin(results):
+    out = ["## Linearity at I_B = 300 nA (schematic)", "",
+           "| corner | " + " | ".join(f"{q * 1e15:g} fC" for q in LIN_CHARGES) + " | INL |",
+           "|---|" + "---|" * (len(LIN_CHARGES) + 1)]
+    for corner, item in results.items():
+        out.append(f"| {corner} | " + " | ".join(f"{p * 1e3:.2f}" for p in item["peaks"]) + f" | {item['inl_pct']:.2f} % |")
+    out += ["", "Peaks of OUTV in mV, charges drawn from IN (the polarity that raises I_f), one pulse train.", ""]
+    return "\n".join(out)

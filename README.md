@@ -14,12 +14,18 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: sets up the venv, draws every cell with its views into build/, runs `signoff run signoff/prims.toml` and prints signoff/pending |
-| `make test` | what CI runs: draws every cell and netlist from source, runs pytest, runs `signoff run signoff/prims.toml` and prints signoff/pending |
+| `make` | the main job: sets up the venv, draws every cell with its views into build/, runs the sizing of bigrid_tia at tt, ss and ff (build/sizing/report.md), runs `signoff run signoff/prims.toml` and prints signoff/pending |
+| `make test` | what CI runs: draws every cell and netlist from source, runs pytest (the sizing tests among them), runs `signoff run signoff/prims.toml` and prints signoff/pending |
 
-`make views` copies the netlists and LEFs from build/ over the committed ones
-in cells/ and lef/, after a change to a generator. signoff's rebuilt group
-then holds the two equal.
+Other targets, each run as needed:
+
+| target | what it does |
+|---|---|
+| `make views` | copies the primitives' netlists and LEFs from build/ over the committed ones in cells/ and lef/, after a change to a generator; signoff's rebuilt group then holds the two equal |
+| `make sizing` | `bigrid sizing --faults`: the sized netlist of bigrid_tia at tt, ss and ff beside the two-pole equations, device regions, the ENC device by device and the two spec faults predicted |
+| `make tia` | sizes bigrid_tia again (`python3 -m bigrid.tia`): cells/bigrid_tia.toml, benches/bias.inc, xschem/bigrid_tia.sch and the netlist cells/bigrid_tia.spice that xschem writes from it |
+| `make tables` | the gm/ID tables in bigrid/sizing/tables from ngspice sweeps of the kit's models |
+| `make study` | the long noise study of doc/sizing.md (ENC against M1's W and L, I_D and C_IN), not run in CI |
 
 ## Tools the project needs
 
@@ -29,8 +35,13 @@ then holds the two equal.
   Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
   means that everything that failed stands in signoff/pending.
 - Python 3.11 with venv, and make. The venv takes laygo2 0.6.9, PyYAML and
-  matplotlib (laygo2 imports both), NumPy and klayout from PyPI.
-- The SKY130 kit under `$PDK_ROOT` (sky130A), which signoff reads.
+  matplotlib (laygo2 imports both; the noise study plots with it), NumPy and
+  klayout from PyPI.
+- ngspice (45 here) for the gm/ID tables, the sizing runs and the ENC
+  reference decks, one thread a run.
+- xschem, which netlists xschem/bigrid_tia.sch with the kit's xschemrc.
+- The SKY130 kit under `$PDK_ROOT` (sky130A): signoff reads it, ngspice loads
+  its combined model library and xschem its device symbols.
 
 ## Layout
 
@@ -66,6 +77,27 @@ that fails, bigrid's own classes in bigrid/grid.py, which have the same
 methods, take over. `BIGRID_BACKEND=klayout` forces them. The build log and
 each sidecar name the backend, and tests/test_backends.py requires that both
 backends draw the same GDS for every cell.
+
+## bigrid_tia at schematic level
+
+`bigrid.tia.size(c_in, i_d, i_f, kappa, c_out)` turns the input capacitance,
+the amplifier current, the feedback current of the nominal 300 kOhm and the
+target kappa at 450 kOhm into every device's W, L, fingers and units, the
+gate filters and the fixed bias, through the gm/ID tables and the equations of
+"A Transimpedance Amplifier Using a Novel Current Mode Feedback Loop"
+(sections 2 and 3). The design, its sizing run, the noise budget and the
+fault predictions are written up in doc/sizing.md.
+
+| pin | use |
+|---|---|
+| VDD, VSS | 1.2 V supply |
+| IN | sensor input |
+| FB | drain of MP_f, joined to IN by the level above and through a 0 V source in the benches |
+| OUTV | voltage output, for a load of at most C_OUT = 200 fF |
+| OUTI | current output, held at VSS by the benches |
+| VCAS, VF, V0 | bias voltages (benches/bias.inc) |
+| IB | I_B, sourced into MB1; sets R_f |
+| ID | I_D reference, sunk from MD1 (I_D / 8) |
 
 ## Open items
 
