@@ -347,7 +347,7 @@ def analyse(folder, values, design, c_in, c_out, targets=RF_TARGETS):
 
 
 def _by_device(split):
-    """Device ENC keyed by the schematic's names (M1 thermal and 1/f apart)."""
+    """Device ENC keyed by the schematic's names, every noise source of a device together."""
     out = {}
     for name, item in split.items():
         match = re.search(r"xdut\.x([a-z0-9]+)", name)

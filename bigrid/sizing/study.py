@@ -25,16 +25,19 @@ I_D_VALUES = (100e-6, 120e-6, 135e-6, 150e-6, 170e-6)
 C_IN_VALUES = (0.0, 2e-12, 4e-12, 6e-12, 8e-12, 10e-12)
 SLOPE_FLOOR = 2e-12       # F, the slope fit takes C_IN from here up
 PAPER_SLOPE = 30.0        # e rms/pF, the paper's measured slope
+PAPER_GM = 7e-3           # S, the paper's input transconductance at 400 uA
 CORNERS = ("tt", "ss", "ff")
 SPLIT_TOLERANCE = 0.01    # sources against their device's total noise power
 
 # DEVICE GROUPS
-# Every device of the split must land in exactly one row of the budget, M1 apart.
+# Every device of the split must have a row in the budget; M1 is split by source apart.
 SPLIT_GROUPS = (("M1", ("M1",)), ("MD2", ("MD2",)), ("MP_f", ("MPF",)), ("MB2 stack", ("MB2A", "MB2B")))
 BUDGET_GROUPS = (("M2", ("M2",)), ("MD2", ("MD2",)), ("MD1", ("MD1",)), ("MP_f", ("MPF",)),
                  ("MP_0", ("MP0",)), ("MB2 stack", ("MB2A", "MB2B")), ("MB1 stack", ("MB1A", "MB1B")),
                  ("gate filters", ("CFD", "CFB", "RFD", "RFB")))
 M1_ROWS = ("M1 thermal", "M1 1/f", "M1 other")
+SOURCE_DEVICES = ("M1", "MD2", "MPF", "MB2A", "MB2B")
+DISPLAY = {"MPF": "MP_f", "MP0": "MP_0"}  # netlist name to the plan's name
 BUDGET_ROWS = M1_ROWS + tuple(name for name, _ in BUDGET_GROUPS)
 
 
@@ -174,7 +177,7 @@ def summary(point):
             "gm_id_m1": op["regions"]["M1"]["gm_id"], "g_m1": op["parts"]["g_m1"],
             "cgg_m1": op_value(point, "M1", "cgg"), "id_m1": op_value(point, "M1", "id"),
             "id_md2": op_value(point, "MD2", "id"),
-            "unsaturated": [name for name, item in op["regions"].items()
+            "unsaturated": [DISPLAY.get(name, name) for name, item in op["regions"].items()
                             if name in report.SATURATED and item["margin"] <= 0],
         }
     except StudyError as error:
@@ -185,6 +188,7 @@ def summary(point):
 # RUNS
 def simulate(label, design, work, corner="tt", netlist=tia.NETLIST, bias=tia.BIAS):
     """One corner of one design; a failed run is kept with its reason."""
+    clear(os.path.join(work, corner))
     try:
         results = report.run_all(design, work, (corner,), jobs=1, netlist=netlist, bias=bias, full=False)
     except (ngspice.SimulationError, ValueError) as error:
@@ -192,6 +196,15 @@ def simulate(label, design, work, corner="tt", netlist=tia.NETLIST, bias=tia.BIA
     # run_corner writes each corner into WORK/<corner>
     return {"label": label, "result": results[corner], "folder": os.path.join(work, corner),
             "design": design, "corner": corner}
+
+
+def clear(folder):
+    """Remove the data of an earlier run, because the analysis reads noise.dat whenever it exists."""
+    if not os.path.isdir(folder):
+        return
+    for name in os.listdir(folder):
+        if name.endswith(".dat") or name.startswith("sizing."):
+            os.remove(os.path.join(folder, name))
 
 
 def failure_reason(message, folder):
@@ -215,6 +228,16 @@ def write_netlist(work, name, text):
     return path
 
 
+def widths(m1):
+    """The width sweep, with the committed width when its fingers are of the sweep's width."""
+    committed = [m1["W"]] if math.isclose(m1["W"] / m1["nf"], M1_FINGER_W) else []
+    return sorted({*M1_WIDTHS, *committed})
+
+
+def lengths(m1):
+    return sorted({*M1_LENGTHS, m1["L"]})
+
+
 def plan(design, work):
     """Every run of the study as (key, callable), the committed tt run first."""
     with open(tia.NETLIST) as handle:
@@ -226,7 +249,7 @@ def plan(design, work):
                                                                    os.path.join(work, "clean"), c)))
 
     # M1 WIDTH AND LENGTH
-    for width in M1_WIDTHS:
+    for width in widths(m1):
         fingers = round(width / M1_FINGER_W)
         if math.isclose(width, m1["W"]) and fingers == m1["nf"]:
             continue
@@ -234,7 +257,7 @@ def plan(design, work):
                              report.variant(text, "M1", w=width, nf=fingers))
         jobs.append((f"w_{width:g}", lambda p=path, w=width: simulate(
             f"M1 W = {w:g} um", design, os.path.join(work, "enc_m1", f"w{w:g}"), netlist=p)))
-    for length in M1_LENGTHS:
+    for length in lengths(m1):
         if math.isclose(length, m1["L"]):
             continue
         path = write_netlist(os.path.join(work, "enc_m1"), f"l{length:g}", report.variant(text, "M1", l=length))
@@ -301,12 +324,12 @@ def run(jobs, count=JOBS, log=print):
 # STUDIES
 def study_m1(points, m1):
     rows_w, rows_l = [], []
-    for width in M1_WIDTHS:
+    for width in widths(m1):
         fingers = round(width / M1_FINGER_W)
         same = math.isclose(width, m1["W"]) and fingers == m1["nf"]
         rows_w.append({"w": width, "nf": fingers, "l": m1["L"], "committed": same,
                        **summary(points["clean_tt" if same else f"w_{width:g}"])})
-    for length in M1_LENGTHS:
+    for length in lengths(m1):
         same = math.isclose(length, m1["L"])
         rows_l.append({"w": m1["W"], "nf": int(m1["nf"]), "l": length, "committed": same,
                        **summary(points["clean_tt" if same else f"l_{length:g}"])})
@@ -329,8 +352,10 @@ def study_id(points):
 def study_cin(points):
     rows = [{"c_in": c_in, **summary(points[f"c_{c_in * 1e12:g}"])} for c_in in C_IN_VALUES]
     good = [row for row in rows if "failed" not in row]
-    slope, intercept = noise_slope([row["c_in"] for row in good], [row["enc"] for row in good])
-    return rows, slope, intercept
+    c_in = [row["c_in"] for row in good]
+    slope, intercept = noise_slope(c_in, [row["enc"] for row in good])
+    slopes = {name: noise_slope(c_in, [row["split"][name] for row in good])[0] for name, _ in SPLIT_GROUPS}
+    return rows, slope, intercept, slopes
 
 
 def budget(point):
@@ -405,6 +430,8 @@ def plot_m1(rows_w, rows_l, path):
         axes.set_xlabel(label)
         axes.grid(True, alpha=0.3)
     left.set_xscale("log")
+    left.set_xticks([row["w"] for row in rows_w], [f"{row['w']:g}" for row in rows_w], fontsize=8, rotation=45)
+    left.minorticks_off()
     left.set_ylabel("ENC (e rms), R_f 300 kOhm, tt")
     right.legend(loc="best", fontsize=8)
     _save(figure, pyplot, path)
@@ -422,7 +449,8 @@ def plot_id(rows, path):
     supply = axes.twinx()
     supply.plot([row["i_d"] * 1e6 for row in good], [row["idd"] * 1e6 for row in good], "s--", color="C2",
                 label="I(VDD)")
-    supply.axhline(tia.I_D_SUPPLY_MAX * 1e6, color="C2", linestyle=":", linewidth=1)
+    supply.axhline(tia.I_D_SUPPLY_MAX * 1e6, color="C2", linestyle=":", linewidth=1, label="supply limit")
+    supply.set_ylim(0, 1.1 * tia.I_D_SUPPLY_MAX * 1e6)
     supply.set_ylabel("I(VDD) (uA)")
     lines = axes.get_legend_handles_labels()
     more = supply.get_legend_handles_labels()
@@ -479,7 +507,7 @@ def _state(row):
 
 def _worst(row):
     name, margin = row["worst"]
-    return f"{name} {three(margin * 1e3)} mV"
+    return f"{DISPLAY.get(name, name)} {three(margin * 1e3)} mV"
 
 
 def table_m1(rows, first):
@@ -560,8 +588,19 @@ def commit_line(root=tia.ROOT):
     return f"Run: {COMMAND} at commit {head}" + (", with uncommitted changes in the tree" if dirty else "")
 
 
-def document(run_line, m1, rows_w, rows_l, rows_id, rows_cin, slope, intercept, budgets, faults, cross, seconds):
+def table_sources(sources):
+    out = ["| device at tt | thermal (e) | 1/f (e) | other (e) |", "|---|---|---|---|"]
+    for device, split in sources.items():
+        out.append(f"| {DISPLAY.get(device, device)} | {three(split['thermal'])} | {three(split['1/f'])} | "
+                   f"{three(split['other'])} |")
+    return out
+
+
+def document(run_line, m1, rows_w, rows_l, rows_id, cin, budgets, sources, faults, cross, seconds):
+    rows_cin, slope, intercept, slopes = cin
     tt = budgets["tt"]
+    clean_tt = next(row for row in rows_w + rows_l if row["committed"])
+    scaled = slopes["M1"] * math.sqrt(clean_tt["g_m1"] / PAPER_GM)
     lines = [
         f"<!-- Generated by `{COMMAND}` (bigrid.sizing.study); edit the study, not this file. -->",
         "",
@@ -582,7 +621,8 @@ def document(run_line, m1, rows_w, rows_l, rows_id, rows_cin, slope, intercept, 
         f"sweep keeps W = {three(m1['W'])} um in {int(m1['nf'])} fingers.",
         "",
     ]
-    lines += table_m1(rows_w, "W (um)") + [""] + table_m1(rows_l, "L (um)") + ["", "![ENC against M1's size](sizing_enc_m1.png)", ""]
+    lines += table_m1(rows_w, "W (um)") + [""] + table_m1(rows_l, "L (um)")
+    lines += ["", "![ENC against M1's size](sizing_enc_m1.png)", ""]
     lines += [
         "## Drain current",
         "",
@@ -598,6 +638,14 @@ def document(run_line, m1, rows_w, rows_l, rows_id, rows_cin, slope, intercept, 
         f"{three(slope)} e/pF and {three(intercept)} e at C_IN = 0, against the {three(PAPER_SLOPE)} e/pF "
         "that the paper measured (section 4, 400 uA in T1, 7 mS, 45 ns rise time).",
         "",
+        "The same fit on each device's share gives "
+        + ", ".join(f"{name} {three(value)} e/pF" for name, value in slopes.items())
+        + f". M1 alone runs at g_m1 = {three(clean_tt['g_m1'] * 1e3)} mS, and its white series noise scaled as "
+        f"1/sqrt(g_m) to the paper's {three(PAPER_GM * 1e3)} mS would give {three(scaled)} e/pF. MD2 adds a "
+        f"series slope of its own ({three(slopes['MD2'])} e/pF), because its channel noise enters OUTV as M1's "
+        "does (review item D15). The paper took its slope at R_f = 580 kOhm with a 45 ns rise time and "
+        "does not give its shaper's time constant, so the comparison is approximate.",
+        "",
     ]
     lines += table_cin(rows_cin) + ["", "![ENC against C_IN](sizing_enc_cin.png)", ""]
     lines += [
@@ -608,8 +656,9 @@ def document(run_line, m1, rows_w, rows_l, rows_id, rows_cin, slope, intercept, 
         "",
     ]
     lines += table_budget(budgets) + [""]
+    lines += ["The largest devices split by source at tt:", ""] + table_sources(sources) + [""]
     lines += ["| corner | least saturation margin |", "|---|---|"]
-    lines += [f"| {corner} | {item['worst'][0]} {three(item['worst'][1] * 1e3)} mV |" for corner, item in budgets.items()]
+    lines += [f"| {corner} | {_worst(item)} |" for corner, item in budgets.items()]
     lines += ["", "![ENC budget by device](sizing_budget.png)", ""]
     lines += [
         "## Input device at a quarter of its width",
@@ -644,8 +693,9 @@ def main(argv=None):
         points = run(jobs)
         rows_w, rows_l = study_m1(points, m1)
         rows_id = study_id(points)
-        rows_cin, slope, intercept = study_cin(points)
+        rows_cin, slope, intercept, slopes = study_cin(points)
         budgets = {corner: budget(points[f"clean_{corner}"]) for corner in CORNERS}
+        sources = {device: source_split(points["clean_tt"]["folder"], design, device) for device in SOURCE_DEVICES}
         faults, cross = study_fault(points)
     except (StudyError, ValueError, ngspice.SimulationError) as error:
         print(f"study: {error}", file=sys.stderr)
@@ -657,8 +707,8 @@ def main(argv=None):
     plot_cin(rows_cin, slope, intercept, os.path.join(arguments.out, "sizing_enc_cin.png"))
     plot_budget(budgets, os.path.join(arguments.out, "sizing_budget.png"))
     seconds = time.monotonic() - started
-    text = document(run_line, m1, rows_w, rows_l, rows_id, rows_cin, slope, intercept, budgets, faults, cross,
-                    seconds)
+    text = document(run_line, m1, rows_w, rows_l, rows_id, (rows_cin, slope, intercept, slopes), budgets, sources,
+                    faults, cross, seconds)
     with open(os.path.join(arguments.out, "sizing_study.md"), "w") as handle:
         handle.write(text)
     print(text)
