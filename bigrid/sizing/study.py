@@ -578,14 +578,14 @@ def table_fault(rows):
     return out
 
 
-def commit_line(root=tia.ROOT):
+def commit_line(root=tia.ROOT, command=COMMAND):
     try:
         head = subprocess.run(["git", "-C", root, "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True, check=True).stdout.strip()
         dirty = subprocess.run(["git", "-C", root, "diff", "--quiet", "HEAD", "--"]).returncode != 0
     except (OSError, subprocess.CalledProcessError) as error:
         raise StudyError(f"git cannot name the commit of {root}: {error}") from None
-    return f"Run: {COMMAND} at commit {head}" + (", with uncommitted changes in the tree" if dirty else "")
+    return f"Run: {command} at commit {head}" + (", with uncommitted changes in the tree" if dirty else "")
 
 
 def table_sources(sources):
