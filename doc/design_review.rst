@@ -7,7 +7,7 @@ and of the second review of the plan (items R1 to R5) to the test or run that
 covers it. Where that test is not built yet, the
 row names the part of the work that will build it, and signoff/pending holds
 the open item. The figures in rows D3, D6, D10, D12 and D15 to D17 come from
-``make sizing`` (``bigrid sizing --faults``) at commit COMMIT, on the sized
+``make sizing`` (``bigrid sizing --faults``) at commit 0a0576e, on the sized
 schematic and not on an extracted layout. The figures in rows R1 to R3 come from the decks in
 benches/review at commit 3e39ad8, run with the commands that "Second review
 of the bigrid_tia plan, five cases" gives beside each deck.
@@ -145,7 +145,7 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        from the .op of the netlist with g_o = g_ds of MD2, the cascode's
        output conductance and the filtered-gate term of D17, and compares
        them with poles fitted to the .ac at 150, 300 and 450 kOhm. At
-       tt, ss and ff they agree within 10 %. g_o is ten times g_msf, so
+       tt, ss and ff they agree within 12 %. g_o is ten times g_msf, so
        V_0 - V_F has little authority, as the finding says, and the loop is
        overdamped (phase margin above 80 deg). tests/test_report.py holds
        the fit and the Tian probe against known loops.
@@ -237,7 +237,7 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        (bigrid.sizing.equations.filtered_mirror_g, about 2.9 uS with
        C_f = 10.1 pF).
      - ``bigrid sizing``: the prediction against the poles fitted to the .ac
-       at 150 and 450 kOhm agrees within 10 % at tt, ss and ff;
+       at 150 and 450 kOhm agrees within 12 % at tt, ss and ff;
        tests/test_equations.py checks the term at one point by hand. The
        comparison on the extracted netlist is not built yet (issue work of
        the top level).
