@@ -35,12 +35,11 @@ def instance(name, model):
     return f"m.xdut.x{name.lower()}.m{kit_name(model)}"
 
 
-# DECK
-def deck(corner, netlist, bias, design, c_in, c_out, full=True):
-    """One corner: an I_B search, loop and closed-loop runs at each R_f, and .noise and .tran at 300 kOhm."""
-    devices = {name: d for name, d in design["devices"].items() if "fingers" in d}
-    lines = [
-        f"bigrid_tia sizing run, corner {corner}",
+# BENCH
+def bench(title, corner, netlist, bias, c_in, c_out, i_b, probe, source):
+    """The bench around bigrid_tia: supply, fixed bias, I_B, FB joined to IN, C_IN, C_OUT, OUTI at VSS."""
+    return [
+        f"bigrid_tia {title}, corner {corner}",
         ngspice.lib_line(corner),
         f".include {netlist}",
         f".include {bias}",
@@ -50,18 +49,27 @@ def deck(corner, netlist, bias, design, c_in, c_out, full=True):
         "vf vf 0 {v_f}",
         "v0 v0 0 {v_0}",
         "iref id 0 {i_ref}",
-        "iib vdd ib {i_b_seed}",
+        f"iib vdd ib {i_b}",
         "xdut vdd vss in fb outv outi vcas vf v0 ib id bigrid_tia",
-        "vprobe in fb dc 0 ac 0",
-        "iprobe 0 in dc 0 ac 0",
+    ] + probe + [
         "vouti outi 0 0",
         f"cin in 0 {c_in}",
         f"cout outv 0 {c_out}",
-        f"iin in 0 dc 0 ac 1 pulse(0 {PULSE_CHARGE / 1e-9:g} 10n 0.1n 0.1n 1n 1)",
+        source,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+    ]
+
+
+# DECK
+def deck(corner, netlist, bias, design, c_in, c_out, full=True):
+    """One corner: an I_B search, loop and closed-loop runs at each R_f, and .noise and .tran at 300 kOhm."""
+    devices = {name: d for name, d in design["devices"].items() if "fingers" in d}
+    lines = bench("sizing run", corner, netlist, bias, c_in, c_out, "{i_b_seed}",
+                  ["vprobe in fb dc 0 ac 0", "iprobe 0 in dc 0 ac 0"],
+                  f"iin in 0 dc 0 ac 1 pulse(0 {PULSE_CHARGE / 1e-9:g} 10n 0.1n 0.1n 1n 1)") + [
         "setplot const",
         "let ib_now = @iib[dc]",
     ]
@@ -207,7 +215,7 @@ def two_pole_from_op(values, tag, design, c_in, c_out):
     g_msf = op["MPF"]["gm"] + op["MPF"]["gds"]        # bulk tied to source
     g_ms0 = op["MP0"]["gm"] + op["MP0"]["gds"]
     cascode = op["M2"]["gds"] * op["M1"]["gds"] / (op["M2"]["gm"] + op["M2"]["gmbs"] + op["M2"]["gds"])
-    c_gd2 = op["MD2"]["cgdo"] + abs(op["MD2"]["cgg"]) * 0.0
+    c_gd2 = op["MD2"]["cgdo"]
     filtered = equations.filtered_mirror_g(op["MD2"]["gm"], op["MD2"]["cgdo"], design["filters"]["c_f"])
     g_o = op["MD2"]["gds"] + cascode + filtered
     c_t = c_in + op["M1"]["cgg"] + op["M1"]["cgso"] + op["M1"]["cgdo"] + op["MB2A"]["capbd"] + op["MPF"]["capbd"]
@@ -564,28 +572,8 @@ def lin_deck(corner, netlist, bias, c_in, c_out):
         points += [f"{start:.4e} 0", f"{start + 0.1e-9:.4e} {current:.4e}",
                    f"{start + LIN_WIDTH:.4e} {current:.4e}", f"{start + LIN_WIDTH + 0.1e-9:.4e} 0"]
     stop = 50e-9 + len(LIN_CHARGES) * LIN_SPACING
-    lines = [
-        f"bigrid_tia linearity run, corner {corner}",
-        ngspice.lib_line(corner),
-        f".include {netlist}",
-        f".include {bias}",
-        f"vdd vdd 0 {tia.VDD}",
-        "vss vss 0 0",
-        "vcas vcas 0 {v_cas}",
-        "vf vf 0 {v_f}",
-        "v0 v0 0 {v_0}",
-        "iref id 0 {i_ref}",
-        f"iib vdd ib {LIN_I_B:g}",
-        "xdut vdd vss in fb outv outi vcas vf v0 ib id bigrid_tia",
-        "vfb in fb 0",
-        "vouti outi 0 0",
-        f"cin in 0 {c_in}",
-        f"cout outv 0 {c_out}",
-        "iin in 0 pwl(" + " ".join(points) + ")",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+    lines = bench("linearity run", corner, netlist, bias, c_in, c_out, f"{LIN_I_B:g}", ["vfb in fb 0"],
+                  "iin in 0 pwl(" + " ".join(points) + ")") + [
         f"tran 0.1n {stop:.4e}",
         "wrdata lin.dat v(outv)",
         ".endc",
