@@ -98,12 +98,12 @@ def size(c_in=5e-12, i_d=150e-6, i_f=200e-9, kappa=0.05, c_out=200e-15, corner=C
     point_f = gmid.at_id_w(mp, i_f / MP["finger_w"])
     v_f = V_OUTV - point_f["vgs"]
     g_msf = (point_f["gm"] + point_f["gds"]) * MP["finger_w"] / gmid.WIDTH
-    slope = 1.0 / (point_f["gm_id"] * equations.thermal_voltage())
+    slope = 1.0 / (point_f["gm_id"] * equations.thermal_voltage())    # n in eq. 4, taken where MP_f runs
 
     # M1
     m1 = gmid.load(M1["model"], corner, M1["l"])
     point_1 = gmid.at_gm_id(m1, M1["gm_id"])
-    i_m1 = i_d - i_f * (1 + MP0_UNITS)
+    i_m1 = i_d - i_f * (1 + MP0_UNITS)      # I_0 taken as MP0_UNITS times I_f
     m1_fingers = _fingers(i_m1 / point_1["id_w"], M1["finger_w"])
     g_m1 = point_1["gm_id"] * i_m1
     c_gg1 = point_1["cgg"] / gmid.WIDTH * M1["finger_w"] * m1_fingers
@@ -125,6 +125,8 @@ def size(c_in=5e-12, i_d=150e-6, i_f=200e-9, kappa=0.05, c_out=200e-15, corner=C
     g_m_md2 = point_d["gm"] * scale_d
 
     # FILTERS
+    # Both capacitors take the area capacitance of the inverted PMOS one; the NMOS one sits at a
+    # similar gate overdrive, and the pole keeps a factor of three below its limit.
     r_length = poly_length(R_FILTER)
     cap = gmid.load(MOSCAP["p"], corner, 1.0)
     area_cap = gmid.at_vgs(cap, VDD - V_ID)["cgg"] / (gmid.WIDTH * 1.0)
@@ -135,7 +137,7 @@ def size(c_in=5e-12, i_d=150e-6, i_f=200e-9, kappa=0.05, c_out=200e-15, corner=C
         raise SizingError(f"the gate filters' pole {pole / 1e3:.1f} kHz lies above {FILTER_POLE_MAX / 1e3:.0f} kHz")
 
     # MB1 AND MB2
-    mb = gmid.load(MB["model"], corner, 20.2)
+    mb = gmid.load(MB["model"], corner, 20.2)     # the table's longest L, next to the drawn 20 um
     point_b = gmid.at_id_w(mb, i_f / MB["finger_w"])
 
     # KAPPA AT THE LEAST DAMPED R_f
