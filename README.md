@@ -110,19 +110,20 @@ The design review table is doc/design_review.rst.
 
 ## Measured times
 
-Commit 6e7fe1c, a clean clone with an empty HOME and a copy of the shared
-folder beside it, `bash .ci/run` on the 8-core development machine and under
-`taskset -c 0,1`. The group times are those that `signoff run
-signoff/prims.toml` printed inside that run, and the whole signoff run was
-timed once more in the same clone.
+Commit 9699f8e, a clean clone with an empty HOME and a copy of the shared
+folder beside it, `bash .ci/run` on the 8-core development machine and,
+in a second clean clone, under `taskset -c 0,1`. The pytest and group times
+are those printed inside each run. The sizing run was timed once more in the
+2-core clone.
 
 | what | 8 cores | 2 cores |
 |---|---|---|
-| .ci/run, whole | 26.3 s | 27.1 s |
-| make test (venv, build, pytest, signoff) | 24 s | 24 s |
-| pytest | 1.5 s | 1.2 s |
-| signoff run, whole (run again in the same clone) | 5.1 s | 5.5 s |
-| drc | 4 s | 5 s |
-| lvs | 1 s | 5 s |
-| pex | 1 s | 5 s |
-| lock, lef, rebuilt, spec | under 1 s each | under 1 s each |
+| .ci/run, whole | 66 s | 61 s |
+| make test (venv, build, pytest, signoff) | 63 s | 58 s |
+| pytest (the sizing tests run ngspice about 30 times) | 27 s | 25 s |
+| signoff drc | 5 s | 8 s |
+| signoff lvs | 1 s | 6 s |
+| signoff pex | 2 s | 6 s |
+| signoff lock, lef, rebuilt, spec | under 1 s each | under 1 s each |
+| `bigrid sizing --faults --lin` (not in CI) | | 54 s |
+| `make study` (not in CI) | 107 s at commit ec6abac, two ngspice processes | |
