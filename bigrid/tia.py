@@ -4,6 +4,7 @@ import math
 import os
 
 from bigrid.sizing import equations, gmid
+from bigrid.tech import sky130 as tech
 from bigrid.views import xschem
 
 CELL = "bigrid_tia"
@@ -26,7 +27,7 @@ MD = {"model": "pfet_01v8", "l": 0.5, "finger_w": 5.0, "fingers": 5}
 MP = {"model": "pfet_01v8_lvt", "l": 0.35, "finger_w": 1.0}
 MB = {"model": "nfet_01v8", "l": 20.0, "finger_w": 0.5, "series": 2}
 MOSCAP = {"p": "pfet_01v8_lvt", "n": "nfet_01v8_lvt", "l": 4.0, "finger_w": 5.0}
-RESISTOR = {"model": "res_xhigh_po_0p35", "width": 0.35, "sheet": 2000.0}
+RESISTOR = {"model": "res_xhigh_po_0p35", "width": 0.35}
 
 V_X = 0.30            # cascode node, above V_DSsat of M1 at every corner
 V_OUTV = 0.83         # OUTV at I_f at tt: MD2 keeps 0.37 V, MP_f 0.26 V, and MP_f stays saturated at ff
@@ -55,20 +56,18 @@ def _fingers(total_w, finger_w):
     return max(1, math.ceil(total_w / finger_w - 1e-9))
 
 
-def poly_resistance(length, width=RESISTOR["width"], sheet=RESISTOR["sheet"]):
-    """The kit's xhigh_po resistance: body from its model's length and width offsets, plus two heads."""
-    body_width = width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
-    return sheet * (length - 0.0592) / body_width + 2 * 188.2 / (body_width + 1.41)
+def poly_resistance(length, width=RESISTOR["width"]):
+    return tech.xhigh_po_resistance(length, width)
 
 
-def poly_length(resistance, width=RESISTOR["width"], sheet=RESISTOR["sheet"]):
+def poly_length(resistance, width=RESISTOR["width"]):
     """Length (um, on the 5 nm grid) of the xhigh_po resistor nearest RESISTANCE."""
     low, high = 0.5, 1e5
-    if poly_resistance(low, width, sheet) > resistance:
+    if poly_resistance(low, width) > resistance:
         raise SizingError(f"{resistance:g} ohm is below the least xhigh_po resistor of {low} um")
     for _ in range(80):
         middle = 0.5 * (low + high)
-        if poly_resistance(middle, width, sheet) < resistance:
+        if poly_resistance(middle, width) < resistance:
             low = middle
         else:
             high = middle
@@ -198,17 +197,15 @@ def _mos(model, l, finger_w, fingers, units, d, g, s, b):
             "d": d, "g": g, "s": s, "b": b}
 
 
-KIT_LEAST = {"nfet_01v8": (0.42, 0.15), "nfet_01v8_lvt": (0.42, 0.15), "pfet_01v8": (0.42, 0.15),
-             "pfet_01v8_lvt": (0.42, 0.35), "nfet_03v3_nvt": (0.42, 0.5)}
-
-
 def _check_kit_size(name, device):
-    if device["model"] not in KIT_LEAST:
+    """A MOSFET's finger width and L against the kit's least sizes in the technology module."""
+    try:
+        kit = tech.device(device["model"])
+    except ValueError:
         return
-    least_w, least_l = KIT_LEAST[device["model"]]
-    if device["finger_w"] < least_w - 1e-9 or device["l"] < least_l - 1e-9:
+    if device["finger_w"] < kit.w_min_um - 1e-9 or device["l"] < kit.l_min_um - 1e-9:
         raise SizingError(f"{name}: {device['model']} W = {device['finger_w']} um, L = {device['l']} um "
-                          f"lies below the kit's least W = {least_w} um, L = {least_l} um")
+                          f"lies below the kit's least W = {kit.w_min_um} um, L = {kit.l_min_um} um")
 
 
 REQUIRED = ("inputs", "bias", "filters", "estimates", "predictions", "devices")

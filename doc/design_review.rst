@@ -238,6 +238,7 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        C_f = 10.1 pF).
      - ``bigrid sizing``: the prediction against the poles fitted to the .ac
        at 150 and 450 kOhm agrees within 12 % at tt, ss and ff;
-       tests/test_equations.py checks the term at one point by hand. The
+       tests/test_equations.py checks the term against a worked value
+       (2 mS, 35 fF and 10 pF give 6.98 uS). The
        comparison on the extracted netlist is not built yet (issue work of
        the top level).

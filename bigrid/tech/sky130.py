@@ -113,6 +113,14 @@ class Device:
     ring_margin: int = 300 # nm between device layers and the ring
 
     @property
+    def w_min_um(self):
+        return self.w_min / 1000
+
+    @property
+    def l_min_um(self):
+        return self.l_min / 1000
+
+    @property
     def implant(self):
         return "nsdm" if self.polarity == "n" else "psdm"
 
@@ -146,6 +154,19 @@ def device(name):
 
 def snap_up(value, grid=GRID_NM):
     return -(-value // grid) * grid
+
+
+# KIT RESISTOR
+# The kit's xhigh_po model: sheet resistance over the body width, the drawn length less a fixed
+# offset, and two head resistances (um and ohm, as the model file gives them).
+XHIGH_PO_SHEET = 2000.0
+XHIGH_PO = {"dl": 0.0592, "dw": 0.056, "dw_slope": 0.0672, "w_ref": 0.69, "head": 188.2, "head_w": 1.41}
+
+
+def xhigh_po_resistance(length_um, width_um=0.35):
+    body_width = width_um - XHIGH_PO["dw"] - XHIGH_PO["dw_slope"] * max(XHIGH_PO["w_ref"] - width_um, 0.0)
+    return (XHIGH_PO_SHEET * (length_um - XHIGH_PO["dl"]) / body_width
+            + 2 * XHIGH_PO["head"] / (body_width + XHIGH_PO["head_w"]))
 
 
 # GRIDS
