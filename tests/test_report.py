@@ -99,7 +99,7 @@ def test_tian_probe_on_a_known_loop(tmp_path):
     ("frequency a b\n1 2 3\n2 4\n", "fields"),
     ("frequency a b\n1 2 3\n2 x 5\n3 1 1\n", "not a number"),
     ("frequency a b\n2 2 3\n1 4 5\n3 1 1\n", "does not rise"),
-    ("frequency a b\n", "too few rows"),
+    ("frequency a b\n", "no data rows"),
 ])
 def test_bad_data_file_fails(tmp_path, text, message):
     path = tmp_path / "bad.dat"

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from bigrid.sizing import ngspice
 from bigrid.sizing.ngspice import SimulationError
 
 ELECTRON = 1.602176634e-19  # C
@@ -241,41 +242,9 @@ class Run:
     paths: tuple = ()
 
 
-def _read_wrdata(path):
-    """Every column of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [(number, line.split()) for number, line in enumerate(handle, start=1) if line.strip()]
-    except FileNotFoundError:
-        raise SimulationError(f"{path}: no such data file") from None
-    if not lines:
-        raise SimulationError(f"{path}: empty data file")
-    _, header = lines[0]
-    header = [PLOT_PREFIX.sub("", name) for name in header]
-    if len(lines) < 2:
-        raise SimulationError(f"{path}: no data rows")
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise SimulationError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
-        try:
-            row = [float(value) for value in fields]
-        except ValueError:
-            bad = next(value for value in fields if not _is_number(value))
-            raise SimulationError(f"{path}:{number}: {bad!r} is not a number") from None
-        if not all(math.isfinite(value) for value in row):
-            raise SimulationError(f"{path}:{number}: a value is not finite")
-        rows.append(row)
-    data = np.array(rows)
-    return [(name, data[:, index]) for index, name in enumerate(header)]
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
+def read_columns(path):
+    """Every column of a wrdata file, with ngspice's plot prefixes taken off the names."""
+    return [(PLOT_PREFIX.sub("", name), values) for name, values in ngspice.read_wrdata(path)]
 
 
 def _files(source):
@@ -328,7 +297,7 @@ def read_run(source, output=None):
     columns = {}
     grids = []
     for path in paths:
-        for name, values in _read_wrdata(path):
+        for name, values in read_columns(path):
             if name == "frequency":
                 grids.append((path, values))
                 continue

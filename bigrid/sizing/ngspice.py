@@ -5,6 +5,8 @@ import os
 import re
 import subprocess
 
+import numpy as np
+
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^[ \t]*(Error|ERROR)\b|could not find a valid modelname|singular matrix|"
@@ -77,33 +79,40 @@ def values(log, names=None):
     return found
 
 
-def read_table(path, columns):
-    """Columns of an ngspice wrdata file (with 'set wr_vecnames'), every line parsed."""
+def read_wrdata(path):
+    """Every column of a wrdata file (with wr_singlescale and wr_vecnames) as (name, array), every line parsed."""
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            lines = [(number, line.split()) for number, line in enumerate(handle, start=1) if line.strip()]
     except FileNotFoundError:
         raise SimulationError(f"{path}: no such data file") from None
     if not lines:
         raise SimulationError(f"{path}: empty data file")
-    header = lines[0]
-    index = {}
-    for column in columns:
-        if column not in header:
-            raise SimulationError(f"{path}: no column {column!r} (has {' '.join(header)})")
-        index[column] = header.index(column)
-    table = {column: [] for column in columns}
-    for number, fields in enumerate(lines[1:], start=2):
+    _, header = lines[0]
+    if len(lines) < 2:
+        raise SimulationError(f"{path}: no data rows")
+    rows = []
+    for number, fields in lines[1:]:
         if len(fields) != len(header):
             raise SimulationError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
-        for column, where in index.items():
+        row = []
+        for field in fields:
             try:
-                value = float(fields[where])
+                value = float(field)
             except ValueError:
-                raise SimulationError(f"{path}:{number}: {fields[where]!r} is not a number") from None
+                raise SimulationError(f"{path}:{number}: {field!r} is not a number") from None
             if not math.isfinite(value):
-                raise SimulationError(f"{path}:{number}: {column} = {value}")
-            table[column].append(value)
-    if len(table[columns[0]]) == 0:
-        raise SimulationError(f"{path}: no data rows")
-    return table
+                raise SimulationError(f"{path}:{number}: a value is not finite ({field})")
+            row.append(value)
+        rows.append(row)
+    data = np.array(rows)
+    return [(name, data[:, index]) for index, name in enumerate(header)]
+
+
+def read_table(path, columns):
+    """The named columns of a wrdata file, as lists."""
+    found = dict(read_wrdata(path))
+    missing = [column for column in columns if column not in found]
+    if missing:
+        raise SimulationError(f"{path}: no column {missing[0]!r} (has {' '.join(found)})")
+    return {column: list(found[column]) for column in columns}

@@ -236,26 +236,13 @@ def read_complex(path):
 
 
 def _columns(path):
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except FileNotFoundError:
-        raise ngspice.SimulationError(f"{path}: no such data file") from None
-    if len(rows) < 3:
+    """Every column of a swept wrdata file; the first, the sweep, must rise."""
+    columns = ngspice.read_wrdata(path)
+    if len(columns[0][1]) < 2:
         raise ngspice.SimulationError(f"{path}: too few rows")
-    header = rows[0]
-    data = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(header):
-            raise ngspice.SimulationError(f"{path}:{number}: {len(row)} fields, {len(header)} expected")
-        try:
-            data.append([float(field) for field in row])
-        except ValueError:
-            raise ngspice.SimulationError(f"{path}:{number}: a field is not a number") from None
-    array = np.array(data)
-    if np.any(np.diff(array[:, 0]) <= 0):
+    if np.any(np.diff(columns[0][1]) <= 0):
         raise ngspice.SimulationError(f"{path}: the frequency does not rise")
-    return [(name, array[:, i]) for i, name in enumerate(header)]
+    return columns
 
 
 def fit_poles(freq, transfer, top_fraction=0.1):

@@ -128,7 +128,7 @@ def source_split(folder, design, device="M1"):
     """
     noise_path = os.path.join(folder, "noise.dat")
     run = enc.read_run([noise_path, os.path.join(folder, "ac_300k.dat")], output="outv")
-    columns = dict(enc._read_wrdata(noise_path))
+    columns = dict(enc.read_columns(noise_path))
     total_name = "onoise." + report.instance(device, design["devices"][device]["model"])
     if total_name not in columns:
         raise StudyError(f"{noise_path}: no column {total_name}")
