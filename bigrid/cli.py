@@ -65,9 +65,12 @@ def sizing(args):
         params = tia.read_params()
         results = report.run_all(params, args.work, corners, args.jobs)
         text = report.format_report(results)
+        failed = report.failures(results)
         if args.faults:
             faults = report.fault_runs(params, os.path.join(args.work, "faults"), corners, args.jobs)
             text += "\n" + report.format_faults(results, faults)
+            for name, fault in faults.items():
+                failed += [f"{name}, {item}" for item in report.failures(fault)]
         if args.lin:
             text += "\n" + report.format_lin(report.run_lin(params, args.work, corners, args.jobs))
         command = "bigrid sizing " + " ".join(sys.argv[2:]) if sys.argv[1:2] == ["sizing"] else "bigrid sizing"
@@ -80,6 +83,11 @@ def sizing(args):
     with open(args.out, "w") as handle:
         handle.write(text + "\n")
     print(text)
+    if failed:
+        # a search that ends off its R_f prints no figure, and the run fails rather than report at the wrong R_f
+        for item in failed:
+            print(f"error: {item}")
+        return 1
     return 0
 
 

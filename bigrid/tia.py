@@ -199,10 +199,12 @@ def _mos(model, l, finger_w, fingers, units, d, g, s, b):
 
 def _check_kit_size(name, device):
     """A MOSFET's finger width and L against the kit's least sizes in the technology module."""
+    if "fingers" not in device:
+        return                                   # the poly resistors have their own least length
     try:
         kit = tech.device(device["model"])
-    except ValueError:
-        return
+    except ValueError as error:
+        raise SizingError(f"{name}: {error}") from None
     if device["finger_w"] < kit.w_min_um - 1e-9 or device["l"] < kit.l_min_um - 1e-9:
         raise SizingError(f"{name}: {device['model']} W = {device['finger_w']} um, L = {device['l']} um "
                           f"lies below the kit's least W = {kit.w_min_um} um, L = {kit.l_min_um} um")

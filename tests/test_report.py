@@ -229,3 +229,22 @@ def test_inl_refuses_short_or_garbled_input(charges, peaks):
 def test_lin_peaks_of_a_missing_file_fail(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         report.lin_peaks(str(tmp_path / "lin.dat"))
+
+
+# A SEARCH OFF ITS TARGET
+def failed_point():
+    return {"points": {"300k": {"failed": "the I_B search ended 0.05 off in log R_f"}}}
+
+
+def test_failures_name_each_search_off_target(tt):
+    _, result = tt
+    assert report.failures({"tt": result}) == []
+    assert report.failures({"ss": failed_point()}) == ["ss 300k: the I_B search ended 0.05 off in log R_f"]
+
+
+def test_fault_table_prints_no_figure_for_a_failed_search(tt):
+    _, result = tt
+    text = report.format_faults({"tt": result}, {"input_quarter_width": {"tt": failed_point()},
+                                                 "mp0_four_times_width": {"tt": failed_point()}})
+    assert text.count("no figure") == 5
+    assert "| yes |" not in text

@@ -121,3 +121,9 @@ def test_read_params_round_trip():
 def test_bad_sizes_file_refused(case, message):
     with pytest.raises(tia.SizingError, match=message):
         tia.read_params(os.path.join(CASES, case))
+
+
+def test_unknown_mos_model_refused():
+    device = dict(tia.size()["devices"]["M1"], model="nfet_nokit")
+    with pytest.raises(tia.SizingError, match="unknown device"):
+        tia._check_kit_size("M1", device)

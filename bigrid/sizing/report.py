@@ -521,24 +521,45 @@ def fault_runs(design, work, corners=CORNERS, jobs=2, netlist=tia.NETLIST):
 LIMITS = {"enc": 600.0, "pm_deg": 60.0, "rise_ns": 30.0}
 
 
+def failures(results):
+    """Every point whose I_B search ended off target, as 'corner R_f: reason'."""
+    return [f"{corner} {tag}: {point['failed']}" for corner, result in results.items()
+            for tag, point in result["points"].items() if "failed" in point]
+
+
 def format_faults(clean, faults):
     out = ["## Fault predictions", "",
            "| fault | corner | figure | clean | faulted | limit | fails |", "|---|---|---|---|---|---|---|"]
+
+    def row(fault, corner, figure, base, faulted, limit, fails):
+        if base is None or faulted is None:
+            out.append(f"| {fault} | {corner} | {figure} | | failed | {limit} | no figure |")
+        else:
+            out.append(f"| {fault} | {corner} | {figure} | {base} | {faulted} | {limit} | {'yes' if fails else 'no'} |")
+
     for corner in clean:
         base = clean[corner]
         quarter = faults["input_quarter_width"][corner]
-        out.append(f"| M1 at W/4 | {corner} | ENC at 300 kOhm (e) | {base['enc'].enc_e:.0f} | "
-                   f"{quarter['enc'].enc_e:.0f} | 600 | {'yes' if quarter['enc'].enc_e > LIMITS['enc'] else 'no'} |")
+        if "enc" in base and "enc" in quarter:
+            row("M1 at W/4", corner, "ENC at 300 kOhm (e)", f"{base['enc'].enc_e:.0f}",
+                f"{quarter['enc'].enc_e:.0f}", 600, quarter["enc"].enc_e > LIMITS["enc"])
+        else:
+            row("M1 at W/4", corner, "ENC at 300 kOhm (e)", None, None, 600, False)
         wide = faults["mp0_four_times_width"][corner]
         for tag in ("150k", "300k", "450k"):
-            pm_clean = base["points"][tag]["pm_loop"]
-            pm_wide = wide["points"][tag]["pm_loop"]
-            predicted = wide["points"][tag]["model"].phase_margin
-            out.append(f"| MP_0 at 4 W | {corner} | PM at {tag} (deg; two-pole {predicted:.1f}) | {pm_clean:.1f} | "
-                       f"{pm_wide:.1f} | 60 | {'yes' if pm_wide < LIMITS['pm_deg'] else 'no'} |")
-        rise_predicted = wide["points"]["300k"]["model"].rise_time * 1e9
-        out.append(f"| MP_0 at 4 W | {corner} | rise at 300k (ns; two-pole {rise_predicted:.1f}) | "
-                   f"{base['rise_ns']:.2f} | {wide['rise_ns']:.2f} | 30 | {'yes' if wide['rise_ns'] > LIMITS['rise_ns'] else 'no'} |")
+            clean_point, wide_point = base["points"].get(tag, {}), wide["points"].get(tag, {})
+            if "pm_loop" in clean_point and "pm_loop" in wide_point:
+                row("MP_0 at 4 W", corner, f"PM at {tag} (deg; two-pole {wide_point['model'].phase_margin:.1f})",
+                    f"{clean_point['pm_loop']:.1f}", f"{wide_point['pm_loop']:.1f}", 60,
+                    wide_point["pm_loop"] < LIMITS["pm_deg"])
+            else:
+                row("MP_0 at 4 W", corner, f"PM at {tag} (deg)", None, None, 60, False)
+        if "rise_ns" in base and "rise_ns" in wide and "model" in wide["points"].get("300k", {}):
+            predicted = wide["points"]["300k"]["model"].rise_time * 1e9
+            row("MP_0 at 4 W", corner, f"rise at 300k (ns; two-pole {predicted:.1f})", f"{base['rise_ns']:.2f}",
+                f"{wide['rise_ns']:.2f}", 30, wide["rise_ns"] > LIMITS["rise_ns"])
+        else:
+            row("MP_0 at 4 W", corner, "rise at 300k (ns)", None, None, 30, False)
     out.append("")
     return "\n".join(out)
 
