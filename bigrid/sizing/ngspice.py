@@ -10,7 +10,7 @@ import numpy as np
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^[ \t]*(Error|ERROR)\b|could not find a valid modelname|singular matrix|"
-                   r"Timestep too small|doAnalyses: (?!OK)|simulation\(s\) aborted", re.M)
+                   r"Timestep too small|doAnalyses: (?!OK)|simulation\(s\) aborted|^[ \t]*meas\b.*\bfailed!", re.M)
 
 
 class SimulationError(RuntimeError):

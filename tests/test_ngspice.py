@@ -1,0 +1,54 @@
+import pytest
+
+from bigrid.sizing import ngspice
+
+DIVIDER = """divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+.control
+op
+{line}
+.endc
+.end
+"""
+
+
+def test_values_of_a_clean_run(tmp_path):
+    log = ngspice.run(DIVIDER.format(line="echo vb = $&v(b)"), str(tmp_path), "divider")
+    assert ngspice.values(log, ["vb"])["vb"] == pytest.approx(0.5)
+
+
+def test_missing_value_fails(tmp_path):
+    log = ngspice.run(DIVIDER.format(line="echo vb = $&v(b)"), str(tmp_path), "divider")
+    with pytest.raises(ngspice.SimulationError, match="no value for va"):
+        ngspice.values(log, ["va"])
+
+
+def test_error_line_fails_the_run(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="ngspice failed"):
+        ngspice.run(DIVIDER.format(line="echo vx = $&v(nonode)"), str(tmp_path), "divider")
+
+
+def test_failed_measure_fails_the_run(tmp_path):
+    deck = DIVIDER.replace("op\n", "dc v1 0 1 0.5\n").format(line="meas dc vx when v(b)=2")
+    with pytest.raises(ngspice.SimulationError, match="failed"):
+        ngspice.run(deck, str(tmp_path), "divider")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ngspice.SimulationError, match="unknown corner"):
+        ngspice.lib_line("nokit")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("frequency a\n", "no data rows"),
+    ("frequency a\n1 2\n2 nan\n", "not finite"),
+    ("frequency a\n1 2\n2 x\n", "not a number"),
+])
+def test_bad_wrdata_fails(tmp_path, text, message):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(ngspice.SimulationError, match=message):
+        ngspice.read_wrdata(str(path))
