@@ -22,6 +22,7 @@ $(VENV)/.installed: pyproject.toml
 build: venv
 	rm -rf build/gds build/spice build/lef build/build.log
 	$(BIGRID) build --params $(PARAMS) --out build
+	$(PY) examples/mirror_and_row.py --lef build/lef/example_mirror_and_row.lef
 
 # refresh the committed netlists and LEFs from build/ (signoff's rebuilt check compares them)
 views: build

@@ -5,8 +5,8 @@ import json
 import os
 import sys
 
-from bigrid import cells, draw
-from bigrid.grid import select_backend
+from bigrid import cells, draw, library
+from bigrid.backend import select_backend
 from bigrid.tech import sky130 as tech
 from bigrid.views import lef, spice
 
@@ -26,31 +26,28 @@ def build_all(params, out, backend_name=None, only=None, log=print):
     built = []
     for kind, entry in entries:
         cell = cells.build(backend, kind, entry)
-        gds = draw.write_gds(cell, os.path.join(out, "gds", f"{cell.name}.gds"))
-        sidecar = dict(cell.record)
-        sidecar.update({"kind": kind, "params": entry, "ports": cell.ports,
-                        "units_of_length": "nm", "backend_reason": reason,
-                        "grids": {"placement_nm": list(tech.PLACEMENT_PITCH),
-                                  "finger_pitch_nm": cell.record.get("pitch_nm")},
-                        "children": _children(cell)})
-        with open(os.path.join(out, "gds", f"{cell.name}.json"), "w") as handle:
-            json.dump(sidecar, handle, indent=1, sort_keys=True, default=int)
-            handle.write("\n")
-        with open(os.path.join(out, "spice", f"{cell.name}.spice"), "w") as handle:
-            handle.write(spice.netlist(cell.name, cell.ports, cell.devices))
-        with open(os.path.join(out, "lef", f"{cell.name}.lef"), "w") as handle:
-            handle.write(lef.abstract(gds, cell.name, cell.ports, cell.bbox[2:]))
+        write_views(cell, out, kind, entry, reason)
         log(f"built {cell.name} ({kind}, {len(cell.devices)} devices, backend {backend.name})")
         built.append(cell.name)
     return built, backend.name
 
 
-def _children(cell):
-    found = {}
-    for child in cell.children.values():
-        found[child.name] = child.record
-        found.update(_children(child))
-    return found
+def write_views(cell, out, kind, params, reason, generator="bigrid build"):
+    """GDS, sidecar, netlist (from the device list) and LEF of one built cell."""
+    size = library.cell_size(cell)
+    gds = draw.write_gds(cell.design, os.path.join(out, "gds", f"{cell.name}.gds"))
+    sidecar = dict(cell.record)
+    sidecar.update({"kind": kind, "params": params, "ports": cell.ports, "size": size,
+                    "units_of_length": "nm", "backend_reason": reason,
+                    "placement_pitch_nm": list(tech.PLACEMENT_PITCH)})
+    with open(os.path.join(out, "gds", f"{cell.name}.json"), "w") as handle:
+        json.dump(sidecar, handle, indent=1, sort_keys=True, default=int)
+        handle.write("\n")
+    if cell.devices is not None:
+        with open(os.path.join(out, "spice", f"{cell.name}.spice"), "w") as handle:
+            handle.write(spice.netlist(cell.name, cell.ports, cell.devices, generator))
+    with open(os.path.join(out, "lef", f"{cell.name}.lef"), "w") as handle:
+        handle.write(lef.abstract(gds, cell.name, cell.ports, size, generator))
 
 
 def sizing(args):

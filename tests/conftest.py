@@ -1,3 +1,4 @@
+import importlib.util
 import os
 
 import pytest
@@ -7,15 +8,27 @@ from bigrid.cli import build_all
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = os.path.join(ROOT, "cells", "prims.toml")
 CASES = os.path.join(ROOT, "tests", "cases")
+EXAMPLE = "example_mirror_and_row"
+
+
+def load_example():
+    spec = importlib.util.spec_from_file_location("mirror_and_row",
+                                                  os.path.join(ROOT, "examples", "mirror_and_row.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """Every cell of the parameter file, drawn once with each backend."""
+    """Every cell of the parameter file and the example, drawn once with each backend."""
     out = {}
+    example = load_example()
     for backend in ("laygo2", "klayout"):
         folder = tmp_path_factory.mktemp(backend)
         names, used = build_all(PARAMS, str(folder), backend, log=lambda line: None)
         assert used == backend
-        out[backend] = (str(folder), names)
+        example.main(["--backend", backend, "--out", str(folder / "gds" / f"{EXAMPLE}.gds"),
+                      "--lef", str(folder / "lef" / f"{EXAMPLE}.lef")])
+        out[backend] = (str(folder), names + [EXAMPLE])
     return out

@@ -2,7 +2,7 @@ import os
 
 import klayout.db as kdb
 
-from bigrid.grid import probe, select_backend
+from bigrid.backend import probe, select_backend
 
 
 def test_probe_runs_the_whole_laygo2_path():
@@ -39,7 +39,7 @@ def _xor_count(first, second, name):
 def test_backends_draw_the_same_gds(built):
     folder_laygo2, names = built["laygo2"]
     folder_own, names_own = built["klayout"]
-    assert names == names_own and names
+    assert names == names_own and "example_mirror_and_row" in names
     for name in names:
         first = os.path.join(folder_laygo2, "gds", f"{name}.gds")
         second = os.path.join(folder_own, "gds", f"{name}.gds")

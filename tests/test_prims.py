@@ -4,7 +4,7 @@ import pytest
 
 from bigrid import cells
 from bigrid.cli import build_all
-from bigrid.grid import own_backend
+from bigrid.backend import own_backend
 from bigrid.prims import pattern
 from bigrid.tech import sky130 as tech
 
@@ -23,9 +23,18 @@ def row_params(**changes):
 def test_every_listed_cell_builds(built):
     _, names = built["klayout"]
     listed = [entry["name"] for _, entry in cells.read_params(PARAMS)]
-    assert names == listed
-    devices = {entry["device"] for kind, entry in cells.read_params(PARAMS) if kind == "row"}
-    assert devices == set(tech.DEVICES)
+    assert names == listed + ["example_mirror_and_row"]
+
+
+def test_every_device_type_at_three_sizes_or_more():
+    rows = [entry for kind, entry in cells.read_params(PARAMS) if kind == "row"]
+    for device in tech.DEVICES:
+        sizes = {(entry["w"], entry["l"]) for entry in rows if entry["device"] == device}
+        assert len(sizes) >= 3, device
+    assert any(entry["fingers"] % 2 for entry in rows)
+    assert any(entry["units"] >= 5 for entry in rows)
+    assert any(entry["w"] >= 5 for entry in rows)
+    assert any(entry["l"] >= 1 for entry in rows)
 
 
 @pytest.mark.parametrize("device", sorted(tech.DEVICES))
@@ -88,6 +97,45 @@ def test_interdigitated_spreads_the_smaller_device():
     assert pattern.interdigitated({"B": 4, "A": 1}) == "BBABB"
 
 
+def test_interdigitated_equal_counts_are_mirror_symmetric():
+    assert pattern.interdigitated({"A": 2, "B": 2}) == "ABBA"
+    assert pattern.interdigitated({"B": 4, "A": 4}) == "ABBAABBA"
+
+
+def test_baba_with_four_fingers_is_refused():
+    with pytest.raises(ValueError, match="2 finger pitches in x off the array centre"):
+        pattern.check_centroid(["BABA"], 4)
+    # with two fingers a unit the same order sits exactly one pitch off, which is allowed
+    pattern.check_centroid(["BABA"], 2)
+
+
+def test_centroid_offsets_in_both_orders():
+    assert pattern.centroid_offsets(["ABAB"], 2) == {"A": (-1.0, 0.0), "B": (1.0, 0.0)}
+    assert pattern.centroid_offsets(["BABA"], 2) == {"A": (1.0, 0.0), "B": (-1.0, 0.0)}
+
+
+def test_clean_one_to_one_mirror_centroid(built):
+    import json
+    folder, _ = built["laygo2"]
+    with open(os.path.join(folder, "gds", "mirror_n_1to1.json")) as handle:
+        data = json.load(handle)
+    assert data["pattern"] == "DABBAD"
+    gates = [g for unit in data["units"] for g in unit["gates"]]
+    centre = (min(g[0] for g in gates) + max(g[2] for g in gates)) / 2
+    for letter in "AB":
+        mine = [g for unit in data["units"] if unit["letter"] == letter for g in unit["gates"]]
+        area = sum((g[2] - g[0]) * (g[3] - g[1]) for g in mine)
+        x = sum((g[0] + g[2]) / 2 * (g[2] - g[0]) * (g[3] - g[1]) for g in mine) / area
+        assert abs(x - centre) <= data["pitch_nm"], letter
+
+
+def test_mirror_refuses_an_off_centre_pattern():
+    params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 4,
+              "ratio": [2, 2], "pattern": "BABA", "dummies": 1}
+    with pytest.raises(ValueError, match="off the array centre"):
+        cells.build_mirror(BACKEND, params)
+
+
 def test_odd_fingers_in_a_shared_row():
     params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 1,
               "ratio": [1, 1], "pattern": "AB", "dummies": 1}
@@ -117,7 +165,8 @@ def test_build_command_fails_on_a_bad_file(tmp_path):
 
 @pytest.mark.parametrize("changes, message", [
     ({"polarity": "x"}, "ring polarity 'x'"),
-    ({"hole": [0.2, 3.0]}, "too small"),
+    ({"hole": [0.2, 3.0]}, "below the least legal hole 0.63 um"),
+    ({"hole": [3.0, 0.625]}, "ring hole 0.625 um is below the least legal hole 0.63 um"),
     ({"hole": 4.0}, r"give \[width, height\]"),
 ])
 def test_bad_ring(changes, message):
@@ -125,6 +174,12 @@ def test_bad_ring(changes, message):
     params.update(changes)
     with pytest.raises(ValueError, match=message):
         cells.build_ring(BACKEND, params)
+
+
+def test_least_ring_hole_draws():
+    cell = cells.build_ring(BACKEND, {"name": "case", "polarity": "p", "hole": [0.63, 0.63]})
+    x0, y0, x1, y1 = cell.record["rings"][0]["hole"]
+    assert x1 - x0 >= 630 and y1 - y0 >= 630
 
 
 @pytest.mark.parametrize("changes, message", [

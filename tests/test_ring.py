@@ -1,4 +1,3 @@
-"""Ring cells in place of lvs, which refuses a cell without devices."""
 
 import os
 
@@ -7,7 +6,8 @@ import pytest
 
 from bigrid.tech.sky130 import LAYERS
 
-RINGS = {"ring_ptap_4x3": ("psdm", "VSS", False), "ring_ntap_4x3": ("nsdm", "VDD", True)}
+RINGS = {"ring_ptap_4x3": ("psdm", "VSS", False), "ring_ntap_4x3": ("nsdm", "VDD", True),
+         "ring_ptap_least": ("psdm", "VSS", False), "ring_ntap_least": ("nsdm", "VDD", True)}
 
 
 def region(layout, cell, key):
@@ -38,11 +38,15 @@ def ring_faults(path, name, implant, net, in_well):
         faults.append("a contact outside its metal")
     if licons.count() < 4:
         faults.append("too few tap contacts")
-    labels = [t for t in kdb.Texts(cell.begin_shapes_rec(layout.layer(*LAYERS["met1.label"]))).each()]
+    labels = [t for t in kdb.Texts(cell.begin_shapes_rec(layout.layer(*LAYERS["met2.label"]))).each()]
     if [t.string for t in labels] != [net]:
         faults.append(f"labels {[t.string for t in labels]}, expected [{net!r}]")
-    elif not region(layout, cell, "met1").interacting(kdb.Region(labels[0].bbox().enlarged(1))).count():
-        faults.append("label off the ring's met1")
+    else:
+        strap = region(layout, cell, "met2").interacting(kdb.Region(labels[0].bbox().enlarged(1)))
+        if not strap.count():
+            faults.append("label off the ring's met2 strap")
+        elif (region(layout, cell, "via") & strap & region(layout, cell, "met1")).count() < 2:
+            faults.append("the met2 strap has fewer than two vias onto the ring's met1")
     return faults
 
 

@@ -1,7 +1,10 @@
 import json
 import os
 
+import klayout.db as kdb
 import pytest
+
+from bigrid.tech.sky130 import LAYERS
 
 
 def sidecar(built, name, backend="laygo2"):
@@ -42,12 +45,29 @@ def test_sidecar_of_a_pmos_row(built):
     assert {w["net"] for w in data["wires"]} >= {"D", "G", "S", "B"}
 
 
-def test_tracks_lie_on_their_grids(built):
-    for name in ("mirror_n_1to4", "row_nfet_01v8_lvt_w5_l0p15", "row_pfet_01v8_w0p42_l0p15"):
-        data = sidecar(built, name)
-        grids = data["track_grids"]
-        ox, oy = grids["met2"]["origin"]
-        for net, (x0, y0, x1, y1) in data["tracks"].items():
-            assert ((y0 + y1) // 2 - oy) % grids["met2"]["pitch"] == 0, (name, net)
-        for x, net in data["strips"]:
-            assert (x - ox - grids["met1"]["offset"]) % grids["met1"]["pitch"] == 0, (name, net)
+def centre_lines(path, name, layer):
+    layout = kdb.Layout()
+    layout.read(path)
+    region = kdb.Region(layout.cell(name).begin_shapes_rec(layout.layer(*LAYERS[layer])))
+    return [box.bbox() for box in region.each()]
+
+
+@pytest.mark.parametrize("name", ["mirror_n_1to4", "row_nfet_01v8_lvt_w5_l0p15",
+                                  "row_pfet_01v8_w0p42_l0p15", "example_mirror_and_row"])
+def test_wires_and_instances_lie_on_their_grids(built, name):
+    folder, _ = built["laygo2"]
+    data = sidecar(built, name)
+    grids = data["grids"]
+    for entry in data["instances"]:
+        pitch, offset = grids[entry["grid"]]["pitch"], grids[entry["grid"]]["offset"]
+        assert entry["xy"] == [m * p + o for m, p, o in zip(entry["mn"], pitch, offset)], entry
+    path = os.path.join(folder, "gds", f"{name}.gds")
+    assert data["wires"]
+    for wire in data["wires"]:
+        grid = grids[wire["grid"]]
+        axis = 0 if wire["direction"] == "vertical" else 1
+        line = wire["track"] * grid["pitch"][axis] + grid["offset"][axis]
+        # the wire's shape, merged with what it touches, spans its track's centre line
+        boxes = centre_lines(path, name, wire["layer"])
+        assert any((box.left if axis == 0 else box.bottom) < line < (box.right if axis == 0 else box.top)
+                   for box in boxes), wire

@@ -52,8 +52,17 @@ def parse(pattern, units=None, dummies=None):
 
 
 def interdigitated(units):
-    """One row, the device with fewest units spread through the others (A B B A B B ...)."""
+    """One row. Two devices of equal count alternate in mirror-symmetric pairs (ABBA, ABBAABBA);
+    otherwise the device with fewest units is spread through the others (A B B A B B ...)."""
     letters = sorted(units, key=lambda k: (units[k], k))
+    if len(letters) == 2 and units[letters[0]] == units[letters[1]]:
+        first, second = sorted(letters)
+        count = units[first]
+        text = (first + second + second + first) * (count // 2)
+        if count % 2:
+            middle = len(text) // 2
+            text = text[:middle] + first + second + text[middle:]
+        return text
     total = sum(units.values())
     slots = [None] * total
     for letter in letters[:-1]:
@@ -63,3 +72,35 @@ def interdigitated(units):
         for j in range(count):
             slots[free[int((j + 0.5) * step)]] = letter
     return "".join(s if s is not None else letters[-1] for s in slots)
+
+
+def centroid_offsets(rows, fingers):
+    """Each device's centroid offset from the array centre: x in finger pitches, y in rows.
+
+    The centre is that of the bounding box of the non-dummy units; units are equal, so the
+    area-weighted gate centroid is the mean of the unit centres.
+    """
+    places = {}
+    for y, row in enumerate(rows):
+        for x, letter in enumerate(row):
+            if letter != DUMMY:
+                places.setdefault(letter, []).append((x, y))
+    every = [p for found in places.values() for p in found]
+    centre_x = (min(x for x, _ in every) + max(x for x, _ in every) + 1) / 2
+    centre_y = (min(y for _, y in every) + max(y for _, y in every)) / 2
+    offsets = {}
+    for letter, found in sorted(places.items()):
+        mean_x = sum(x + 0.5 for x, _ in found) / len(found)
+        mean_y = sum(y for _, y in found) / len(found)
+        offsets[letter] = ((mean_x - centre_x) * fingers, mean_y - centre_y)
+    return offsets
+
+
+def check_centroid(rows, fingers, name="pattern"):
+    """Refuse a pattern whose clean centroid is more than one finger pitch off the array centre."""
+    for letter, (dx, dy) in centroid_offsets(rows, fingers).items():
+        if abs(dx) > 1 or dy:
+            where = f"{abs(dx):g} finger pitches in x" if abs(dx) > 1 else f"{abs(dy):g} rows in y"
+            raise ValueError(f"{name}: device {letter} of {'/'.join(rows)} with {fingers} fingers a "
+                             f"unit has its centroid {where} off the array centre; at most one "
+                             "finger pitch is allowed")

@@ -81,8 +81,16 @@ RULES = {
     "m2_space": _r(140, "m2.2", "met2 spacing"),
     "m2_enc_via": _r(55, "m2.4", "met2 enclosure of via"),
     "m2_enc_via_end": _r(85, "m2.5", "met2 enclosure of via, two adjacent sides"),
+    "via2": _r(200, "via2.1a", "via2 size"),
+    "via2_space": _r(200, "via2.2", "via2 spacing"),
+    "m2_enc_via2": _r(40, "via2.4", "met2 enclosure of via2"),
+    "m2_enc_via2_end": _r(85, "via2.5", "met2 enclosure of via2, two opposite sides"),
+    "m3_width": _r(300, "met3.1", "met3 width"),
+    "m3_space": _r(300, "met3.2", "met3 spacing"),
+    "m3_enc_via2": _r(65, "met3.4", "met3 enclosure of via2"),
     "implant_enc": _r(125, "nsd.5a", "nsdm or psdm enclosure of diff or tap"),
     "implant_width": _r(380, "nsd.1", "nsdm or psdm width"),
+    "implant_space": _r(380, "nsd.2", "nsdm or psdm spacing"),
     "nwell_enc_pdiff": _r(180, "difftap.8", "nwell enclosure of p+ diff"),
     "nwell_enc_ntap": _r(180, "difftap.10", "nwell enclosure of n+ tap"),
     "nwell_width": _r(840, "nwell.1", "nwell width"),
@@ -176,20 +184,12 @@ def finger_pitch(dev, length):
     return snap_up(length + gap)
 
 
-PLACEMENT_PITCH = (10, 10)   # nm, x and y, origins of instances in a cell
+# placement pitch of primitives in a block (nm, x and y); y is the met2 track pitch, so a
+# primitive placed on it keeps its pins on the block's met2 tracks
+PLACEMENT_PITCH = (10, 400)
 
 # routing track pitch (nm) of the layers with a fixed pitch
 TRACK_PITCH = {
     "met2": 400,
-    "met3": 600,
+    "met3": 700,
 }
-
-
-def tracks(pitch, first_strip):
-    """Routing tracks of a row, from its origin: li1 and met1 straps follow the S/D strips."""
-    return {
-        "li1": {"pitch": pitch, "offset": first_strip, "direction": "vertical"},
-        "met1": {"pitch": pitch, "offset": first_strip, "direction": "vertical"},
-        "met2": {"pitch": TRACK_PITCH["met2"], "offset": 0, "direction": "horizontal"},
-        "met3": {"pitch": TRACK_PITCH["met3"], "offset": first_strip, "direction": "vertical"},
-    }

@@ -1,0 +1,418 @@
+"""Unit templates drawn from the SKY130 rules: MOS units, tap pieces, the guard ring, contacts and vias."""
+
+import functools
+
+import numpy as np
+
+from bigrid.tech import sky130 as tech
+from bigrid.tech.sky130 import rule
+
+TRACK = tech.TRACK_PITCH["met2"]        # y pitch of every row grid and of the block grid
+
+# CONTACT AND VIA STACKS (nm)
+STRIP_WIDTH = rule("mcon") + 2 * rule("m1_enc_mcon")
+MCON_M1 = (STRIP_WIDTH, rule("mcon") + 2 * rule("m1_enc_mcon_end"))
+VIA1_M1 = (rule("via") + 2 * rule("m1_enc_via"), rule("via") + 2 * rule("m1_enc_via_end"))
+VIA1_M2 = (rule("via") + 2 * rule("m2_enc_via_end"), rule("via") + 2 * rule("m2_enc_via"))
+VIA2_M2 = (rule("via2") + 2 * rule("m2_enc_via2_end"), rule("via2") + 2 * rule("m2_enc_via2"))
+VIA2_M3 = (rule("via2") + 2 * rule("m3_enc_via2"),) * 2
+M2_WIDTH = VIA1_M2[1]
+M3_WIDTH = rule("m3_width")
+LI_WIDTH = rule("li_width")
+
+# GUARD RING
+TAP_WIDTH = rule("licon") + 2 * rule("tap_enc_licon")
+RING_LI = rule("licon") + 2 * rule("li_enc_licon")
+RING_M1 = max(MCON_M1[1], VIA1_M1[1])       # the bulk strap's vias land on the ring's met1
+# the implant grows into the hole from both sides and must leave a legal space between
+RING_HOLE_MIN = rule("implant_space") + 2 * rule("implant_enc")
+
+# MOS UNIT
+GATE_BAR_GAP = 400      # diffusion edge to the gate bar's licons: licon.14 and the npc around them
+RING_TO_TRACK = 2       # track lines from a ring side to the nearest track: via pads clear the ring's met1
+
+
+class TemplateError(ValueError):
+    pass
+
+
+# SHAPE LISTS
+class Plan:
+    """Rectangles and pin boxes of one template, in nm from its lower-left corner."""
+
+    def __init__(self, size):
+        self.size = tuple(int(v) for v in size)
+        self.rects = []
+        self.pins = {}
+        self.children = []          # (plan, cellname, xy)
+        self.info = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (int(v) for v in (x0, y0, x1, y1))
+        if x1 <= x0 or y1 <= y0:
+            raise TemplateError(f"empty {layer} rectangle {(x0, y0, x1, y1)}")
+        self.rects.append((layer, (x0, y0, x1, y1)))
+
+    def pin(self, name, layer, box, net=None):
+        self.pins[name] = (layer, tuple(int(v) for v in box), net or name)
+
+
+def _layer(key):
+    name, _, purpose = key.partition(".")
+    return [name, purpose or "drawing"]
+
+
+def build(backend, plan, name, cellname, params):
+    """A VirtualInstance of a plan on a backend, with its pins."""
+    elements = {}
+    for index, (layer, (x0, y0, x1, y1)) in enumerate(plan.rects):
+        key = f"R{index}"
+        elements[key] = backend.Rect(xy=[[x0, y0], [x1, y1]], layer=_layer(layer), name=key)
+    for index, (child, child_cell, xy) in enumerate(plan.children):
+        inst = build(backend, child, f"C{index}", child_cell, None)
+        inst.xy = np.array(xy)
+        elements[f"C{index}"] = inst
+    pins = {}
+    for pin_name, (layer, (x0, y0, x1, y1), net) in plan.pins.items():
+        pins[pin_name] = backend.Pin(xy=[[x0, y0], [x1, y1]], layer=_layer(layer + ".pin"),
+                                     name=pin_name, netname=net)
+    return backend.VirtualInstance(xy=np.array([0, 0]), libname="bigrid", cellname=cellname,
+                                   native_elements=elements, unit_size=np.array(plan.size),
+                                   pins=pins, name=name, params=params)
+
+
+def make_template(backend, name, planner, pitch=None):
+    """A laygo2 UserDefinedTemplate whose instances are drawn from planner(params).
+
+    With a pitch, a template whose size is not a whole number of pitches is refused, since
+    laygo2 rounds its corner down to the pitch and its neighbour would overlap it.
+    """
+
+    def plan_of(params):
+        plan = planner(params)
+        if pitch is not None:
+            for value, step, axis in zip(plan.size, pitch, "xy"):
+                if value % step:
+                    raise TemplateError(f"template {name}: size {plan.size[0]} x {plan.size[1]} nm "
+                                        f"is not a whole number of {pitch[0]} x {pitch[1]} nm "
+                                        f"placement pitches ({axis})")
+        return plan
+
+    def bbox(params=None):
+        return np.array([[0, 0], list(plan_of(params).size)])
+
+    def pins(params=None):
+        plan = plan_of(params)
+        return {key: backend.Pin(xy=[list(box[:2]), list(box[2:])], layer=_layer(layer + ".pin"),
+                                 name=key, netname=net)
+                for key, (layer, box, net) in plan.pins.items()}
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        if shape is not None:
+            raise TemplateError(f"template {template.name}: arrays are not drawn; place each instance")
+        plan = plan_of(params)
+        return build(backend, plan, name, plan.info.get("cellname", template.name), params)
+
+    template = backend.UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate,
+                                           name=name)
+    template.plan = plan_of
+    return template
+
+
+def line_up(y):
+    return -(-int(y) // TRACK) * TRACK
+
+
+def line_down(y):
+    return int(y) // TRACK * TRACK
+
+
+def spread(span, size, space, margin):
+    """Lower edges of as many cuts as fit, centred in 0..span."""
+    usable = span - 2 * margin
+    count = max(1, (usable - size) // (size + space) + 1)
+    used = count * size + (count - 1) * space
+    start = (span - used) // 2 // tech.GRID_NM * tech.GRID_NM
+    return [start + k * (size + space) for k in range(count)]
+
+
+# MOS UNIT
+def check_size(dev, w, l):
+    if w < dev.w_min:
+        raise TemplateError(f"{dev.name}: W = {w / 1000:g} um per finger is below the kit's "
+                            f"minimum {dev.w_min / 1000:g} um")
+    if l < dev.l_min:
+        raise TemplateError(f"{dev.name}: L = {l / 1000:g} um is below the minimum "
+                            f"{dev.l_min / 1000:g} um for this device")
+    for value, what in ((w, "W"), (l, "L")):
+        if value % tech.GRID_NM:
+            raise TemplateError(f"{dev.name}: {what} = {value} nm is off the {tech.GRID_NM} nm grid")
+
+
+def end_columns(device, pitch, thick_oxide=False):
+    """Finger pitches from a ring's tap centre line to the first S/D strip of a row."""
+    dev = tech.device(device)
+    overhang = rule("licon") // 2 + rule("diff_enc_licon_end") + max(
+        [rule("implant_enc")] + [rule("lvtn_enc_gate") for _ in dev.markers])
+    reach = TAP_WIDTH // 2 + dev.ring_margin + overhang
+    return -(-reach // pitch)
+
+
+def finger_pitch(device, length):
+    return tech.finger_pitch(tech.device(device), length)
+
+
+def diffusion_bottom():
+    """Diffusion edge above the unit's origin: the lower gate bar sits on the first track line."""
+    return TRACK + rule("licon") // 2 + GATE_BAR_GAP
+
+
+@functools.lru_cache(maxsize=None)
+def _mos(device, w, l, nf, roles, gate):
+    dev = tech.device(device)
+    check_size(dev, w, l)
+    if nf < 1:
+        raise TemplateError(f"{device}: {nf} fingers a unit")
+    if len(roles) != nf + 1 or set(roles) - {"s", "d"}:
+        raise TemplateError(f"{device}: roles {roles!r} must give s or d for each of the {nf + 1} strips")
+    if gate not in ("top", "bottom"):
+        raise TemplateError(f"{device}: gate bar {gate!r}, use top or bottom")
+    pitch = tech.finger_pitch(dev, l)
+    lic, half = rule("licon"), rule("licon") // 2
+    to_gate = half + rule("licon_gate_space") + dev.pitch_extra // 2
+    diff_end = half + rule("diff_enc_licon_end")
+    d0 = diffusion_bottom()
+    width = nf * pitch
+
+    # BAR AND HEIGHT
+    if gate == "top":
+        bar = d0 + w + GATE_BAR_GAP
+    else:
+        bar = d0 - GATE_BAR_GAP - lic
+    pad_top = line_up(bar + lic + rule("m1_enc_mcon_end"))
+    height = line_up(max(d0 + w + GATE_BAR_GAP + lic + rule("npc_enc_licon"), pad_top))
+    plan = Plan((width, height))
+
+    # DIFFUSION, IMPLANT, MARKERS
+    plan.rect("diff", -diff_end, d0, width + diff_end, d0 + w)
+    enc = rule("implant_enc")
+    plan.rect(dev.implant, -diff_end - enc, d0 - enc, width + diff_end + enc, d0 + w + enc)
+    for marker in dev.markers:
+        grow = rule("lvtn_enc_gate")
+        plan.rect(marker, -diff_end - grow, d0 - grow, width + diff_end + grow, d0 + w + grow)
+
+    # S/D STRIPS AND THEIR STUBS TO THE TRACK LINES
+    licons = [d0 + y for y in spread(w, lic, rule("licon_space"), rule("diff_enc_licon"))]
+    li_y0 = licons[0] - rule("li_enc_licon")
+    li_y1 = licons[-1] + lic + rule("li_enc_licon")
+    mcons = [li_y0 + y for y in spread(li_y1 - li_y0, rule("mcon"), rule("mcon_space"), 0)]
+    low = mcons[0] - rule("m1_enc_mcon_end")
+    high = mcons[-1] + rule("mcon") + rule("m1_enc_mcon_end")
+    strip = STRIP_WIDTH // 2
+    for k, role in enumerate(roles):
+        x = k * pitch
+        for y in licons:
+            plan.rect("licon", x - half, y, x + half, y + lic)
+        plan.rect("li1", x - half, li_y0, x + half, li_y1)
+        for y in mcons:
+            plan.rect("mcon", x - half, y, x + half, y + rule("mcon"))
+        box = (x - strip, low, x + strip, line_up(high)) if role == "d" else (x - strip, line_down(low), x + strip, high)
+        plan.rect("met1", *box)
+        plan.pin(f"{role.upper()}{k}", "met1", box)
+
+    # GATES AND THEIR BAR
+    gates = []
+    for i in range(nf):
+        x0 = i * pitch + to_gate
+        if gate == "top":
+            y0, y1 = d0 - rule("poly_ext"), bar
+        else:
+            y0, y1 = bar + lic, d0 + w + rule("poly_ext")
+        plan.rect("poly", x0, y0, x0 + l, y1)
+        gates.append([x0, d0, x0 + l, d0 + w])
+        centre = x0 + l // 2
+        plan.rect("licon", centre - half, bar, centre + half, bar + lic)
+    plan.rect("poly", 0, bar - rule("poly_enc_licon"), width, bar + lic + rule("poly_enc_licon"))
+    npc = rule("npc_enc_licon")
+    plan.rect("npc", 0, bar - npc, width, bar + lic + npc)
+    plan.rect("li1", -half, bar, width + half, bar + lic)
+    plan.pin("G", "li1", (-half, bar, width + half, bar + lic))
+
+    # GATE PADS ON THE SOURCE STRIPS
+    if gate == "top":
+        for k, role in enumerate(roles):
+            if role != "s":
+                continue
+            x = k * pitch
+            plan.rect("mcon", x - half, bar, x + half, bar + lic)
+            box = (x - strip, bar - rule("m1_enc_mcon_end"), x + strip, pad_top)
+            plan.rect("met1", *box)
+            plan.pin(f"G{k}", "met1", box)
+
+    plan.info = {"gates": gates, "pitch": pitch, "diffusion": [-diff_end, d0, width + diff_end, d0 + w]}
+    return plan
+
+
+def mos_planner(device):
+    def planner(params):
+        p = dict(params or {})
+        unknown = set(p) - {"w", "l", "nf", "roles", "gate"}
+        if unknown:
+            raise TemplateError(f"mos_{device}: unknown parameters {sorted(unknown)}")
+        try:
+            return _mos(device, int(p["w"]), int(p["l"]), int(p["nf"]), str(p["roles"]),
+                        str(p.get("gate", "top")))
+        except KeyError as missing:
+            raise TemplateError(f"mos_{device}: parameter {missing} is missing (w, l, nf, roles)") from None
+    return planner
+
+
+# TAP PIECES AND RING
+@functools.lru_cache(maxsize=None)
+def _tap(polarity, length, vertical, end_clear):
+    """A straight tap piece along x (or y), with licons and mcons on its centre line.
+
+    end_clear keeps the cuts that far from each end, where a crossing piece has its own.
+    """
+    implant = "psdm" if polarity == "n" else "nsdm"
+    plan = Plan((TAP_WIDTH, length) if vertical else (length, TAP_WIDTH))
+
+    def rect(layer, a0, b0, a1, b1):        # a along the piece, b across
+        if vertical:
+            plan.rect(layer, b0, a0, b1, a1)
+        else:
+            plan.rect(layer, a0, b0, a1, b1)
+
+    enc = rule("implant_enc")
+    rect("tap", 0, 0, length, TAP_WIDTH)
+    rect(implant, -enc, -enc, length + enc, TAP_WIDTH + enc)
+    li_in = (TAP_WIDTH - RING_LI) // 2
+    m1_in = (TAP_WIDTH - RING_M1) // 2
+    rect("li1", 0, li_in, length, TAP_WIDTH - li_in)
+    rect("met1", 0, m1_in, length, TAP_WIDTH - m1_in)
+    cut = rule("licon")
+    first = end_clear + rule("tap_enc_licon")
+    last = length - end_clear - rule("tap_enc_licon") - cut
+    across = rule("tap_enc_licon")
+    span = last - first
+    count = -(-span // tech.RING_TAP_PITCH) + 1
+    step = span / (count - 1) if count > 1 else 0
+    for k in range(count):
+        a = first + int(round(k * step / tech.GRID_NM)) * tech.GRID_NM
+        rect("licon", a, across, a + cut, across + cut)
+        rect("mcon", a, across, a + cut, across + cut)
+    plan.info = {"licons": count}
+    return plan
+
+
+def tap_planner(polarity):
+    def planner(params):
+        p = dict(params or {})
+        return _tap(polarity, int(p["length"]), bool(p.get("vertical", False)), int(p.get("end_clear", 0)))
+    return planner
+
+
+def ring_grow(polarity, thick_oxide=False):
+    """How far the ring's outermost layer reaches past its tap."""
+    grow = rule("implant_enc") if polarity == "n" else max(rule("implant_enc"), rule("nwell_enc_ntap"))
+    if thick_oxide:
+        grow = max(grow, rule("hvi_enc_diff"))
+    return grow
+
+
+def ring_lines(polarity, pitch, thick_oxide=False):
+    """Index of the tap's centre line from the ring's origin, in x and in y pitches."""
+    reach = TAP_WIDTH // 2 + ring_grow(polarity, thick_oxide)
+    return tuple(-(-reach // step) for step in pitch)
+
+
+def ring_span(hole, step):
+    """Pitches between opposite tap centre lines for a hole of at least this size (nm)."""
+    check_hole(hole)
+    return -(-(int(hole) + TAP_WIDTH) // step)
+
+
+def check_hole(hole):
+    if hole < RING_HOLE_MIN:
+        raise TemplateError(f"ring hole {hole / 1000:g} um is below the least legal hole "
+                            f"{RING_HOLE_MIN / 1000:g} um (implant spacing "
+                            f"{rule('implant_space') / 1000:g} um plus twice the implant enclosure "
+                            f"{rule('implant_enc') / 1000:g} um)")
+
+
+@functools.lru_cache(maxsize=None)
+def _ring(polarity, net, pitch, span, thick_oxide):
+    if polarity not in ("n", "p"):
+        raise TemplateError(f"ring polarity {polarity!r}, use n (guards NMOS) or p (guards PMOS)")
+    px, py = pitch
+    sx, sy = span
+    for count, step in ((sx, px), (sy, py)):
+        check_hole(count * step - TAP_WIDTH)
+    cx, cy = ring_lines(polarity, pitch, thick_oxide)
+    plan = Plan(((2 * cx + sx) * px, (2 * cy + sy) * py))
+    half = TAP_WIDTH // 2
+    x0, y0 = cx * px - half, cy * py - half
+    x1, y1 = (cx + sx) * px + half, (cy + sy) * py + half
+    along = _tap(polarity, x1 - x0, False, 0)
+    side = _tap(polarity, y1 - y0, True, TAP_WIDTH)
+    cell = "tap_p" if polarity == "n" else "tap_n"
+    plan.children += [(along, cell, (x0, y0)), (along, cell, (x0, y1 - TAP_WIDTH)),
+                      (side, cell, (x0, y0)), (side, cell, (x1 - TAP_WIDTH, y0))]
+    grow = ring_grow(polarity, thick_oxide)
+    if polarity == "p":
+        plan.rect("nwell", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    if thick_oxide:
+        plan.rect("hvi", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    m1_in = (TAP_WIDTH - RING_M1) // 2
+    plan.pin("ring", "met1", (x0, y0 + m1_in, x1, y0 + TAP_WIDTH - m1_in), net)
+    plan.info = {
+        "outer": [x0, y0, x1, y1], "hole": [x0 + TAP_WIDTH, y0 + TAP_WIDTH, x1 - TAP_WIDTH, y1 - TAP_WIDTH],
+        "tap_width": TAP_WIDTH, "implant": "psdm" if polarity == "n" else "nsdm",
+        "well": "nwell" if polarity == "p" else "substrate", "net": net,
+        "licon_pitch_max": tech.RING_TAP_PITCH,
+        "licons": 2 * along.info["licons"] + 2 * side.info["licons"]}
+    return plan
+
+
+def ring_planner(params):
+    p = dict(params or {})
+    unknown = set(p) - {"polarity", "net", "pitch", "span", "thick_oxide"}
+    if unknown:
+        raise TemplateError(f"ring: unknown parameters {sorted(unknown)}")
+    return _ring(p["polarity"], p["net"], tuple(int(v) for v in p["pitch"]),
+                 tuple(int(v) for v in p["span"]), bool(p.get("thick_oxide", False)))
+
+
+# CONTACTS AND VIAS
+def _stack(cut, size, pads):
+    plan = Plan((0, 0))
+    half = size // 2
+    plan.rect(cut, -half, -half, half, half)
+    for layer, (wide, tall) in pads:
+        plan.rect(layer, -wide // 2, -tall // 2, wide // 2, tall // 2)
+    return plan
+
+
+STACKS = {
+    "via_m1_m2": lambda: _stack("via", rule("via"), [("met1", VIA1_M1), ("met2", VIA1_M2)]),
+    "via_m2_m3": lambda: _stack("via2", rule("via2"), [("met2", VIA2_M2), ("met3", VIA2_M3)]),
+    "mcon_li1_m1": lambda: _stack("mcon", rule("mcon"), [("li1", (LI_WIDTH, LI_WIDTH)), ("met1", MCON_M1)]),
+}
+
+
+# LIBRARY
+def templates(where=None):
+    """TemplateLibrary of the unit templates, on the backend of a Design, a Backend or the probe's."""
+    from bigrid.backend import resolve
+
+    backend = resolve(where)
+    library = backend.TemplateLibrary(name="bigrid_tech")
+    for device in tech.DEVICES:
+        library.append(make_template(backend, f"mos_{device}", mos_planner(device)))
+    library.append(make_template(backend, "tap_p", tap_planner("n")))
+    library.append(make_template(backend, "tap_n", tap_planner("p")))
+    library.append(make_template(backend, "ring", ring_planner))
+    for name, stack in STACKS.items():
+        plan = stack()
+        library.append(make_template(backend, name, lambda params, plan=plan: plan))
+    return library
