@@ -2,7 +2,8 @@ Design review table
 ===================
 
 This table follows each finding of the plan's design review ("Design review of
-the plan", items D1 to D12, and of its second round, items D15 to D17 so far)
+the plan", items D1 to D12, and of its second round, items D13 to D18 and D20
+so far)
 and of the second review of the plan (items R1 to R5) to the test or run that
 covers it. Where that test is not built yet, the
 row names the part of the work that will build it, and signoff/pending holds
@@ -27,7 +28,7 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        node X or OUTV in bigrid_tia).
      - high
      - A dummy's gate goes to the off rail and both of its diffusions take the
-       outer unit's outer net (bigrid.prims.mos, strips_of and the device
+       outer unit's outer net (bigrid.prims.row, strips_of and the device
        list). The netlist holds each dummy with that wiring.
      - ``signoff run signoff/prims.toml``, group lvs, on every row and mirror
        (each has one dummy unit at each end). A netlist of mirror_n_1to4 with
@@ -99,7 +100,8 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - medium
      - laygo2's objects are the database and bigrid writes GDS with
        klayout.db. A probe builds a one-rectangle cell through the whole
-       laygo2 path and reads the GDS back; ``BIGRID_BACKEND=klayout`` forces
+       laygo2 path and reads the GDS back (since D13 a routed cell drawn from a
+       unit template, with a via and a pin); ``BIGRID_BACKEND=klayout`` forces
        the fallback. The build log and each sidecar name the backend.
      - tests/test_backends.py: the probe must pass (the test fails when laygo2
        cannot run), both backends' GDS of every cell XOR to nothing, and the
@@ -208,7 +210,8 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        substrate. A test case deletes one via.
      - Reasoned in "Second review of the bigrid_tia plan, five cases". Not built yet (pending row
        bigrid:check:ring). tests/test_ring.py, which stands in for lvs on the
-       two ring cells, requires one met1 frame carrying the supply label, but
+       ring cells, requires closed tap, li1 and met1 frames and the supply
+       label on a met2 strap with at least two vias onto the ring's met1, but
        does not trace each contact.
    * - D15
      - MD2's channel noise reaches OUTV as M1's drain noise does, so near
@@ -242,3 +245,73 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        (2 mS, 35 fF and 10 pF give 6.98 uS). The
        comparison on the extracted netlist is not built yet (issue work of
        the top level).
+   * - D13
+     - Every shape of a row, ring and mirror was computed in nm inside the
+       primitive, and no laygo2 template, routing grid, ``route()`` or
+       ``via()`` was used, so a user's laygo2 script could not place a bigrid
+       mirror and route to its pins.
+     - high
+     - Three layers. bigrid.tech.units holds the unit templates (a MOS unit
+       of nf fingers for each device type, tap pieces, the ring, the li1,
+       via and via2 stacks) and bigrid.tech.tracks the grids (placement,
+       li1, met1/met2 on the finger pitch of each L, met2/met3 for blocks),
+       all in nm from the rules. The row, ring and mirror place those
+       templates with ``Design.place`` and wire them with ``route`` and
+       ``via`` by mn; ``bigrid.templates()`` gives each primitive as a
+       template. ``grep -n "[0-9]\{3,\}" bigrid/prims/*.py`` finds nothing.
+     - examples/mirror_and_row.py, a laygo2 script that places a mirror and
+       a row and routes OUT to D on a met3 track; its cell
+       example_mirror_and_row passes drc, lvs (against the hand-written
+       netlist cells/example_mirror_and_row.spice), pex and lef in
+       ``signoff run signoff/prims.toml``. tests/test_grid_api.py checks a
+       route and a via placed by mn against hand-computed nm in both
+       backends, a primitive's bounding box and pins on the placement grid,
+       a template of a broken size, and off-grid or wrong-layer calls.
+   * - D14
+     - A ring around a 0.5 um by 0.5 um hole was drawn and failed drc
+       (psdm.1 and nsdm.1).
+     - medium
+     - The ring template refuses a hole under 0.63 um on either side, with an
+       error naming that least hole: the implant grows 125 nm into the hole
+       from each side and must leave its 380 nm spacing. In a clone at commit
+       c7c93ac, ``signoff run signoff/ringprobe.toml --only drc`` on rings of
+       both polarities failed at 0.62 and 0.625 um (psdm.1 or nsdm.1 in the
+       kit's KLayout deck, one marker for each short side) and passed at
+       0.63, 0.635, 0.64 and 0.7 um and at 0.63 by 3 um either way; Magic
+       found no error in any of them.
+     - tests/test_prims.py: 0.625 um and 0.2 um are refused with the message,
+       0.63 um draws. The cells ring_ptap_least and ring_ntap_least (0.63 um
+       holes) are in signoff/prims.toml and pass drc.
+   * - D18
+     - With BABA the centroid of each device of a 1:1 mirror sits one finger
+       pitch off the array centre at nf = 2 and two at nf = 4, so the
+       centroid check would fail a correctly drawn mirror.
+     - high
+     - ``interdigitated`` expands equal counts to a mirror-symmetric order
+       (ABBA, ABBAABBA; an odd count puts AB in the middle), and a pattern
+       whose clean centroid lies more than one finger pitch off in x, or any
+       row off in y, is refused with an error naming the device and the
+       offset. mirror_n_1to1 is now DABBAD.
+     - tests/test_prims.py: BABA with nf = 4 is refused and passes at nf = 2
+       (one pitch), the offsets come out mirrored for ABAB and BABA, a
+       mirror asked for BABA at nf = 4 is refused, and the gates of the
+       drawn mirror_n_1to1, read from its sidecar, have area-weighted
+       centroids within one pitch of the array centre. The centroid check on
+       the GDS is issue 4's work (pending row bigrid:check:centroid).
+   * - D20
+     - With ``BIGRID_BACKEND=klayout`` bigrid's templates were fallback
+       objects, and a laygo2 Design or ``pg.mn.bottom_right()`` misread or
+       lacked them (laygo2's ``Design.append`` files a foreign object under
+       elements only, so it vanished from the GDS).
+     - medium
+     - ``bigrid.templates(design)``, ``bigrid.tech.templates(design)`` and
+       ``bigrid.tech.grids(design)`` build on the backend of the design they
+       are given. The GDS writer refuses an object of the other backend with
+       an error that names ``bigrid.templates(design)``, and the fallback's
+       ``Design.append`` refuses one too.
+     - tests/test_grid_api.py: under each backend a placed row's
+       ``pg.mn.bottom_right`` is right and its class is that backend's, and
+       a fallback via in a laygo2 design is refused when drawn.
+       tests/test_backends.py XORs the GDS of every cell and of the example,
+       each run under its own backend, and finds no difference;
+       tests/test_fallback.py compares the fallback with laygo2 call by call.

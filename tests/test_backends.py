@@ -47,12 +47,15 @@ def test_backends_draw_the_same_gds(built):
 
 
 def test_xor_sees_a_moved_shape(tmp_path, built):
-    folder, names = built["laygo2"]
-    name = names[0]
+    folder, _ = built["laygo2"]
+    name = "example_mirror_and_row"
     layout = kdb.Layout()
     layout.read(os.path.join(folder, "gds", f"{name}.gds"))
-    cell = layout.cell(name)
-    cell.shapes(layout.layer(68, 20)).insert(kdb.Box(0, 0, 140, 140))
+    shapes = layout.cell(name).shapes(layout.layer(69, 20))
+    first = next(iter(shapes.each()))
+    box = first.bbox()
+    shapes.erase(first)
+    shapes.insert(box.moved(5, 0))
     moved = tmp_path / "moved.gds"
     layout.write(str(moved))
     assert _xor_count(os.path.join(folder, "gds", f"{name}.gds"), str(moved), name) > 0

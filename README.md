@@ -45,38 +45,86 @@ Other targets, each run as needed:
 
 ## Layout
 
-A cell's parameters live in cells/prims.toml. `bigrid build` draws each cell,
-writes build/gds/CELL.gds with its sidecar build/gds/CELL.json (backend, units,
-dummies, rings, wires and grids, in nm), the netlist build/spice/CELL.spice
-from the generator's device list, and build/lef/CELL.lef from the GDS.
+bigrid is written in laygo2's three layers.
+
+| layer | module | coordinates |
+|---|---|---|
+| technology | `bigrid.tech.templates()`: a TemplateLibrary with a MOS unit of nf fingers for each device type, the p+ and n+ tap pieces, the guard ring and the li1, via and via2 stacks. `bigrid.tech.grids()`: a GridLibrary with the placement grid (10 nm by 0.4 um), the block grid `routing_23` (met2 along x on 0.4 um, met3 along y on 0.7 um) and, for each row, the grids whose columns follow the finger pitch of its L (`bigrid.tech.row_grids`) | nm, from the rules in bigrid/tech/sky130.py |
+| primitives | bigrid/prims: the row, the ring and the mirror place unit templates with `Design.place` and wire them with `route` and `via`, by mn | mn only |
+| templates | `bigrid.templates()`: each primitive as a laygo2 template whose `generate(name, params=...)` gives an instance with its pins and its bounding box on the placement grid | mn |
+
+The two technology modules are bigrid/tech/units.py and bigrid/tech/tracks.py.
+They are not named templates.py and grids.py, because those names would hide
+the functions `bigrid.tech.templates()` and `bigrid.tech.grids()` in the
+package.
+
+A row's strips sit on columns of the finger pitch (L + 0.28 um) and its wires
+on lines 0.4 um apart. Sources strap down and drains up, in met1, to met2
+tracks. The gates of a row join on a poly bar above the diffusion with a pad
+on each source strip, and the end dummies' gates on a bar below that reaches
+the ring in li1. An end dummy is off and shorted. Its gate goes to the bulk
+rail, and both of its diffusions take the outer unit's outer net, so it never
+shorts that terminal to the rail. Every pin is a met2 line on the placement
+grid, the ring's supply included (a strap along its lower side with vias onto
+its met1), so a block routes to any pin on `routing_23`.
+
+A cell's parameters live in cells/prims.toml. `bigrid build` draws each cell
+and writes build/gds/CELL.gds, its sidecar build/gds/CELL.json (backend, each
+instance's grid and mn, each wire's grid and track, each via's mn, units,
+dummies with their gate boxes, rings, in nm), the netlist
+build/spice/CELL.spice from the generator's device list, and
+build/lef/CELL.lef from the GDS.
 
 | cell | what it is |
 |---|---|
-| row_DEVICE_wW_lL | one device of `units` units of `fingers` fingers, one dummy unit at each end, in its ring; ports D G S B |
-| ring_ptap_4x3, ring_ntap_4x3 | a p+ tap ring in the substrate and an n+ tap ring in an n-well around a 4 um by 3 um hole |
-| mirror_n_1to1, mirror_n_1to4 | NMOS mirrors (nfet_01v8, 2/1 um fingers) interdigitated as DBABAD and DBBABBD, in a p+ ring; ports IN OUT VSS |
+| row_DEVICE_wW_lL | one device of `units` units of `fingers` fingers, with end dummies, in its ring; ports D G S B |
+| ring_ptap_4x3, ring_ntap_4x3 | a p+ tap ring in the substrate and an n+ tap ring in an n-well around a hole of at least 4 um by 3 um |
+| ring_ptap_least, ring_ntap_least | the same around the least legal hole, 0.63 um by 0.63 um (a smaller hole is refused) |
+| mirror_n_1to1, mirror_n_1to4 | NMOS mirrors (nfet_01v8, 2/1 um fingers) interdigitated as DABBAD and DBBABBD, in a p+ ring; ports IN OUT VSS |
+| example_mirror_and_row | the example below: mirror_n_1to4 loaded by row_pfet_01v8_w2_l1; ports IN OUT G S B VSS |
 
 Rows are drawn for nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt
-(L of at least 0.35 um) and nfet_03v3_nvt (L of at least 0.5 um), two sizes
-each. The gates of a row sit on a finger pitch of L + 0.28 um. Sources strap
-down and drains up, in met1, to met2 tracks on a 0.4 um pitch. The gates of a
-device join on a poly bar above the row, and the dummies' gates on bars below
-it that reach the ring in li1.
+(L of at least 0.35 um) and nfet_03v3_nvt (L of at least 0.5 um), three sizes
+each, among them odd finger counts, six units, W of 5 um and L of 1 um.
+`interdigitated` gives two devices of equal count a mirror-symmetric order
+(ABBA, ABBAABBA), and a pattern whose centroid lies more than one finger pitch
+off the array centre is refused.
 
-An end dummy is off and shorted. Its gate goes to the bulk rail, and both of
-its diffusions take the outer unit's outer net, so it never shorts that
-terminal to the rail.
+### A generator script
+
+examples/mirror_and_row.py is a laygo2 script as a user writes one:
+
+```python
+dsn = backend.Design(name="example_mirror_and_row", libname="bigrid_examples")
+templates = bigrid.templates(dsn)          # on the design's own backend
+grids = tech.grids(dsn)
+pg, r23 = grids["placement"], grids["routing_23"]
+mirror = templates["mirror"].generate(name="MN", params=MIRROR)
+load = templates["row"].generate(name="MP", params=LOAD)
+dsn.place(mirror, pg, [0, 0])
+dsn.place(load, pg, pg.mn.bottom_right(mirror) + [GAP, RISE])
+out_right, d_left = r23.mn(mirror.pins["OUT"])[1], r23.mn(load.pins["D"])[0]
+dsn.route_via_track(r23, [out_right, d_left], track=[(out_right[0] + d_left[0]) // 2, None])
+```
+
+`make build` runs it after `bigrid build`; it writes
+build/gds/example_mirror_and_row.gds with its sidecar and the LEF. Its
+netlist, cells/example_mirror_and_row.spice, is hand-written, so lvs compares
+the script's wiring with an independent reference.
 
 ### Backends
 
-laygo2's objects (grids, designs, rectangles, pins, texts, instances) are the
-layout database, and bigrid writes the GDS with klayout.db. laygo2's own GDS
-export needs gdspy, which has no wheel here, so it is not used. A probe draws
-a one-rectangle cell through the whole laygo2 path and reads the GDS back; if
-that fails, bigrid's own classes in bigrid/grid.py, which have the same
-methods, take over. `BIGRID_BACKEND=klayout` forces them. The build log and
-each sidecar name the backend, and tests/test_backends.py requires that both
-backends draw the same GDS for every cell.
+laygo2 0.6.9's objects (grids, templates, designs, rectangles, pins,
+instances) are the layout database, and bigrid writes the GDS with klayout.db.
+laygo2's own GDS export needs gdspy, which has no wheel here, so it is not
+used. A probe draws a routed cell from a unit template through the whole
+laygo2 path (place, route with a via, pin) and reads the GDS back; if that
+fails, bigrid's own classes in bigrid/grid.py, which copy laygo2's names,
+signatures and rounding, take over. `BIGRID_BACKEND=klayout` forces them. The
+build log and each sidecar name the backend. The templates and grids are
+built on the backend of the design they are given, and tests/test_backends.py
+requires that both backends draw the same GDS for every cell and for the
+example, each run under its own backend.
 
 ## bigrid_tia at schematic level
 
