@@ -51,7 +51,7 @@ def test_xor_sees_a_moved_shape(tmp_path, built):
     name = "example_mirror_and_row"
     layout = kdb.Layout()
     layout.read(os.path.join(folder, "gds", f"{name}.gds"))
-    shapes = layout.cell(name).shapes(layout.layer(69, 20))
+    shapes = layout.cell(name).shapes(layout.layer(69, 44))       # via2: two cuts, neither covered
     first = next(iter(shapes.each()))
     box = first.bbox()
     shapes.erase(first)
