@@ -236,7 +236,9 @@ def _pair(first, second):
     return np.array([np.array([np.array([f, s]) for s in second]) for f in first])
 
 
-class _IndexToCoordinate2D:
+class _Converter2D:
+    """Lists and arrays of points are converted point by point, a tuple as one point."""
+
     def __init__(self, grid):
         self.grid = grid
 
@@ -250,6 +252,11 @@ class _IndexToCoordinate2D:
             if _is_index(pos[0]):
                 return np.array(self[pos[0], pos[1]])
             return np.array([self[p] for p in pos])
+        return self._point(pos)
+
+
+class _IndexToCoordinate2D(_Converter2D):
+    def _point(self, pos):
         return _pair(self.grid.x[pos[0]], self.grid.y[pos[1]])
 
     def _compare(self, other, op):
@@ -274,20 +281,8 @@ class _IndexToCoordinate2D:
         return self._compare(other, ">=")
 
 
-class _CoordinateToIndex2D:
-    def __init__(self, grid):
-        self.grid = grid
-
-    def __call__(self, pos):
-        return self[pos]
-
-    def __getitem__(self, pos):
-        if isinstance(pos, list):
-            return self[pos[0], pos[1]] if _is_index(pos[0]) else [self[p] for p in pos]
-        if isinstance(pos, np.ndarray):
-            if _is_index(pos[0]):
-                return np.array(self[pos[0], pos[1]])
-            return np.array([self[p] for p in pos])
+class _CoordinateToIndex2D(_Converter2D):
+    def _point(self, pos):
         if isinstance(pos, PhysicalObject):
             return self.bbox(pos)
         return _pair(self.grid.vgrid.phy2abs(pos[0]), self.grid.hgrid.phy2abs(pos[1]))
