@@ -216,6 +216,8 @@ def grid_record(grid):
              "offset": [int(x.elements[0]), int(y.elements[0])]}
     if hasattr(grid, "vlayer"):
         entry["layers"] = [str(grid.vlayer[0][0]), str(grid.hlayer[0][0])]
+        entry["widths"] = [int(grid.vwidth[0]), int(grid.hwidth[0])]
+        entry["extensions"] = [int(grid.vextension[0]), int(grid.hextension[0])]
     return entry
 
 

@@ -50,7 +50,10 @@ def read_params(path):
 def nm(value, what, name):
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise ValueError(f"{name}: {what} = {value!r} is not a number of um")
-    return int(round(value * 1000))
+    whole = round(value * 1000)
+    if abs(value * 1000 - whole) > 1e-6:
+        raise ValueError(f"{name}: {what} = {value!r} um is not a whole number of nm")
+    return int(whole)
 
 
 def count(value, what, name, least=1):

@@ -38,6 +38,7 @@ def write_views(cell, out, kind, params, reason, generator="bigrid build"):
     gds = draw.write_gds(cell.design, os.path.join(out, "gds", f"{cell.name}.gds"))
     sidecar = dict(cell.record)
     sidecar.update({"kind": kind, "params": params, "ports": cell.ports, "size": size,
+                    "template_keepout": list(cell.keepout),
                     "units_of_length": "nm", "backend_reason": reason,
                     "placement_pitch_nm": list(tech.PLACEMENT_PITCH)})
     with open(os.path.join(out, "gds", f"{cell.name}.json"), "w") as handle:

@@ -15,14 +15,25 @@ def cell_size(cell):
     return [-(-int(value) // step) * step for value, step in zip(cell.size, sky130.PLACEMENT_PITCH)]
 
 
+def template_size(cell):
+    """The cell with its keep-out on every side, so that templates may abut."""
+    return [size + 2 * margin for size, margin in zip(cell_size(cell), cell.keepout)]
+
+
 def as_instance(backend, cell, name, params, transform="R0"):
-    """A VirtualInstance holding a built cell's shapes, with its pins and its padded size."""
+    """A VirtualInstance holding a built cell's shapes inside its keep-out, with its pins."""
     elements = {key: item for key, item in cell.design.elements.items()
                 if not isinstance(item, (backend.Pin, backend.Text))}
-    pins = {key: backend.Pin(xy=np.array(pin.xy), layer=pin.layer, name=pin.name, netname=pin.netname)
-            for key, pin in ((str(p.netname), p) for p in cell.design.pins.values())}
-    return backend.VirtualInstance(xy=np.array([0, 0]), libname="bigrid", cellname=cell.name,
+    shift = np.array(cell.keepout)
+    core = backend.VirtualInstance(xy=shift, libname="bigrid", cellname=cell.name,
                                    native_elements=elements, unit_size=np.array(cell_size(cell)),
+                                   name="core")
+    pins = {str(pin.netname): backend.Pin(xy=np.array(pin.xy) + shift, layer=pin.layer,
+                                          name=pin.name, netname=pin.netname)
+            for pin in cell.design.pins.values()}
+    return backend.VirtualInstance(xy=np.array([0, 0]), libname="bigrid", cellname=cell.name,
+                                   native_elements={"core": core},
+                                   unit_size=np.array(template_size(cell)),
                                    pins=pins, name=name, params=params, transform=transform)
 
 
@@ -44,7 +55,7 @@ def _template(backend, kind):
         return built[key]
 
     def bbox(params=None):
-        return np.array([[0, 0], cell_size(cell_of(params))])
+        return np.array([[0, 0], template_size(cell_of(params))])
 
     def pins(params=None):
         return as_instance(backend, cell_of(params), None, params).pins

@@ -30,10 +30,10 @@ def test_route_and_via_land_on_hand_computed_nm(backend, tmp_path):
     dsn.route(grids.metal, [np.array([5, 3]), np.array([5, 7])])
     dsn.via(grids.metal, np.array([7, 9]))
     path = draw.write_gds(dsn, str(tmp_path / "case.gds"))
-    # met1 is 230 nm wide and extends 115 nm past each end: x 5 * 430, y 3 * 400 and 7 * 400
-    assert (2035, 1085, 2265, 2915) in boxes(path, "case", "met1")
-    # via centre 7 * 430, 9 * 400
-    assert boxes(path, "case", "via") == [(3010 - 75, 3600 - 75, 3010 + 75, 3600 + 75)]
+    # met1 is 230 nm wide and extends 115 nm past each end: x 5 * 430, y 3 * 420 and 7 * 420
+    assert (2035, 1145, 2265, 3055) in boxes(path, "case", "met1")
+    # via centre 7 * 430, 9 * 420
+    assert boxes(path, "case", "via") == [(3010 - 75, 3780 - 75, 3010 + 75, 3780 + 75)]
 
 
 @pytest.mark.parametrize("backend", sorted(BACKENDS))
@@ -58,12 +58,12 @@ def test_template_of_a_broken_size_is_refused(backend):
     back = BACKENDS[backend]()
 
     def planner(params):
-        plan = units.Plan((415, 400))
-        plan.rect("met1", 0, 0, 415, 400)
+        plan = units.Plan((415, 420))
+        plan.rect("met1", 0, 0, 415, 420)
         return plan
 
     template = units.make_template(back, "odd", planner, PLACEMENT_PITCH)
-    with pytest.raises(ValueError, match="not a whole number of 10 x 400 nm placement pitches"):
+    with pytest.raises(ValueError, match="not a whole number of 10 x 420 nm placement pitches"):
         template.generate(name="X")
 
 
@@ -81,7 +81,8 @@ def test_off_grid_and_wrong_layer_fail_clearly(backend):
         cell.route(grids.metal, [[1, 0.5], [1, 4]], "D")
     with pytest.raises(ValueError, match="pin G is on li1, which grid routing_12_p430 lacks"):
         cell.mn_of(grids.metal, unit.pins["G"], "bottom_left")
-    assert list(cell.mn_of(grids.metal, unit.pins["D1"], "top_right")) == [2, 4]
+    # the drain stub of strip 1 ends on line 3: mcon top 1200 nm plus 60 nm, rounded up to 3 * 420
+    assert list(cell.mn_of(grids.metal, unit.pins["D1"], "top_right")) == [2, 3]
 
 
 def test_templates_follow_the_design_backend():

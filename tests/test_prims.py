@@ -68,6 +68,15 @@ def test_unknown_device():
 def test_off_grid_size():
     with pytest.raises(ValueError, match="off the 5 nm grid"):
         cells.build_row(BACKEND, row_params(w=1.002))
+    with pytest.raises(ValueError, match="w = 0.4203 um is not a whole number of nm"):
+        cells.build_row(BACKEND, row_params(w=0.4203))
+
+
+def test_odd_length_keeps_the_gate_licons_on_the_grid():
+    from bigrid.tech import units
+    plan = units.mos_planner("nfet_01v8")({"w": 500, "l": 155, "nf": 3, "roles": "sdsd"})
+    for layer, box in plan.rects:
+        assert all(v % 5 == 0 for v in box), (layer, box)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -100,6 +109,20 @@ def test_interdigitated_spreads_the_smaller_device():
 def test_interdigitated_equal_counts_are_mirror_symmetric():
     assert pattern.interdigitated({"A": 2, "B": 2}) == "ABBA"
     assert pattern.interdigitated({"B": 4, "A": 4}) == "ABBAABBA"
+
+
+@pytest.mark.parametrize("units, text", [
+    ({"A": 2, "B": 6}, "BBABBABB"),
+    ({"A": 6, "B": 2}, "AABAABAA"),
+    ({"A": 3, "B": 5}, "BABABBAB"),
+    ({"A": 3, "B": 3}, "ABABBA"),
+])
+def test_interdigitated_centres_unequal_counts(units, text):
+    assert pattern.interdigitated(units) == text
+    # both odd counts leave the least offset possible, half a unit over the count
+    least = {k: 0.5 / v if all(n % 2 for n in units.values()) else 0 for k, v in units.items()}
+    for letter, (dx, dy) in pattern.centroid_offsets([text], 1).items():
+        assert abs(dx) <= least[letter] + 1e-9 and dy == 0
 
 
 def test_baba_with_four_fingers_is_refused():
@@ -187,6 +210,8 @@ def test_least_ring_hole_draws():
     ({"ratio": [0, 4]}, "give two unit counts"),
     ({"pattern": "ABAB/ABAB", "ratio": [4, 4]}, "a mirror is one row"),
     ({"pattern": "ABBB"}, "holds units"),
+    ({"pattern": "common_centroid"}, "common_centroid patterns are for arrays"),
+    ({"fingers": 3, "ratio": [1, 1]}, "share diffusion only with an even count"),
 ])
 def test_bad_mirror(changes, message):
     params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 2,

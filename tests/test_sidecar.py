@@ -45,11 +45,32 @@ def test_sidecar_of_a_pmos_row(built):
     assert {w["net"] for w in data["wires"]} >= {"D", "G", "S", "B"}
 
 
-def centre_lines(path, name, layer):
+def layer_region(path, name, layer):
     layout = kdb.Layout()
     layout.read(path)
-    region = kdb.Region(layout.cell(name).begin_shapes_rec(layout.layer(*LAYERS[layer])))
-    return [box.bbox() for box in region.each()]
+    return kdb.Region(layout.cell(name).begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+
+
+def wire_box(wire, grid):
+    """The rectangle a wire draws: its track's line and its span, with width and extension."""
+    axis = 0 if wire["direction"] == "vertical" else 1
+    along = 1 - axis
+    line = wire["track"] * grid["pitch"][axis] + grid["offset"][axis]
+    ends = [n * grid["pitch"][along] + grid["offset"][along] for n in wire["span"]]
+    half, extension = grid["widths"][axis] // 2, grid["extensions"][axis]
+    if axis == 0:
+        return kdb.Box(line - half, ends[0] - extension, line + half, ends[1] + extension)
+    return kdb.Box(ends[0] - extension, line - half, ends[1] + extension, line + half)
+
+
+def misplaced(data, path, name):
+    regions = {}
+    wrong = []
+    for wire in data["wires"]:
+        region = regions.setdefault(wire["layer"], layer_region(path, name, wire["layer"]))
+        if not (kdb.Region(wire_box(wire, data["grids"][wire["grid"]])) - region).is_empty():
+            wrong.append(wire)
+    return wrong
 
 
 @pytest.mark.parametrize("name", ["mirror_n_1to4", "row_nfet_01v8_lvt_w5_l0p15",
@@ -61,13 +82,24 @@ def test_wires_and_instances_lie_on_their_grids(built, name):
     for entry in data["instances"]:
         pitch, offset = grids[entry["grid"]]["pitch"], grids[entry["grid"]]["offset"]
         assert entry["xy"] == [m * p + o for m, p, o in zip(entry["mn"], pitch, offset)], entry
-    path = os.path.join(folder, "gds", f"{name}.gds")
     assert data["wires"]
-    for wire in data["wires"]:
-        grid = grids[wire["grid"]]
-        axis = 0 if wire["direction"] == "vertical" else 1
-        line = wire["track"] * grid["pitch"][axis] + grid["offset"][axis]
-        # the wire's shape, merged with what it touches, spans its track's centre line
-        boxes = centre_lines(path, name, wire["layer"])
-        assert any((box.left if axis == 0 else box.bottom) < line < (box.right if axis == 0 else box.top)
-                   for box in boxes), wire
+    assert misplaced(data, os.path.join(folder, "gds", f"{name}.gds"), name) == []
+
+
+def test_a_track_moved_one_line_is_seen(built):
+    folder, _ = built["laygo2"]
+    data = sidecar(built, "mirror_n_1to4")
+    wire = next(w for w in data["wires"] if w["layer"] == "met2" and w["net"] == "OUT")
+    moved = dict(data, wires=[dict(wire, track=wire["track"] + 1)])
+    assert misplaced(moved, os.path.join(folder, "gds", "mirror_n_1to4.gds"), "mirror_n_1to4")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the geometry alone cannot tell the OUT track "
+                   "from the IN track one line below, which has the same extent; the grid check "
+                   "must trace nets (pending row bigrid:check:grid)")
+def test_a_track_moved_onto_its_neighbour_is_seen(built):
+    folder, _ = built["laygo2"]
+    data = sidecar(built, "mirror_n_1to4")
+    wire = next(w for w in data["wires"] if w["layer"] == "met2" and w["net"] == "OUT")
+    moved = dict(data, wires=[dict(wire, track=wire["track"] - 1)])
+    assert misplaced(moved, os.path.join(folder, "gds", "mirror_n_1to4.gds"), "mirror_n_1to4")

@@ -52,17 +52,17 @@ def parse(pattern, units=None, dummies=None):
 
 
 def interdigitated(units):
-    """One row. Two devices of equal count alternate in mirror-symmetric pairs (ABBA, ABBAABBA);
-    otherwise the device with fewest units is spread through the others (A B B A B B ...)."""
+    """One row. Two devices are spread mirror-symmetrically about the centre (ABBA, ABBAABBA,
+    BBABB, BBABBABB); when both counts are odd, A and B take the two middle places and the
+    rest is mirrored. More devices are spread in turn through the most numerous one."""
     letters = sorted(units, key=lambda k: (units[k], k))
-    if len(letters) == 2 and units[letters[0]] == units[letters[1]]:
-        first, second = sorted(letters)
-        count = units[first]
-        text = (first + second + second + first) * (count // 2)
-        if count % 2:
-            middle = len(text) // 2
-            text = text[:middle] + first + second + text[middle:]
-        return text
+    if len(letters) == 2:
+        few, many = letters
+        if units[few] % 2 and units[many] % 2:
+            outer = _mirrored(few, many, units[few] - 1, units[many] - 1)
+            middle = len(outer) // 2
+            return outer[:middle] + "".join(sorted((few, many))) + outer[middle:]
+        return _mirrored(few, many, units[few], units[many])
     total = sum(units.values())
     slots = [None] * total
     for letter in letters[:-1]:
@@ -72,6 +72,25 @@ def interdigitated(units):
         for j in range(count):
             slots[free[int((j + 0.5) * step)]] = letter
     return "".join(s if s is not None else letters[-1] for s in slots)
+
+
+def _mirrored(few, many, count_few, count_many):
+    """A row symmetric about its centre; an odd count of one device puts one unit in the middle."""
+    if count_few == count_many:
+        first, second = sorted((few, many))
+        return (first + second + second + first) * (count_few // 2)
+    middle = ""
+    if count_few % 2:
+        middle, count_few = few, count_few - 1
+    elif count_many % 2:
+        middle, count_many = many, count_many - 1
+    half = (count_few + count_many) // 2
+    slots = [many] * half
+    share = count_few // 2
+    for j in range(share):
+        slots[int((j + 0.5) * half / share)] = few
+    left = "".join(slots)
+    return left + middle + left[::-1]
 
 
 def centroid_offsets(rows, fingers):

@@ -29,4 +29,5 @@ def ring(backend, name, hole_w, hole_h, polarity, net):
     cell.ports = [net]
     cell.devices = []
     cell.size = [int(v) for v in guard.bbox[1]]
+    cell.keepout = units.keepout(polarity)
     return cell

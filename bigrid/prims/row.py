@@ -51,7 +51,7 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, ports, so
     """One row of units, its gates joined above the diffusion and its dummies' below, in a ring.
 
     nets maps each unit letter to {"d", "g", "s"} nets. Every position is an mn on the row's
-    grids; the returned cell carries .devices, .ports and .bbox.
+    grids; the returned cell carries .devices, .ports, .size and .keepout.
     """
     dev = tech.device(device)
     library = tech.templates(backend)
@@ -79,7 +79,7 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, ports, so
 
     # COLUMNS AND LINES
     ring_column, ring_line = units.ring_lines(dev.polarity, (grids.pitch, units.TRACK), dev.thick_oxide)
-    gap = units.end_columns(device, grids.pitch, dev.thick_oxide)
+    gap = units.end_columns(device, grids.pitch)
     first_column = ring_column + gap
     last_column = first_column + len(terminals) - 1
     unit_line = ring_line + units.RING_TO_TRACK + len(bottom_nets)
@@ -151,6 +151,7 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, ports, so
     cell.ports = list(ports)
     cell.devices = _device_list(row_pattern, fingers, nets, bulk, terminals, dev, w, l)
     cell.size = [int(v) for v in ring.bbox[1]]
+    cell.keepout = units.keepout(dev.polarity, dev.thick_oxide)
     return cell
 
 

@@ -91,6 +91,8 @@ RULES = {
     "implant_enc": _r(125, "nsd.5a", "nsdm or psdm enclosure of diff or tap"),
     "implant_width": _r(380, "nsd.1", "nsdm or psdm width"),
     "implant_space": _r(380, "nsd.2", "nsdm or psdm spacing"),
+    "nwell_space": _r(1270, "nwell.2a", "nwell spacing"),
+    "hvi_space": _r(700, "hvi.2a", "hvi spacing"),
     "nwell_enc_pdiff": _r(180, "difftap.8", "nwell enclosure of p+ diff"),
     "nwell_enc_ntap": _r(180, "difftap.10", "nwell enclosure of n+ tap"),
     "nwell_width": _r(840, "nwell.1", "nwell width"),
@@ -112,7 +114,7 @@ def rule(name):
 class Device:
     name: str
     polarity: str          # "n" or "p"
-    w_min: int             # nm, smallest finger width with a model bin
+    w_min: int             # nm, smallest finger width that the kit models and its rules allow (difftap.2)
     l_min: int             # nm
     markers: tuple         # extra layers over the gates
     thick_oxide: bool
@@ -138,7 +140,7 @@ class Device:
 
 
 DEVICES = {
-    "nfet_01v8": Device("nfet_01v8", "n", 360, 150, (), False,
+    "nfet_01v8": Device("nfet_01v8", "n", 420, 150, (), False,
                         "sky130_fd_pr__nfet_01v8"),
     "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", 420, 150, ("lvtn",), False,
                             "sky130_fd_pr__nfet_01v8_lvt"),
@@ -186,10 +188,11 @@ def finger_pitch(dev, length):
 
 # placement pitch of primitives in a block (nm, x and y); y is the met2 track pitch, so a
 # primitive placed on it keeps its pins on the block's met2 tracks
-PLACEMENT_PITCH = (10, 400)
+PLACEMENT_PITCH = (10, 420)
 
-# routing track pitch (nm) of the layers with a fixed pitch
+# routing track pitch (nm) of the layers with a fixed pitch; 420 nm on met2 leaves m2.2 between a
+# via2's met2 pad and a wire on the next track
 TRACK_PITCH = {
-    "met2": 400,
+    "met2": 420,
     "met3": 700,
 }

@@ -149,7 +149,7 @@ def check_size(dev, w, l):
             raise TemplateError(f"{dev.name}: {what} = {value} nm is off the {tech.GRID_NM} nm grid")
 
 
-def end_columns(device, pitch, thick_oxide=False):
+def end_columns(device, pitch):
     """Finger pitches from a ring's tap centre line to the first S/D strip of a row."""
     dev = tech.device(device)
     overhang = rule("licon") // 2 + rule("diff_enc_licon_end") + max(
@@ -230,8 +230,9 @@ def _mos(device, w, l, nf, roles, gate):
             y0, y1 = bar + lic, d0 + w + rule("poly_ext")
         plan.rect("poly", x0, y0, x0 + l, y1)
         gates.append([x0, d0, x0 + l, d0 + w])
-        centre = x0 + l // 2
-        plan.rect("licon", centre - half, bar, centre + half, bar + lic)
+        # centred on the gate, rounded down to the manufacturing grid for an L of an odd 5 nm
+        left = x0 + (l - lic) // 2 // tech.GRID_NM * tech.GRID_NM
+        plan.rect("licon", left, bar, left + lic, bar + lic)
     plan.rect("poly", 0, bar - rule("poly_enc_licon"), width, bar + lic + rule("poly_enc_licon"))
     npc = rule("npc_enc_licon")
     plan.rect("npc", 0, bar - npc, width, bar + lic + npc)
@@ -253,17 +254,29 @@ def _mos(device, w, l, nf, roles, gate):
     return plan
 
 
+def whole_nm(params, keys, template):
+    """The named parameters as whole numbers, refusing a missing key or a fraction."""
+    values = []
+    for key in keys:
+        if key not in params:
+            raise TemplateError(f"{template}: parameter {key!r} is missing (give {', '.join(keys)})")
+        value = params[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer)) or value != int(value):
+            raise TemplateError(f"{template}: {key} = {value!r} is not a whole number of nm")
+        values.append(int(value))
+    return values
+
+
 def mos_planner(device):
     def planner(params):
         p = dict(params or {})
         unknown = set(p) - {"w", "l", "nf", "roles", "gate"}
         if unknown:
             raise TemplateError(f"mos_{device}: unknown parameters {sorted(unknown)}")
-        try:
-            return _mos(device, int(p["w"]), int(p["l"]), int(p["nf"]), str(p["roles"]),
-                        str(p.get("gate", "top")))
-        except KeyError as missing:
-            raise TemplateError(f"mos_{device}: parameter {missing} is missing (w, l, nf, roles)") from None
+        w, l, nf = whole_nm(p, ("w", "l", "nf"), f"mos_{device}")
+        if "roles" not in p:
+            raise TemplateError(f"mos_{device}: parameter 'roles' is missing (s or d for each strip)")
+        return _mos(device, w, l, nf, str(p["roles"]), str(p.get("gate", "top")))
     return planner
 
 
@@ -308,7 +321,12 @@ def _tap(polarity, length, vertical, end_clear):
 def tap_planner(polarity):
     def planner(params):
         p = dict(params or {})
-        return _tap(polarity, int(p["length"]), bool(p.get("vertical", False)), int(p.get("end_clear", 0)))
+        unknown = set(p) - {"length", "vertical", "end_clear"}
+        if unknown:
+            raise TemplateError(f"tap: unknown parameters {sorted(unknown)}")
+        length, = whole_nm(p, ("length",), "tap")
+        end_clear, = whole_nm({"end_clear": p.get("end_clear", 0)}, ("end_clear",), "tap")
+        return _tap(polarity, length, bool(p.get("vertical", False)), end_clear)
     return planner
 
 
@@ -318,6 +336,15 @@ def ring_grow(polarity, thick_oxide=False):
     if thick_oxide:
         grow = max(grow, rule("hvi_enc_diff"))
     return grow
+
+
+def keepout(polarity, thick_oxide=False, pitch=tech.PLACEMENT_PITCH):
+    """Margin a guarded cell's template keeps inside its bounding box on each side, so that
+    two templates placed edge to edge leave their outer layers a legal space apart."""
+    space = rule("nwell_space") if polarity == "p" else rule("implant_space")
+    if thick_oxide:
+        space = max(space, rule("hvi_space"))
+    return tuple(-(-(space // 2) // step) * step for step in pitch)
 
 
 def ring_lines(polarity, pitch, thick_oxide=False):

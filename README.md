@@ -49,7 +49,7 @@ bigrid is written in laygo2's three layers.
 
 | layer | module | coordinates |
 |---|---|---|
-| technology | `bigrid.tech.templates()`: a TemplateLibrary with a MOS unit of nf fingers for each device type, the p+ and n+ tap pieces, the guard ring and the li1, via and via2 stacks. `bigrid.tech.grids()`: a GridLibrary with the placement grid (10 nm by 0.4 um), the block grid `routing_23` (met2 along x on 0.4 um, met3 along y on 0.7 um) and, for each row, the grids whose columns follow the finger pitch of its L (`bigrid.tech.row_grids`) | nm, from the rules in bigrid/tech/sky130.py |
+| technology | `bigrid.tech.templates()`: a TemplateLibrary with a MOS unit of nf fingers for each device type, the p+ and n+ tap pieces, the guard ring and the li1, via and via2 stacks. `bigrid.tech.grids()`: a GridLibrary with the placement grid (10 nm by 0.42 um), the block grid `routing_23` (met2 along x on 0.42 um, met3 along y on 0.7 um) and, for each row, the grids whose columns follow the finger pitch of its L (`bigrid.tech.row_grids`) | nm, from the rules in bigrid/tech/sky130.py |
 | primitives | bigrid/prims: the row, the ring and the mirror place unit templates with `Design.place` and wire them with `route` and `via`, by mn | mn only |
 | templates | `bigrid.templates()`: each primitive as a laygo2 template whose `generate(name, params=...)` gives an instance with its pins and its bounding box on the placement grid | mn |
 
@@ -59,14 +59,20 @@ the functions `bigrid.tech.templates()` and `bigrid.tech.grids()` in the
 package.
 
 A row's strips sit on columns of the finger pitch (L + 0.28 um) and its wires
-on lines 0.4 um apart. Sources strap down and drains up, in met1, to met2
+on lines 0.42 um apart (the met2 pitch that leaves room for a via2 beside a
+wire on the next line). Sources strap down and drains up, in met1, to met2
 tracks. The gates of a row join on a poly bar above the diffusion with a pad
 on each source strip, and the end dummies' gates on a bar below that reaches
 the ring in li1. An end dummy is off and shorted. Its gate goes to the bulk
 rail, and both of its diffusions take the outer unit's outer net, so it never
 shorts that terminal to the rail. Every pin is a met2 line on the placement
 grid, the ring's supply included (a strap along its lower side with vias onto
-its met1), so a block routes to any pin on `routing_23`.
+its met1), so a block routes to any pin on `routing_23`. A primitive's template
+keeps a margin inside its bounding box on every side (half the n-well spacing
+around PMOS, half the implant spacing around NMOS, half the hvi spacing around
+thick-oxide devices), so templates placed edge to edge, as laygo2 places a
+list, keep their outer layers apart. The cell written for sign-off and its LEF
+have no such margin.
 
 A cell's parameters live in cells/prims.toml. `bigrid build` draws each cell
 and writes build/gds/CELL.gds, its sidecar build/gds/CELL.json (backend, each
