@@ -5,7 +5,9 @@ This table follows each finding of the plan's design review ("Design review of
 the plan", items D1 to D12, and of its second round, items D13 to D18 and D20
 so far)
 and of the second review of the plan (items R1 to R5) to the test or run that
-covers it. Where that test is not built yet, the
+covers it. Rows L1 to L9 come from a reading review of the template layer at
+commit 6951853, which also ran a sweep of 35 generated cells through
+``signoff run --only drc,lvs`` in a scratch clone. Where that test is not built yet, the
 row names the part of the work that will build it, and signoff/pending holds
 the open item. The figures in rows D3, D6, D10, D12 and D15 to D17 come from
 ``make sizing`` (``bigrid sizing --faults``) at commit 0a0576e, on the sized
@@ -315,3 +317,74 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        tests/test_backends.py XORs the GDS of every cell and of the example,
        each run under its own backend, and finds no difference;
        tests/test_fallback.py compares the fallback with laygo2 call by call.
+   * - L1
+     - nfet_01v8 rows at W = 0.36 and 0.415 um were drawn and failed Magic's
+       diff/tap.2 (transistor width under 0.42 um); lvs passed them.
+     - high
+     - The least W of nfet_01v8 is 0.42 um, as for the other devices.
+     - tests/test_prims.py draws every device at its least W and refuses 5 nm
+       less.
+   * - L2
+     - An L of an odd multiple of 5 nm (0.155 um) put the gate bar's licons
+       2.5 nm off the manufacturing grid (x.1b).
+     - high
+     - The licon is centred on the gate and rounded down to the 5 nm grid.
+     - tests/test_prims.py, every shape of a 0.155 um unit on the 5 nm grid.
+       Not run through drc since the fix.
+   * - L3
+     - On 0.4 um met2 lines a via2's met2 pad (0.28 um) came 0.13 um from a
+       wire on the next line (m2.2).
+     - medium
+     - Every track line is 0.42 um apart. In a scratch copy at commit 3aab7d1
+       a via2 between two wires on the neighbouring lines of routing_23
+       passed m2.2 and met2.2 (``signoff run --only drc``; the case's lone
+       via pad failed met3.6, which a wire on met3 removes).
+     - No CI case places a via2 beside a neighbour yet; the block routing of
+       bigrid_tia will.
+   * - L4
+     - Two PMOS row templates placed edge to edge failed nwell.2a, nsdm.1 and
+       hvi.5, because the bounding box held no keep-out.
+     - medium
+     - Each primitive template keeps half the outer layer's spacing (n-well,
+       implant or hvi) inside its bounding box. In a scratch copy at commit
+       3aab7d1, two rows of eight templates placed as laygo2 lists (PMOS
+       beside PMOS, NMOS beside NMOS, thick oxide beside thin, ring beside
+       row, and the second row on the first) passed ``signoff run --only
+       drc``.
+     - Not in CI: no listed cell abuts templates yet.
+   * - L5
+     - The sidecar test accepted a wire if any shape of its layer crossed its
+       track, so 79 of 93 wires of mirror_n_1to4 moved by one or three tracks
+       still passed.
+     - high
+     - The test draws each wire's box from its track, span, width and
+       extension and requires the box inside its layer.
+     - tests/test_sidecar.py. Moving every track of mirror_n_1to4 one line
+       now fails 19 of 31 wires; a move onto a neighbour of the same extent
+       (OUT onto IN) is kept as a listed miss for the grid check.
+   * - L6
+     - ``interdigitated`` gave BBABBBAB for 2:6, refused at four fingers,
+       while BABBBBAB is centred.
+     - medium
+     - Two devices are spread mirror-symmetrically; with two odd counts A and
+       B take the middle places, which leaves the least offset possible.
+     - tests/test_prims.py for 2:6, 6:2, 3:5 and 3:3.
+   * - L7
+     - ``common_centroid`` as a mirror pattern, a 1:1 mirror of three
+       fingers and a tap piece without its length gave unclear errors.
+     - medium
+     - Each now names the cause.
+     - tests/test_prims.py.
+   * - L8
+     - W = 0.4203 um was drawn as 0.42 um, and a fractional nm was cut.
+     - low
+     - A size that is not a whole number of nm is refused.
+     - tests/test_prims.py.
+   * - L9
+     - Stale text in docstrings, and the API notes' statement that a corner
+       off the pitch rounds down: laygo2 0.6.9 rounds the lower-left corner up
+       and the upper-right down.
+     - low
+     - Docstrings corrected. The fallback copies laygo2's rounding, which
+       tests/test_fallback.py compares call by call.
+     - tests/test_fallback.py.
