@@ -323,14 +323,17 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - high
      - The least W of nfet_01v8 is 0.42 um, as for the other devices.
      - tests/test_prims.py draws every device at its least W and refuses 5 nm
-       less.
+       less. In a scratch copy at commit 3aab7d1 a row of nfet_01v8 at
+       0.42/0.155 um passed ``signoff run --only drc,lvs``.
    * - L2
      - An L of an odd multiple of 5 nm (0.155 um) put the gate bar's licons
        2.5 nm off the manufacturing grid (x.1b).
      - high
      - The licon is centred on the gate and rounded down to the 5 nm grid.
      - tests/test_prims.py, every shape of a 0.155 um unit on the 5 nm grid.
-       Not run through drc since the fix.
+       In a scratch copy at commit 3aab7d1, rows of nfet_01v8 at L = 0.155 um
+       (three fingers) and pfet_01v8 at L = 0.165 um passed ``signoff run
+       --only drc,lvs``.
    * - L3
      - On 0.4 um met2 lines a via2's met2 pad (0.28 um) came 0.13 um from a
        wire on the next line (m2.2).
