@@ -219,3 +219,16 @@ def test_bad_mirror(changes, message):
     params.update(changes)
     with pytest.raises(ValueError, match=message):
         cells.build_mirror(BACKEND, params)
+
+
+def test_unit_templates_of_every_device():
+    from bigrid import tech
+    library = tech.templates(BACKEND)
+    for device in tech.sky130.DEVICES:
+        dummy = library[f"dummy_{device}"].generate(name="D", params={
+            "w": 500, "l": max(500, tech.sky130.DEVICES[device].l_min), "nf": 3, "role": "s"})
+        assert sorted(dummy.pins) == ["G", "S0", "S1", "S2", "S3"]
+    with pytest.raises(ValueError, match="role 'x', use s or d"):
+        library["dummy_nfet_01v8"].generate(name="D", params={"w": 500, "l": 150, "nf": 1, "role": "x"})
+    with pytest.raises(ValueError, match="parameter 'length' is missing"):
+        library["tap_p"].generate(name="T", params={})

@@ -67,13 +67,16 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, ports, so
     top_nets = _ordered(gate_nets + [net for net, role in terminals if role == "d"])
 
     # UNIT TEMPLATES
-    template = library[f"mos_{device}"]
     made = []
     for position, letter in enumerate(row_pattern):
         first = position * fingers
         roles = "".join(role for _, role in terminals[first:first + fingers + 1])
-        params = {"w": w, "l": l, "nf": fingers, "roles": roles,
-                  "gate": "bottom" if letter == patterns.DUMMY else "top"}
+        if letter == patterns.DUMMY:
+            template = library[f"dummy_{device}"]
+            params = {"w": w, "l": l, "nf": fingers, "role": roles[0]}
+        else:
+            template = library[f"mos_{device}"]
+            params = {"w": w, "l": l, "nf": fingers, "roles": roles, "gate": "top"}
         made.append((letter, template.generate(name=f"U{position}{letter}", params=params)))
     height = int(metal.mn.height(made[0][1]))
 
@@ -182,7 +185,9 @@ def _record_units(cell, made, row_pattern, fingers, nets, bulk, terminals):
 
 
 def _gates(unit):
-    return units.mos_planner(unit.cellname.removeprefix("mos_"))(unit.params).info["gates"]
+    kind, _, device = unit.cellname.partition("_")
+    planner = units.dummy_planner if kind == "dummy" else units.mos_planner
+    return planner(device)(unit.params).info["gates"]
 
 
 def _record_ring(cell, ring, library):

@@ -280,6 +280,22 @@ def mos_planner(device):
     return planner
 
 
+def dummy_planner(device):
+    """An end dummy: every strip takes the outer unit's outer net, so one role for all, and its
+    gates join on the bar below the diffusion."""
+    def planner(params):
+        p = dict(params or {})
+        unknown = set(p) - {"w", "l", "nf", "role"}
+        if unknown:
+            raise TemplateError(f"dummy_{device}: unknown parameters {sorted(unknown)}")
+        w, l, nf = whole_nm(p, ("w", "l", "nf"), f"dummy_{device}")
+        role = p.get("role")
+        if role not in ("s", "d"):
+            raise TemplateError(f"dummy_{device}: role {role!r}, use s or d (the outer strip's role)")
+        return _mos(device, w, l, nf, role * (nf + 1), "bottom")
+    return planner
+
+
 # TAP PIECES AND RING
 @functools.lru_cache(maxsize=None)
 def _tap(polarity, length, vertical, end_clear):
@@ -436,6 +452,7 @@ def templates(where=None):
     library = backend.TemplateLibrary(name="bigrid_tech")
     for device in tech.DEVICES:
         library.append(make_template(backend, f"mos_{device}", mos_planner(device)))
+        library.append(make_template(backend, f"dummy_{device}", dummy_planner(device)))
     library.append(make_template(backend, "tap_p", tap_planner("n")))
     library.append(make_template(backend, "tap_n", tap_planner("p")))
     library.append(make_template(backend, "ring", ring_planner))
