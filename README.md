@@ -49,7 +49,7 @@ bigrid is written in laygo2's three layers.
 
 | layer | module | coordinates |
 |---|---|---|
-| technology | `bigrid.tech.templates()`: a TemplateLibrary with a MOS unit of nf fingers for each device type, the p+ and n+ tap pieces, the guard ring and the li1, via and via2 stacks. `bigrid.tech.grids()`: a GridLibrary with the placement grid (10 nm by 0.42 um), the block grid `routing_23` (met2 along x on 0.42 um, met3 along y on 0.7 um) and, for each row, the grids whose columns follow the finger pitch of its L (`bigrid.tech.row_grids`) | nm, from the rules in bigrid/tech/sky130.py |
+| technology | `bigrid.tech.templates()`: a TemplateLibrary with a MOS unit of nf fingers and an end dummy for each device type, the p+ and n+ tap pieces, the guard ring and the li1, via and via2 stacks. `bigrid.tech.grids()`: a GridLibrary with the placement grid (10 nm by 0.42 um), the block grid `routing_23` (met2 along x on 0.42 um, met3 along y on 0.7 um) and, for each row, the grids whose columns follow the finger pitch of its L (`bigrid.tech.row_grids`) | nm, from the rules in bigrid/tech/sky130.py |
 | primitives | bigrid/prims: the row, the ring and the mirror place unit templates with `Design.place` and wire them with `route` and `via`, by mn | mn only |
 | templates | `bigrid.templates()`: each primitive as a laygo2 template whose `generate(name, params=...)` gives an instance with its pins and its bounding box on the placement grid | mn |
 
