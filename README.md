@@ -164,20 +164,21 @@ The design review table is doc/design_review.rst.
 
 ## Measured times
 
-Commit 9699f8e, a clean clone with an empty HOME and a copy of the shared
-folder beside it, `bash .ci/run` on the 8-core development machine and,
-in a second clean clone, under `taskset -c 0,1`. The pytest and group times
-are those printed inside each run. The sizing run was timed once more in the
-2-core clone.
+Commit 08f6bf8, a clean clone with an empty HOME and a copy of the shared
+folder beside it, `bash .ci/run` on the 8-core development machine and, in a
+second clean clone, under `taskset -c 0,1`. Both drew with the laygo2 backend
+(probe passed). The pytest and group times are those printed inside each run.
+The sizing and study runs were timed at earlier commits with the same sizing
+code.
 
 | what | 8 cores | 2 cores |
 |---|---|---|
-| .ci/run, whole | 66 s | 61 s |
-| make test (venv, build, pytest, signoff) | 63 s | 58 s |
-| pytest (the sizing tests run ngspice about 30 times) | 27 s | 25 s |
-| signoff drc | 5 s | 8 s |
-| signoff lvs | 1 s | 6 s |
-| signoff pex | 2 s | 6 s |
-| signoff lock, lef, rebuilt, spec | under 1 s each | under 1 s each |
-| `bigrid sizing --faults --lin` (not in CI) | | 54 s |
+| .ci/run, whole | 65 s | 70 s |
+| make test (venv, build, example, pytest, signoff) | 61 s | 66 s |
+| pytest (the sizing tests run ngspice about 30 times) | 29 s | 30 s |
+| signoff drc, 22 cells | 5 s | 8 s |
+| signoff lvs | 2 s | 9 s |
+| signoff pex | 2 s | 9 s |
+| signoff lock, lef, rebuilt, spec | 1 s or less each | under 1 s each |
+| `bigrid sizing --faults --lin` (not in CI) | | 54 s at commit 9699f8e |
 | `make study` (not in CI) | 107 s at commit ec6abac, two ngspice processes | |
