@@ -59,7 +59,7 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, ports, so
     metal, li1 = grids.metal, grids.li1
     cell = Cell(name, backend)
 
-    terminals, gates = strips_of(row_pattern, nets, fingers)
+    terminals, _ = strips_of(row_pattern, nets, fingers)
     gate_nets = _ordered(nets[letter]["g"] for letter in nets)
     if len(gate_nets) > 1:
         raise ValueError(f"{name}: a row joins all its gates on one bar, got nets {gate_nets}")
@@ -98,7 +98,7 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, ports, so
         "span": list(span), "thick_oxide": dev.thick_oxide})
     cell.place(ring, grids.placement, [0, 0], role="ring")
     column = first_column
-    for position, (letter, unit) in enumerate(made):
+    for _, unit in made:
         cell.place(unit, grids.placement, [column, unit_line], role="unit")
         column += fingers
 
@@ -116,7 +116,7 @@ def row(backend, name, device, w, l, fingers, row_pattern, nets, bulk, ports, so
 
     # GATE PADS
     pads = {}
-    for letter, unit in made:
+    for _, unit in made:
         for key, pin in unit.pins.items():
             if key.startswith("G") and key != "G":
                 start = cell.mn_of(metal, pin, "top_right")
