@@ -232,7 +232,10 @@ def describe(design, placement, routing):
         xy = [int(v) for v in np.asarray(inst.xy).reshape(-1)[:2]]
         if inst.cellname in STACKS:
             grid = next((g for g in routing if any(
-                t.name == inst.cellname for t in np.asarray(g.viamap.elements).reshape(-1))), routing[0])
+                t.name == inst.cellname for t in np.asarray(g.viamap.elements).reshape(-1))), None)
+            if grid is None:
+                raise ValueError(f"{design.name}: via {inst.cellname} at {xy} is on none of the "
+                                 f"routing grids {[g.name for g in routing]}")
             mn = grid.mn(np.array(xy))
             record["vias"].append({"cell": str(inst.cellname), "xy": xy, "grid": grid.name,
                                    "mn": [None if v is None else int(v) for v in mn]})
@@ -245,19 +248,20 @@ def describe(design, placement, routing):
         layer = str(np.asarray(rect.layer).reshape(-1)[0])
         (x0, y0), (x1, y1) = (np.asarray(rect.xy, dtype=int)).tolist()
         vertical = x0 == x1 and y0 != y1
+        entry = {"grid": None, "layer": layer, "xy": [[x0, y0], [x1, y1]],
+                 "net": None if rect.netname is None else str(rect.netname),
+                 "direction": "vertical" if vertical else "horizontal", "track": None, "span": None}
         for grid in routing:
             layers = grid.vlayer if vertical else grid.hlayer
             if str(layers[0][0]) != layer:
                 continue
             start, end = grid.mn(np.array([x0, y0])), grid.mn(np.array([x1, y1]))
             track = start[0] if vertical else start[1]
-            record["wires"].append({
-                "grid": grid.name, "layer": layer,
-                "net": None if rect.netname is None else str(rect.netname),
-                "direction": "vertical" if vertical else "horizontal",
-                "track": None if track is None else int(track),
-                "span": _span((start[1], end[1]) if vertical else (start[0], end[0]))})
+            entry.update({"grid": grid.name, "track": None if track is None else int(track),
+                          "span": _span((start[1], end[1]) if vertical else (start[0], end[0]))})
             break
+        # a rectangle on no routing grid's layer stays in the record, with no grid, for the check
+        record["wires"].append(entry)
     record["instances"].sort(key=lambda entry: entry["name"])
     record["vias"].sort(key=lambda entry: entry["xy"])
     return record

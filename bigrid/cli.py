@@ -44,9 +44,8 @@ def write_views(cell, out, kind, params, reason, generator="bigrid build"):
     with open(os.path.join(out, "gds", f"{cell.name}.json"), "w") as handle:
         json.dump(sidecar, handle, indent=1, sort_keys=True, default=int)
         handle.write("\n")
-    if cell.devices is not None:
-        with open(os.path.join(out, "spice", f"{cell.name}.spice"), "w") as handle:
-            handle.write(spice.netlist(cell.name, cell.ports, cell.devices, generator))
+    with open(os.path.join(out, "spice", f"{cell.name}.spice"), "w") as handle:
+        handle.write(spice.netlist(cell.name, cell.ports, cell.devices, generator))
     with open(os.path.join(out, "lef", f"{cell.name}.lef"), "w") as handle:
         handle.write(lef.abstract(gds, cell.name, cell.ports, size, generator))
 

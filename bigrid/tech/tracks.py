@@ -11,16 +11,15 @@ from bigrid.tech.sky130 import rule
 RowGrids = namedtuple("RowGrids", "pitch placement li1 metal")
 
 
-def _routing(backend, name, x, y, vertical, horizontal, via):
+def _routing(backend, name, x, y, vertical, horizontal, stack):
     """A RoutingGrid with one track per pitch in x (vertical wires) and in y (horizontal wires).
 
-    vertical and horizontal are (layer, width, extension); via names a stack template.
+    vertical and horizontal are (layer, width, extension); stack is the via template.
     """
     cm = backend.CircularMapping
     vgrid = backend.OneDimGrid(name=f"{name}_x", scope=[0, x], elements=[0])
     hgrid = backend.OneDimGrid(name=f"{name}_y", scope=[0, y], elements=[0])
     (vlayer, vwidth, vext), (hlayer, hwidth, hext) = vertical, horizontal
-    stack = _stacks(backend)[via]
     return backend.RoutingGrid(
         name=name, vgrid=vgrid, hgrid=hgrid,
         vwidth=cm([vwidth]), hwidth=cm([hwidth]),
@@ -33,8 +32,8 @@ def _routing(backend, name, x, y, vertical, horizontal, via):
 
 
 def _stacks(backend):
-    library = units.templates(backend)
-    return {name: library[name] for name in units.STACKS}
+    return {name: units.make_template(backend, name, lambda params, plan=stack(): plan)
+            for name, stack in units.STACKS.items()}
 
 
 def placement(backend, name="placement", pitch=tech.PLACEMENT_PITCH):
@@ -49,7 +48,7 @@ def block_routing(backend):
         backend, "routing_23", tech.TRACK_PITCH["met3"], units.TRACK,
         ("met3", units.M3_WIDTH, units.VIA2_M3[1] // 2),
         ("met2", units.M2_WIDTH, rule("via2") // 2 + rule("m2_enc_via2_end")),
-        "via_m2_m3")
+        _stacks(backend)["via_m2_m3"])
 
 
 def cell_routing(backend, step=units.TRACK):
@@ -58,7 +57,7 @@ def cell_routing(backend, step=units.TRACK):
         backend, f"routing_12_p{step}", step, units.TRACK,
         ("met1", units.VIA1_M1[0], units.STRIP_WIDTH // 2),
         ("met2", units.M2_WIDTH, rule("via") // 2 + rule("m2_enc_via_end")),
-        "via_m1_m2")
+        _stacks(backend)["via_m1_m2"])
 
 
 def row_grids(where, device, length):
@@ -66,6 +65,7 @@ def row_grids(where, device, length):
     from bigrid.backend import resolve
 
     backend = resolve(where)
+    stacks = _stacks(backend)
     pitch = units.finger_pitch(device, length)
     name = f"p{pitch}"
     return RowGrids(
@@ -73,11 +73,11 @@ def row_grids(where, device, length):
         placement(backend, f"placement_{name}", (pitch, units.TRACK)),
         _routing(backend, f"routing_li1_{name}", pitch, units.TRACK,
                  ("li1", units.LI_WIDTH, units.LI_WIDTH // 2),
-                 ("li1", units.LI_WIDTH, units.LI_WIDTH // 2), "mcon_li1_m1"),
+                 ("li1", units.LI_WIDTH, units.LI_WIDTH // 2), stacks["mcon_li1_m1"]),
         _routing(backend, f"routing_12_{name}", pitch, units.TRACK,
                  ("met1", units.STRIP_WIDTH, units.STRIP_WIDTH // 2),
                  ("met2", units.M2_WIDTH, rule("via") // 2 + rule("m2_enc_via_end")),
-                 "via_m1_m2"))
+                 stacks["via_m1_m2"]))
 
 
 def grids(where=None, rows=()):
