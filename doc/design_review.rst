@@ -265,7 +265,8 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        a row and routes OUT to D on a met3 track; its cell
        example_mirror_and_row passes drc, lvs (against the hand-written
        netlist cells/example_mirror_and_row.spice), pex and lef in
-       ``signoff run signoff/prims.toml``. tests/test_grid_api.py checks a
+       ``signoff run signoff/prims.toml`` (``bash .ci/run`` on a clean clone
+       at commit 85208b5). tests/test_grid_api.py checks a
        route and a via placed by mn against hand-computed nm in both
        backends, a primitive's bounding box and pins on the placement grid,
        a template of a broken size, and off-grid or wrong-layer calls.
@@ -363,7 +364,8 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - The test draws each wire's box from its track, span, width and
        extension and requires the box inside its layer.
      - tests/test_sidecar.py. Moving every track of mirror_n_1to4 one line
-       now fails 19 of 31 wires; a move onto a neighbour of the same extent
+       now fails 19 of 31 wires (a one-off script over the build of commit
+       3aab7d1, with the test's own box check); a move onto a neighbour of the same extent
        (OUT onto IN) is kept as a listed miss for the grid check.
    * - L6
      - ``interdigitated`` gave BBABBBAB for 2:6, refused at four fingers,
