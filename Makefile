@@ -26,7 +26,7 @@ build: venv
 
 # refresh the committed netlists and LEFs from build/ (signoff's rebuilt check compares them)
 views: build
-	rm -f cells/row_*.spice cells/ring_*.spice cells/mirror_*.spice lef/*.lef
+	rm -f cells/row_*.spice cells/ring_*.spice cells/mirror_*.spice cells/array_*.spice cells/diffpair_*.spice lef/*.lef
 	cp build/spice/*.spice cells/
 	cp build/lef/*.lef lef/
 

@@ -3,7 +3,9 @@
 import tomllib
 
 from bigrid.prims import pattern as patterns
-from bigrid.prims.mirror import mirror
+from bigrid.prims.array import array
+from bigrid.prims.diffpair import diffpair
+from bigrid.prims.mirror import expand, mirror
 from bigrid.prims.ring import ring
 from bigrid.prims.row import row
 from bigrid.tech.units import TemplateError
@@ -12,6 +14,8 @@ KEYS = {
     "row": {"name", "device", "w", "l", "fingers", "units", "dummies"},
     "ring": {"name", "polarity", "hole"},
     "mirror": {"name", "device", "w", "l", "fingers", "ratio", "pattern", "dummies"},
+    "array": {"name", "device", "w", "l", "fingers", "units", "gates", "pattern", "dummies"},
+    "diffpair": {"name", "device", "w", "l", "fingers", "pair", "tail", "pattern", "dummies"},
 }
 
 
@@ -64,7 +68,8 @@ def count(value, what, name, least=1):
 
 # CELL BUILDERS
 def build(backend, kind, params):
-    builders = {"row": build_row, "ring": build_ring, "mirror": build_mirror}
+    builders = {"row": build_row, "ring": build_ring, "mirror": build_mirror,
+                "array": build_array, "diffpair": build_diffpair}
     try:
         return builders[kind](backend, params)
     except TemplateError as error:
@@ -90,6 +95,35 @@ def build_mirror(backend, p):
     return mirror(backend, name, p["device"], nm(p["w"], "w", name), nm(p["l"], "l", name),
                   count(p["fingers"], "fingers", name), ratio, p["pattern"],
                   count(p["dummies"], "dummies", name, 0))
+
+
+def build_array(backend, p):
+    """Devices A, B, ... with drains DA, DB, ... on a common source S; gates G (common) or GA, GB, ..."""
+    name = p["name"]
+    units = p["units"]
+    if (not isinstance(units, dict) or len(units) < 2
+            or not all(isinstance(k, str) and len(k) == 1 and k.isupper() and k != patterns.DUMMY
+                       for k in units)):
+        raise ValueError(f"{name}: units = {units!r}, give two or more devices as capital letters "
+                         "other than D with their unit counts, such as {A = 2, B = 2}")
+    units = {k: count(v, f"units of {k}", name) for k, v in units.items()}
+    if p["gates"] not in ("common", "separate"):
+        raise ValueError(f"{name}: gates = {p['gates']!r}, use common or separate")
+    fingers = count(p["fingers"], "fingers", name)
+    rows = expand(name, units, p["pattern"], count(p["dummies"], "dummies", name, 0), fingers)
+    letters = sorted(units)
+    gate = {k: "G" if p["gates"] == "common" else f"G{k}" for k in letters}
+    nets = {k: {"d": f"D{k}", "g": gate[k], "s": "S"} for k in letters}
+    ports = [f"D{k}" for k in letters] + list(dict.fromkeys(gate[k] for k in letters)) + ["S", "B"]
+    return array(backend, name, p["device"], nm(p["w"], "w", name), nm(p["l"], "l", name),
+                 fingers, rows, nets, "B", ports)
+
+
+def build_diffpair(backend, p):
+    name = p["name"]
+    return diffpair(backend, name, p["device"], nm(p["w"], "w", name), nm(p["l"], "l", name),
+                    count(p["fingers"], "fingers", name), count(p["pair"], "pair", name),
+                    count(p["tail"], "tail", name), p["pattern"], count(p["dummies"], "dummies", name, 0))
 
 
 def build_ring(backend, p):

@@ -208,9 +208,10 @@ def test_least_ring_hole_draws():
 @pytest.mark.parametrize("changes, message", [
     ({"ratio": [1]}, "give two unit counts"),
     ({"ratio": [0, 4]}, "give two unit counts"),
-    ({"pattern": "ABAB/ABAB", "ratio": [4, 4]}, "a mirror is one row"),
+    ({"pattern": "ABBA/BAA", "ratio": [4, 3]}, "rows of unequal length"),
     ({"pattern": "ABBB"}, "holds units"),
-    ({"pattern": "common_centroid"}, "common_centroid patterns are for arrays"),
+    ({"pattern": "common_centroid", "ratio": [1, 3]}, "no common-centroid pattern holds"),
+    ({"pattern": "ABXA"}, "unknown letter"),
     ({"fingers": 3, "ratio": [1, 1]}, "share diffusion only with an even count"),
 ])
 def test_bad_mirror(changes, message):

@@ -46,6 +46,10 @@ def parse(pattern, units=None, dummies=None):
             if letter != DUMMY:
                 counts[letter] = counts.get(letter, 0) + 1
     if units is not None:
+        strange = sorted(set(counts) - set(units))
+        if strange:
+            raise ValueError(f"pattern {pattern!r}: unknown letter {''.join(strange)!r} (the devices "
+                             f"are {', '.join(sorted(units))}, D a dummy)")
         if set(units) != set(counts) or any(units[k] != counts[k] for k in counts):
             raise ValueError(f"pattern {pattern!r} holds units {counts}, asked for {dict(units)}")
     return rows, counts
@@ -72,6 +76,28 @@ def interdigitated(units):
         for j in range(count):
             slots[free[int((j + 0.5) * step)]] = letter
     return "".join(s if s is not None else letters[-1] for s in slots)
+
+
+def common_centroid(units):
+    """Each device's centroid on the array centre. With every count even, two rows, the second
+    the first reversed (ABBA/BAAB); with one odd count, one row mirrored about that device's
+    middle unit. Two odd counts have no such pattern: in a full rectangle of units only one
+    place is its own mirror image."""
+    odd = sorted(letter for letter, count in units.items() if count % 2)
+    if len(odd) > 1:
+        raise ValueError(f"counts {dict(sorted(units.items()))}: {', '.join(odd)} have odd unit "
+                         "counts, and no common-centroid pattern holds more than one odd count "
+                         "(only the centre place maps onto itself); give even counts or a pattern")
+    half = {letter: count // 2 for letter, count in units.items() if count // 2}
+    if not odd:
+        first = interdigitated(half)
+        second = first[::-1]
+        if second == first and len(half) == 2 and len(set(half.values())) == 1:
+            a, b = sorted(half)
+            second = first.translate(str.maketrans(a + b, b + a))
+        return first + "/" + second
+    side = interdigitated(half) if half else ""
+    return side + odd[0] + side[::-1]
 
 
 def _mirrored(few, many, count_few, count_many):

@@ -168,7 +168,10 @@ def diffusion_bottom():
 
 
 @functools.lru_cache(maxsize=None)
-def _mos(device, w, l, nf, roles, gate):
+def _mos(device, w, l, nf, roles, gate, up="d", pads=True):
+    """nf fingers; roles gives s or d for each strip, and the strips of role up take their stub
+    to the track line above the unit, the others to the line below. The gate bar runs above or
+    below the diffusion, with a met1 pad on each strip whose stub leaves the bar's side."""
     dev = tech.device(device)
     check_size(dev, w, l)
     if nf < 1:
@@ -177,6 +180,8 @@ def _mos(device, w, l, nf, roles, gate):
         raise TemplateError(f"{device}: roles {roles!r} must give s or d for each of the {nf + 1} strips")
     if gate not in ("top", "bottom"):
         raise TemplateError(f"{device}: gate bar {gate!r}, use top or bottom")
+    if up not in ("s", "d"):
+        raise TemplateError(f"{device}: up = {up!r}, use s or d (the role whose strips go up)")
     pitch = tech.finger_pitch(dev, l)
     lic, half = rule("licon"), rule("licon") // 2
     to_gate = half + rule("licon_gate_space") + dev.pitch_extra // 2
@@ -185,12 +190,11 @@ def _mos(device, w, l, nf, roles, gate):
     width = nf * pitch
 
     # BAR AND HEIGHT
-    if gate == "top":
-        bar = d0 + w + GATE_BAR_GAP
-    else:
-        bar = d0 - GATE_BAR_GAP - lic
-    pad_top = line_up(bar + lic + rule("m1_enc_mcon_end"))
-    height = line_up(max(d0 + w + GATE_BAR_GAP + lic + rule("npc_enc_licon"), pad_top))
+    # both bars are centred on track lines, so that a dummy's bar reaches the ring on li1 by mn
+    top_bar = line_up(d0 + w + GATE_BAR_GAP + half) - half
+    bar = top_bar if gate == "top" else d0 - GATE_BAR_GAP - lic
+    pad_top = line_up(top_bar + lic + rule("m1_enc_mcon_end"))
+    height = line_up(max(top_bar + lic + rule("npc_enc_licon"), pad_top))
     plan = Plan((width, height))
 
     # DIFFUSION, IMPLANT, MARKERS
@@ -216,7 +220,7 @@ def _mos(device, w, l, nf, roles, gate):
         plan.rect("li1", x - half, li_y0, x + half, li_y1)
         for y in mcons:
             plan.rect("mcon", x - half, y, x + half, y + rule("mcon"))
-        box = (x - strip, low, x + strip, line_up(high)) if role == "d" else (x - strip, line_down(low), x + strip, high)
+        box = (x - strip, low, x + strip, line_up(high)) if role == up else (x - strip, line_down(low), x + strip, high)
         plan.rect("met1", *box)
         plan.pin(f"{role.upper()}{k}", "met1", box)
 
@@ -239,16 +243,20 @@ def _mos(device, w, l, nf, roles, gate):
     plan.rect("li1", -half, bar, width + half, bar + lic)
     plan.pin("G", "li1", (-half, bar, width + half, bar + lic))
 
-    # GATE PADS ON THE SOURCE STRIPS
-    if gate == "top":
-        for k, role in enumerate(roles):
-            if role != "s":
-                continue
-            x = k * pitch
-            plan.rect("mcon", x - half, bar, x + half, bar + lic)
+    # GATE PADS ON THE STRIPS THAT LEAVE THE BAR'S SIDE
+    pad_role = ("s" if up == "d" else "d") if gate == "top" else up
+    for k, role in enumerate(roles):
+        if not pads or role != pad_role:
+            continue
+        x = k * pitch
+        plan.rect("mcon", x - half, bar, x + half, bar + lic)
+        if gate == "top":
             box = (x - strip, bar - rule("m1_enc_mcon_end"), x + strip, pad_top)
-            plan.rect("met1", *box)
-            plan.pin(f"G{k}", "met1", box)
+        else:
+            box = (x - strip, line_down(bar - rule("m1_enc_mcon_end")), x + strip,
+                   bar + lic + rule("m1_enc_mcon_end"))
+        plan.rect("met1", *box)
+        plan.pin(f"G{k}", "met1", box)
 
     plan.info = {"gates": gates, "pitch": pitch, "diffusion": [-diff_end, d0, width + diff_end, d0 + w]}
     return plan
@@ -270,29 +278,30 @@ def whole_nm(params, keys, template):
 def mos_planner(device):
     def planner(params):
         p = dict(params or {})
-        unknown = set(p) - {"w", "l", "nf", "roles", "gate"}
+        unknown = set(p) - {"w", "l", "nf", "roles", "gate", "up"}
         if unknown:
             raise TemplateError(f"mos_{device}: unknown parameters {sorted(unknown)}")
         w, l, nf = whole_nm(p, ("w", "l", "nf"), f"mos_{device}")
         if "roles" not in p:
             raise TemplateError(f"mos_{device}: parameter 'roles' is missing (s or d for each strip)")
-        return _mos(device, w, l, nf, str(p["roles"]), str(p.get("gate", "top")))
+        return _mos(device, w, l, nf, str(p["roles"]), str(p.get("gate", "top")), str(p.get("up", "d")))
     return planner
 
 
 def dummy_planner(device):
     """An end dummy: every strip takes the outer unit's outer net, so one role for all, and its
-    gates join on the bar below the diffusion."""
+    gates join on a bar without pads, below the diffusion unless asked above it."""
     def planner(params):
         p = dict(params or {})
-        unknown = set(p) - {"w", "l", "nf", "role"}
+        unknown = set(p) - {"w", "l", "nf", "role", "gate", "up"}
         if unknown:
             raise TemplateError(f"dummy_{device}: unknown parameters {sorted(unknown)}")
         w, l, nf = whole_nm(p, ("w", "l", "nf"), f"dummy_{device}")
         role = p.get("role")
         if role not in ("s", "d"):
             raise TemplateError(f"dummy_{device}: role {role!r}, use s or d (the outer strip's role)")
-        return _mos(device, w, l, nf, role * (nf + 1), "bottom")
+        return _mos(device, w, l, nf, role * (nf + 1), str(p.get("gate", "bottom")),
+                    str(p.get("up", "d")), pads=False)
     return planner
 
 

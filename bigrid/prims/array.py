@@ -1,0 +1,313 @@
+"""MOS array: rows of units of one or more devices, with end dummies, inside one guard ring."""
+
+from bigrid import tech
+from bigrid.backend import Cell, grid_record
+from bigrid.prims import pattern as patterns
+from bigrid.tech import tracks, units
+
+
+def strips_of(row, nets, fingers):
+    """Net and role (s or d) of each S/D strip along a row, and the unit letter behind each gate."""
+    main = row.strip(patterns.DUMMY)
+    left = len(row) - len(row.lstrip(patterns.DUMMY))
+    right = len(row) - len(row.rstrip(patterns.DUMMY))
+    terminals = []
+    gates = []
+    for index, letter in enumerate(main):
+        net = nets[letter]
+        if index == 0:
+            start = "s"
+        else:
+            shared = terminals[-1][0]
+            if shared == net["s"]:
+                start = "s"
+            elif shared == net["d"]:
+                start = "d"
+            else:
+                hint = (f"; with {fingers} fingers a unit ends on its drain, so units of two "
+                        "devices meet only in pairs (AABB) or with an even count") if fingers % 2 else ""
+                raise ValueError(f"row {row!r}: unit {index} ({letter}) cannot share "
+                                 f"diffusion with net {shared}{hint}")
+        order = [start, "d" if start == "s" else "s"]
+        chain = [(net[order[k % 2]], order[k % 2]) for k in range(fingers + 1)]
+        terminals.extend(chain if index == 0 else chain[1:])
+        gates.extend([letter] * fingers)
+    outer_left, outer_right = terminals[0], terminals[-1]
+    terminals = [outer_left] * (left * fingers) + terminals + [outer_right] * (right * fingers)
+    gates = [patterns.DUMMY] * (left * fingers) + gates + [patterns.DUMMY] * (right * fingers)
+    return terminals, gates
+
+
+def _ordered(nets):
+    order = []
+    for net in nets:
+        if net not in order:
+            order.append(net)
+    return order
+
+
+class _Row:
+    """One row of units: its strips, the side of each gate net's bar and the nets of its tracks.
+
+    Rows in the lower half send their drains up and their sources down; rows in the upper half
+    are flipped, so that the outer rows' sources face the ring. The first gate net of a row
+    (by unit letter) has its bar on the drain side, a second on the source side.
+    """
+
+    def __init__(self, text, level, count, nets, fingers):
+        self.text = text
+        self.level = level
+        self.up = "d" if level < count / 2 else "s"
+        self.terminals, _ = strips_of(text, nets, fingers)
+        letters = sorted(set(text) - {patterns.DUMMY})
+        gate_nets = _ordered(nets[letter]["g"] for letter in letters)
+        if len(gate_nets) > 2:
+            raise ValueError(f"row {text!r}: gate nets {gate_nets}; a row holds at most two, one "
+                             "bar above the diffusion and one below")
+        drain_side = "top" if self.up == "d" else "bottom"
+        source_side = "bottom" if drain_side == "top" else "top"
+        self.side = dict(zip(gate_nets, (drain_side, source_side)))
+        sides = [self.side[nets[letter]["g"]] if letter != patterns.DUMMY else None for letter in text]
+        self.unit_side = list(sides)
+        for position, letter in enumerate(text):
+            if letter == patterns.DUMMY:
+                outer = sides[position:] if position < len(text) // 2 else sides[position::-1]
+                neighbour = next(side for side in outer if side)
+                self.unit_side[position] = "bottom" if neighbour == "top" else "top"
+        going = {"top": [], "bottom": []}
+        for net, role in self.terminals:
+            going["top" if role == self.up else "bottom"].append(net)
+        self.group = {side: _ordered([g for g, s in self.side.items() if s == side] + going[side])
+                      for side in ("bottom", "top")}
+
+
+def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_to_bulk=None):
+    """Rows of units (listed top to bottom, as in a pattern string) in one ring.
+
+    nets maps each unit letter to {"d", "g", "s"} nets. Each row has its own tracks above and
+    below, a net on tracks of several rows is joined by a met3 line, and every position is an
+    mn on the array's grids. The cell carries .devices, .ports, .size and .keepout.
+    """
+    dev = tech.device(device)
+    library = tech.templates(backend)
+    grids = tech.row_grids(backend, device, l)
+    block = tracks.block_routing(backend)
+    metal, li1 = grids.metal, grids.li1
+    cell = Cell(name, backend)
+    plans = [_Row(text, level, len(rows), nets, fingers) for level, text in enumerate(reversed(rows))]
+
+    # UNIT TEMPLATES
+    made = []
+    for plan in plans:
+        line = []
+        for position, letter in enumerate(plan.text):
+            first = position * fingers
+            roles = "".join(role for _, role in plan.terminals[first:first + fingers + 1])
+            side = plan.unit_side[position]
+            if letter == patterns.DUMMY:
+                template = library[f"dummy_{device}"]
+                params = {"w": w, "l": l, "nf": fingers, "role": roles[0], "gate": side, "up": plan.up}
+            else:
+                template = library[f"mos_{device}"]
+                params = {"w": w, "l": l, "nf": fingers, "roles": roles, "gate": side, "up": plan.up}
+            line.append((letter, template.generate(name=f"U{plan.level}_{position}{letter}"
+                                                   if len(plans) > 1 else f"U{position}{letter}",
+                                                   params=params)))
+        made.append(line)
+    height = int(metal.mn.height(made[0][0][1]))
+
+    # COLUMNS AND LINES
+    ring_column, ring_line = units.ring_lines(dev.polarity, (grids.pitch, units.TRACK), dev.thick_oxide)
+    gap = units.end_columns(device, grids.pitch)
+    first_column = ring_column + gap
+    last_column = first_column + len(plans[0].terminals) - 1
+    unit_lines = []
+    track = {}
+    line = ring_line + units.RING_TO_TRACK
+    for plan in plans:
+        if plan.level:
+            line += 1       # a free line between two rows' tracks: their via pads share columns
+        below = plan.group["bottom"]
+        unit_line = line + len(below)
+        unit_lines.append(unit_line)
+        track.update({(plan.level, "bottom", net): unit_line - 1 - k for k, net in enumerate(below)})
+        track.update({(plan.level, "top", net): unit_line + height + k
+                      for k, net in enumerate(plan.group["top"])})
+        line = unit_line + height + len(plan.group["top"])
+    top_line = line - 1 + units.RING_TO_TRACK
+    span = (last_column + gap - ring_column, top_line - ring_line)
+
+    # PLACEMENT
+    ring = library["ring"].generate(name="RING", params={
+        "polarity": dev.polarity, "net": bulk, "pitch": [grids.pitch, units.TRACK],
+        "span": list(span), "thick_oxide": dev.thick_oxide})
+    cell.place(ring, grids.placement, [0, 0], role="ring")
+    for plan, line_units, unit_line in zip(plans, made, unit_lines):
+        column = first_column
+        for _, unit in line_units:
+            cell.place(unit, grids.placement, [column, unit_line], role="unit")
+            column += fingers
+
+    # S/D STRAPS
+    to_ring = set()
+    for plan, line_units in zip(plans, made):
+        for k, (net, role) in enumerate(plan.terminals):
+            position = min(k // fingers, len(line_units) - 1)
+            unit = line_units[position][1]
+            pin = unit.pins[f"{role.upper()}{k - position * fingers}"]
+            side = "top" if role == plan.up else "bottom"
+            start = cell.mn_of(metal, pin, "top_right" if side == "top" else "bottom_left")
+            path = [start, [start[0], track[(plan.level, side, net)]]]
+            if net == source_to_bulk and (plan.level, side) in ((0, "bottom"), (len(plans) - 1, "top")):
+                path.append([start[0], ring_line if side == "bottom" else top_line])
+                to_ring.add((plan.level, side, net))
+            _strap(cell, metal, path, net)
+
+    # GATE PADS
+    for plan, line_units in zip(plans, made):
+        pads = {}
+        for (_, unit), side in zip(line_units, plan.unit_side):
+            for key, pin in unit.pins.items():
+                if key.startswith("G") and key != "G":
+                    start = cell.mn_of(metal, pin, "top_right" if side == "top" else "bottom_left")
+                    gate = next(net for net, s in plan.side.items() if s == side)
+                    pads[(int(start[0]), side)] = (start, gate, side)
+        for start, gate, side in pads.values():
+            _strap(cell, metal, [start, [start[0], track[(plan.level, side, gate)]]], gate)
+
+    # TRACKS AND THE BULK STRAP
+    for (_, _, net), line in track.items():
+        cell.route(metal, [[first_column, line], [last_column, line]], net)
+    cell.route(metal, [[first_column, ring_line], [last_column, ring_line]], bulk, via_tag=[True, True])
+
+    # NETS ON SEVERAL ROWS, JOINED ON MET3
+    lines = {}
+    for key, line in track.items():
+        if key not in to_ring:
+            lines.setdefault(key[2], []).append(line)
+    if bulk in lines and any(key[2] == bulk for key in to_ring):
+        lines[bulk].append(ring_line)
+    joined = {net: sorted(set(found)) for net, found in lines.items() if len(set(found)) > 1}
+    if joined:
+        _join(cell, block, metal, (first_column, last_column), joined, name)
+
+    # DUMMY GATES TO THE RING
+    for line_units in made:
+        ends = {}
+        if line_units[0][0] == patterns.DUMMY:
+            ends[first_column] = (ring_column, line_units[0][1])
+        if line_units[-1][0] == patterns.DUMMY:
+            ends[last_column] = (ring_column + span[0], line_units[-1][1])
+        for start, (side, unit) in ends.items():
+            line = int(cell.mn_of(li1, unit.pins["G"], "bottom_left")[1])
+            cell.route(li1, [[side, line], [start, line]], bulk)
+
+    # PINS
+    for net in ports:
+        if net == bulk:
+            line = ring_line
+        else:
+            found = [line for (_, _, each), line in track.items() if each == net]
+            if not found:
+                raise ValueError(f"{name}: port {net} is on no track")
+            line = min(found)
+        cell.pin(net, metal, [[first_column, line], [last_column, line]])
+
+    # SIDECAR AND DEVICE LIST
+    devices = []
+    counts = {}
+    for plan, line_units in zip(plans, made):
+        _record_units(cell, line_units, plan, fingers, nets, bulk, len(plans))
+        devices += _device_list(plan.text, fingers, nets, bulk, plan.terminals, dev, w, l, counts)
+    _record_ring(cell, ring, library)
+    used = [grids.placement, li1, metal] + ([block] if joined else [])
+    cell.record.update({"device": device, "w_nm": w, "l_nm": l, "pitch_nm": grids.pitch,
+                        "pattern": "/".join(rows), "rows": len(rows),
+                        "grids": {g.name: grid_record(g) for g in used}})
+    cell.ports = list(ports)
+    cell.devices = devices
+    cell.size = [int(v) for v in ring.bbox[1]]
+    cell.keepout = units.keepout(dev.polarity, dev.thick_oxide)
+    return cell
+
+
+def _join(cell, block, metal, columns, joined, name):
+    """One met3 line for each net, on its own column of the block grid, with a via2 on each of
+    the net's tracks."""
+    lowest = int((block.xy >= metal[columns[0], 0])[0])
+    highest = int((block.xy <= metal[columns[1], 0])[0])
+    free = list(range(lowest, highest + 1))
+    if len(free) < len(joined):
+        raise ValueError(f"{name}: {len(joined)} nets span rows ({', '.join(sorted(joined))}) but "
+                         f"the array is {len(free)} met3 lines wide; use more or wider units")
+    spacing = len(free) // len(joined)
+    for index, net in enumerate(sorted(joined)):
+        column = free[index * spacing + spacing // 2]
+        found = joined[net]
+        cell.route(block, [[column, found[0]], [column, found[-1]]], net, via_tag=[True, True])
+        for line in found[1:-1]:
+            cell.via(block, [column, line], net)
+
+
+def _strap(cell, grid, path, net):
+    """A met1 strap from a strip or pad down or up to its track, with a via on each track."""
+    if path[0][1] == path[1][1]:
+        cell.via(grid, path[0], net)
+        path = path[1:]
+    if len(path) > 1:
+        cell.route(grid, path, net, via_tag=[False] + [True] * (len(path) - 1))
+
+
+def _record_units(cell, line_units, plan, fingers, nets, bulk, count):
+    row_pattern = plan.text
+    for position, (letter, unit) in enumerate(line_units):
+        ox, oy = (int(v) for v in unit.xy)
+        gates = [[x0 + ox, y0 + oy, x1 + ox, y1 + oy] for x0, y0, x1, y1 in _gates(unit)]
+        entry = {"position": position, "letter": letter, "fingers": fingers, "gates": gates,
+                 "instance": unit.name, "row": count - 1 - plan.level,
+                 "gate_side": plan.unit_side[position]}
+        if letter == patterns.DUMMY:
+            side = "left" if position < len(row_pattern) // 2 else "right"
+            outer = plan.terminals[0][0] if side == "left" else plan.terminals[-1][0]
+            entry.update({"end": side, "g": bulk, "s": outer, "d": outer})
+            cell.record["dummies"].append(entry)
+        else:
+            entry.update({k: nets[letter][k] for k in ("d", "g", "s")})
+            entry["b"] = bulk
+            cell.record["units"].append(entry)
+
+
+def _gates(unit):
+    kind, _, device = unit.cellname.partition("_")
+    planner = units.dummy_planner if kind == "dummy" else units.mos_planner
+    return planner(device)(unit.params).info["gates"]
+
+
+def _record_ring(cell, ring, library):
+    info = dict(library["ring"].plan(ring.params).info)
+    ox, oy = (int(v) for v in ring.xy)
+    for key in ("outer", "hole"):
+        x0, y0, x1, y1 = info[key]
+        info[key] = [x0 + ox, y0 + oy, x1 + ox, y1 + oy]
+    cell.record["rings"].append(info)
+
+
+def _device_list(row_pattern, fingers, nets, bulk, terminals, dev, w, l, counts):
+    """One entry a finger: name, d, g, s, b, model, w and l in nm."""
+    devices = []
+    finger = 0
+    for letter in row_pattern:
+        for _ in range(fingers):
+            left, right = terminals[finger][0], terminals[finger + 1][0]
+            if letter == patterns.DUMMY:
+                d, g, s = left, bulk, right
+            else:
+                net = nets[letter]
+                d, s = (left, right) if terminals[finger][1] == "d" else (right, left)
+                g = net["g"]
+            index = counts.get(letter, 0)
+            counts[letter] = index + 1
+            devices.append({"name": f"M{letter}{index}", "d": d, "g": g, "s": s, "b": bulk,
+                            "model": dev.model, "w": w, "l": l, "dummy": letter == patterns.DUMMY})
+            finger += 1
+    return devices
