@@ -3,12 +3,15 @@
 PYTHON3 ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
-BIGRID  := $(VENV)/bin/bigrid
+# bigrid runs from this folder's source, so that a patched copy of the project (a planted fault)
+# draws with its own code and not with the checkout the venv was installed from
+RUN     := PYTHONPATH=$(CURDIR) $(PY)
+BIGRID  := $(RUN) -m bigrid.cli
 PARAMS  := cells/prims.toml
 
-.PHONY: all venv build views signoff pytest test pending clean sizing tia tables study
+.PHONY: all venv build views check-geometry signoff pytest test pending clean sizing tia tables study
 
-all: build sizing signoff pending
+all: build check-geometry sizing signoff pending
 
 venv: $(VENV)/.installed
 
@@ -22,7 +25,12 @@ $(VENV)/.installed: pyproject.toml
 build: venv
 	rm -rf build/gds build/spice build/lef build/build.log
 	$(BIGRID) build --params $(PARAMS) --out build
-	$(PY) examples/mirror_and_row.py --lef build/lef/example_mirror_and_row.lef
+	$(RUN) examples/mirror_and_row.py --lef build/lef/example_mirror_and_row.lef
+
+# the geometry checks (grid, centroid, dummies, ring) on every cell in build/gds; with build/gds
+# empty the glob stays literal and the run fails rather than passing
+check-geometry: venv
+	$(BIGRID) check build/gds/*.gds
 
 # refresh the committed netlists and LEFs from build/ (signoff's rebuilt check compares them)
 views: build
@@ -58,7 +66,7 @@ pending:
 	@echo "signoff/pending (open items):"
 	@cat signoff/pending
 
-test: build pytest signoff pending
+test: build pytest check-geometry signoff pending
 
 clean:
 	rm -rf build

@@ -70,16 +70,18 @@ def count(value, what, name, least=1):
 def build(backend, kind, params):
     builders = {"row": build_row, "ring": build_ring, "mirror": build_mirror,
                 "array": build_array, "diffpair": build_diffpair}
+    name = params.get("name", "?")
     try:
         return builders[kind](backend, params)
-    except TemplateError as error:
-        raise ValueError(f"{params.get('name', '?')}: {error}") from None
+    except ValueError as error:
+        text = str(error)
+        raise ValueError(text if text.startswith(f"{name}: ") else f"{name}: {text}") from None
 
 
 def build_row(backend, p):
     name = p["name"]
     units = count(p["units"], "units", name)
-    dummies = count(p["dummies"], "dummies", name, 0)
+    dummies = count(p["dummies"], "dummies", name)
     rows, _ = patterns.parse("A" * units, {"A": units}, dummies)
     nets = {"A": {"d": "D", "g": "G", "s": "S"}}
     return row(backend, name, p["device"], nm(p["w"], "w", name), nm(p["l"], "l", name),
@@ -94,7 +96,7 @@ def build_mirror(backend, p):
         raise ValueError(f"{name}: ratio = {ratio!r}, give two unit counts such as [1, 4]")
     return mirror(backend, name, p["device"], nm(p["w"], "w", name), nm(p["l"], "l", name),
                   count(p["fingers"], "fingers", name), ratio, p["pattern"],
-                  count(p["dummies"], "dummies", name, 0))
+                  count(p["dummies"], "dummies", name))
 
 
 def build_array(backend, p):
@@ -109,8 +111,12 @@ def build_array(backend, p):
     units = {k: count(v, f"units of {k}", name) for k, v in units.items()}
     if p["gates"] not in ("common", "separate"):
         raise ValueError(f"{name}: gates = {p['gates']!r}, use common or separate")
+    if p["gates"] == "separate" and len(units) > 2 and p["pattern"] == "common_centroid":
+        raise ValueError(f"{name}: {len(units)} devices with separate gates; a row holds at most "
+                         "two gate nets, which common_centroid does not arrange, so write the "
+                         "pattern (such as DCCD/DABD/DBAD/DCCD)")
     fingers = count(p["fingers"], "fingers", name)
-    rows = expand(name, units, p["pattern"], count(p["dummies"], "dummies", name, 0), fingers)
+    rows = expand(name, units, p["pattern"], count(p["dummies"], "dummies", name), fingers)
     letters = sorted(units)
     gate = {k: "G" if p["gates"] == "common" else f"G{k}" for k in letters}
     nets = {k: {"d": f"D{k}", "g": gate[k], "s": "S"} for k in letters}
@@ -123,7 +129,7 @@ def build_diffpair(backend, p):
     name = p["name"]
     return diffpair(backend, name, p["device"], nm(p["w"], "w", name), nm(p["l"], "l", name),
                     count(p["fingers"], "fingers", name), count(p["pair"], "pair", name),
-                    count(p["tail"], "tail", name), p["pattern"], count(p["dummies"], "dummies", name, 0))
+                    count(p["tail"], "tail", name), p["pattern"], count(p["dummies"], "dummies", name))
 
 
 def build_ring(backend, p):

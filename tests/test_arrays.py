@@ -65,7 +65,7 @@ def test_count_that_no_common_centroid_holds(units):
     ({"pattern": "DABD/DABD"}, None),
     ({"pattern": "DBBAAD/DAABBD", "units": {"A": 4, "B": 4}}, None),
     ({"pattern": "DAABBD/DBBAAD", "units": {"A": 4, "B": 4}, "fingers": 1},
-     "5 nets span rows .* 4 met3 lines wide"),
+     "5 nets span rows .* the array holds 4; more fingers or units a row, or a longer L"),
 ])
 def test_bad_array(changes, message):
     params = array_params(**changes)
@@ -177,3 +177,31 @@ def test_arrays_in_one_and_two_dimensions():
             cell = cells.build(BACKEND, kind, entry)
             shapes.add((kind, cell.record["rows"] > 1))
     assert {("array", False), ("array", True), ("diffpair", True), ("mirror", True)} <= shapes
+
+
+def test_rows_sit_one_pitch_apart_whatever_their_tracks():
+    # the middle row has three more nets than the outer ones, so its tracks alone would space
+    # the rows unequally and leave B, C and E below the centre
+    cell = cells.build_array(BACKEND, array_params(
+        units={"A": 12, "B": 2, "C": 2, "E": 2}, gates="common",
+        pattern="DAAAAAAD/DBCEECBD/DAAAAAAD"))
+    centres = {}
+    for unit in cell.record["units"] + cell.record["dummies"]:
+        y0, y1 = unit["gates"][0][1], unit["gates"][0][3]
+        centres.setdefault(unit["row"], set()).add(y0 + y1)
+    assert all(len(found) == 1 for found in centres.values())
+    top, middle, bottom = (centres[row].pop() for row in (0, 1, 2))
+    assert top - middle == middle - bottom > 0
+
+
+def test_two_row_mirror_at_least_length_keeps_its_top_vias_on_a_strap():
+    cell = cells.build_mirror(BACKEND, {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.15,
+                                        "fingers": 2, "ratio": [2, 2], "pattern": "common_centroid",
+                                        "dummies": 1})
+    top = max(wire["track"] for wire in cell.record["wires"]
+               if wire["layer"] == "met2" and wire["net"] == "VSS")
+    vias = [via for via in cell.record["vias"] if via["mn"][1] == top]
+    straps = [wire for wire in cell.record["wires"] if wire["layer"] == "met2" and wire["track"] == top]
+    assert len(vias) >= 4 and len(straps) == 1
+    columns = sorted(via["mn"][0] for via in vias)
+    assert straps[0]["net"] == "VSS" and min(straps[0]["span"]) <= columns[0] <= columns[-1] <= max(straps[0]["span"])

@@ -212,7 +212,9 @@ def test_least_ring_hole_draws():
     ({"pattern": "ABBB"}, "holds units"),
     ({"pattern": "common_centroid", "ratio": [1, 3]}, "no common-centroid pattern holds"),
     ({"pattern": "ABXA"}, "unknown letter"),
-    ({"fingers": 3, "ratio": [1, 1]}, "share diffusion only with an even count"),
+    ({"fingers": 3, "ratio": [2, 2]}, "meet only in pairs"),
+    ({"dummies": 0}, "dummies = 0, a whole number from 1"),
+    ({"pattern": 5}, "not a string of unit letters"),
 ])
 def test_bad_mirror(changes, message):
     params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 2,

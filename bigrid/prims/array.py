@@ -121,16 +121,18 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     gap = units.end_columns(device, grids.pitch)
     first_column = ring_column + gap
     last_column = first_column + len(plans[0].terminals) - 1
+    # every gap between two rows takes the lines of the widest, so that the rows sit one pitch
+    # apart and a pattern symmetric in rows stays symmetric in y
+    between = max([len(lower.group["top"]) + 1 + len(upper.group["bottom"])
+                   for lower, upper in zip(plans, plans[1:])], default=0)
     unit_lines = []
     track = {}
-    line = ring_line + units.RING_TO_TRACK
+    line = ring_line + units.RING_TO_TRACK + len(plans[0].group["bottom"])
     for plan in plans:
-        if plan.level:
-            line += 1       # a free line between two rows' tracks: their via pads share columns
-        below = plan.group["bottom"]
-        unit_line = line + len(below)
+        unit_line = line if not plan.level else unit_lines[-1] + height + between
         unit_lines.append(unit_line)
-        track.update({(plan.level, "bottom", net): unit_line - 1 - k for k, net in enumerate(below)})
+        track.update({(plan.level, "bottom", net): unit_line - 1 - k
+                      for k, net in enumerate(plan.group["bottom"])})
         track.update({(plan.level, "top", net): unit_line + height + k
                       for k, net in enumerate(plan.group["top"])})
         line = unit_line + height + len(plan.group["top"])
@@ -150,6 +152,7 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
 
     # S/D STRAPS
     to_ring = set()
+    landed, landed_top = set(), set()     # columns whose source strap has a via on a ring side
     for plan, line_units in zip(plans, made):
         for k, (net, role) in enumerate(plan.terminals):
             position = min(k // fingers, len(line_units) - 1)
@@ -161,6 +164,7 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
             if net == source_to_bulk and (plan.level, side) in ((0, "bottom"), (len(plans) - 1, "top")):
                 path.append([start[0], ring_line if side == "bottom" else top_line])
                 to_ring.add((plan.level, side, net))
+                (landed if side == "bottom" else landed_top).add(int(start[0]))
             _strap(cell, metal, path, net)
 
     # GATE PADS
@@ -178,7 +182,13 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     # TRACKS AND THE BULK STRAP
     for (_, _, net), line in track.items():
         cell.route(metal, [[first_column, line], [last_column, line]], net)
-    cell.route(metal, [[first_column, ring_line], [last_column, ring_line]], bulk, via_tag=[True, True])
+    cell.route(metal, [[first_column, ring_line], [last_column, ring_line]], bulk,
+               via_tag=[first_column not in landed, last_column not in landed])
+    if (len(plans) - 1, "top", bulk) in to_ring:
+        # the top row's source straps land on the upper side: a strap there keeps their via pads
+        # on one met2 wire rather than a finger pitch apart
+        cell.route(metal, [[first_column, top_line], [last_column, top_line]], bulk,
+                   via_tag=[first_column not in landed_top, last_column not in landed_top])
 
     # NETS ON SEVERAL ROWS, JOINED ON MET3
     lines = {}
@@ -238,8 +248,9 @@ def _join(cell, block, metal, columns, joined, name):
     highest = int((block.xy <= metal[columns[1], 0])[0])
     free = list(range(lowest, highest + 1))
     if len(free) < len(joined):
-        raise ValueError(f"{name}: {len(joined)} nets span rows ({', '.join(sorted(joined))}) but "
-                         f"the array is {len(free)} met3 lines wide; use more or wider units")
+        raise ValueError(f"{name}: {len(joined)} nets span rows ({', '.join(sorted(joined))}) and "
+                         f"each needs its own met3 line, but the array holds {len(free)}; more "
+                         "fingers or units a row, or a longer L, widen it")
     spacing = len(free) // len(joined)
     for index, net in enumerate(sorted(joined)):
         column = free[index * spacing + spacing // 2]

@@ -19,9 +19,9 @@ def pair_pattern(pair, tail):
 def diffpair(backend, name, device, w, l, fingers, pair, tail, pattern, dummies):
     """A (gate INP, drain OUTN) and B (gate INN, drain OUTP) share the tail net TAIL, the drain of
     T (gate VB, source on the rail)."""
-    if fingers % 2:
-        raise ValueError(f"{name}: {fingers} fingers a unit leaves drains at unit edges; the pair "
-                         "shares its source diffusion only with an even count")
+    if pattern == "interdigitated":
+        raise ValueError(f"{name}: a pair and its tail take common_centroid or a written pattern "
+                         "(such as DTTTTD/DABBAD/DBAABD/DTTTTD)")
     if pattern == "common_centroid":
         try:
             pattern = pair_pattern(pair, tail)

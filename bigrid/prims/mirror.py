@@ -25,9 +25,6 @@ def expand(name, units, pattern, dummies, fingers):
 def mirror(backend, name, device, w, l, fingers, ratio, pattern, dummies):
     """IN is the diode-connected reference (A), OUT the mirrored drain (B)."""
     units = {"A": ratio[0], "B": ratio[1]}
-    if fingers % 2:
-        raise ValueError(f"{name}: {fingers} fingers a unit leaves drains at unit edges; the two "
-                         "devices of a mirror share diffusion only with an even count")
     rows = expand(name, units, pattern, dummies, fingers)
     rail = "VSS" if tech.device(device).polarity == "n" else "VDD"
     nets = {"A": {"d": "IN", "g": "IN", "s": rail}, "B": {"d": "OUT", "g": "IN", "s": rail}}

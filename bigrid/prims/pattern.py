@@ -7,7 +7,9 @@ DUMMY = "D"
 
 def parse(pattern, units=None, dummies=None):
     """Rows of unit letters, checked against the unit counts and the dummies per end."""
-    if not isinstance(pattern, str) or not pattern.strip():
+    if not isinstance(pattern, str):
+        raise ValueError(f"pattern {pattern!r} is not a string of unit letters")
+    if not pattern.strip():
         raise ValueError("empty pattern")
     rows = pattern.strip().split("/")
     for index, row in enumerate(rows):
@@ -22,15 +24,14 @@ def parse(pattern, units=None, dummies=None):
                          + ", ".join(str(len(row)) for row in rows))
 
     if dummies is not None:
+        written = any(DUMMY in row for row in rows)
         for row in rows:
             left = len(row) - len(row.lstrip(DUMMY))
             right = len(row) - len(row.rstrip(DUMMY))
-            if DUMMY not in row:
-                continue
-            if left != dummies or right != dummies:
+            if written and (left != dummies or right != dummies):
                 raise ValueError(f"pattern {pattern!r}: {left} dummies on the left and "
                                  f"{right} on the right, {dummies} asked for at each end")
-        if all(DUMMY not in row for row in rows) and dummies:
+        if not written and dummies:
             rows = [DUMMY * dummies + row + DUMMY * dummies for row in rows]
 
     for row in rows:

@@ -1,0 +1,17 @@
+# A row whose end dummy is missing: the poly of the outermost dummy at one end is deleted.
+
+[[case]]
+name = "missing_left_dummy"
+cell = "row_nfet_01v8_w2_l1"
+edit = "delete_dummy"
+end = "left"
+fails = ["dummies"]
+says = ["begins with a finger that is not an off, shorted dummy", "has no transistor drawn"]
+
+[[case]]
+name = "missing_right_dummy"
+cell = "mirror_n_1to4"
+edit = "delete_dummy"
+end = "right"
+fails = ["dummies"]
+says = ["ends with a finger that is not an off, shorted dummy", "has no transistor drawn"]

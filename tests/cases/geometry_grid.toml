@@ -1,0 +1,43 @@
+# Grid cases: an instance origin 5 nm off its placement grid (sidecar edit) and a routed wire
+# drawn 5 nm off its track (GDS edit).
+
+[[case]]
+name = "instance_off_grid"
+cell = "mirror_n_1to4"
+edit = "shift_instance"
+role = "unit"
+dx = 5
+fails = ["grid"]
+says = ["origin is off placement_p1280 by 5 nm in x and 0 nm in y"]
+
+[[case]]
+name = "wire_off_track"
+cell = "mirror_n_1to4"
+edit = "shift_wire"
+layer = "met1"
+direction = "vertical"
+dx = 5
+fails = ["grid"]
+says = ["is drawn 5 nm in x and 0 nm in y off track"]
+
+[[case]]
+name = "met2_wire_off_track"
+cell = "row_nfet_01v8_w2_l1"
+edit = "shift_wire"
+layer = "met2"
+direction = "horizontal"
+dy = -5
+fails = ["grid"]
+says = ["is drawn 0 nm in x and -5 nm in y off track"]
+
+# the sidecar records a grid pitch that the technology module does not give
+[[case]]
+name = "grid_record_disagrees"
+cell = "mirror_n_1to4"
+edit = "edit_grid_record"
+grid = "routing_12_p1280"
+key = "pitch"
+index = 1
+delta = 5
+fails = ["grid"]
+says = ["grid routing_12_p1280 is recorded with pitch [1280, 425], the technology gives [1280, 420]"]
