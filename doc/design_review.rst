@@ -7,7 +7,12 @@ so far)
 and of the second review of the plan (items R1 to R5) to the test or run that
 covers it. Rows L1 to L9 come from a reading review of the template layer at
 commit 6951853, which also ran a sweep of 35 generated cells through
-``signoff run --only drc,lvs`` in a scratch clone. Where that test is not built yet, the
+``signoff run --only drc,lvs`` in a scratch clone. Rows L10 to L18 come from a
+reading review of the array generator at commit 0808cd7, which built 66
+parameter sets and ran 46 of them through ``signoff run --only drc,lvs`` and
+the geometry checks in a scratch clone; after the fixes, 78 cells (the
+shipped ones and the review's cases) passed ``signoff run --only drc,lvs`` in
+a scratch clone of the working tree that became commit 49ba80d. Where that test is not built yet, the
 row names the part of the work that will build it, and signoff/pending holds
 the open item. The figures in rows D3, D6, D10, D12 and D15 to D17 come from
 ``make sizing`` (``bigrid sizing --faults``) at commit 0a0576e, on the sized
@@ -31,13 +36,19 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - high
      - A dummy's gate goes to the off rail and both of its diffusions take the
        outer unit's outer net (bigrid.prims.row, strips_of and the device
-       list). The netlist holds each dummy with that wiring.
-     - ``signoff run signoff/prims.toml``, group lvs, on every row and mirror
-       (each has one dummy unit at each end). A netlist of mirror_n_1to4 with
+       list). The netlist holds each dummy with that wiring. A row without
+       its dummies, and dummies = 0, are refused.
+     - The dummies geometry check (``make check-geometry``) on every cell:
+       each row of extracted transistors must begin and end with a finger
+       whose gate is on the ring's net and whose source equals its drain;
+       tests/test_checks.py fails a cell with its left dummy removed and one
+       with its right dummy removed, and tests/test_arrays.py checks the
+       dummies of a differential pair on TAIL and VSS.
+       ``signoff run signoff/prims.toml``, group lvs, on every row, array,
+       mirror and pair (each has one dummy unit at each end of every row). A netlist of mirror_n_1to4 with
        one dummy's gate moved to IN, and one with a dummy's drain moved to IN,
        each failed lvs against the layout (each edit was run once with
-       ``signoff run signoff/prims.toml --only lvs`` and then undone). The dummies
-       geometry check is not built yet (pending row bigrid:check:dummies).
+       ``signoff run signoff/prims.toml --only lvs`` and then undone).
    * - D2
      - The loop probe had no place on the extracted cell, because MP_f's drain
        is an inner net.
@@ -201,8 +212,11 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - The centroid check finds each unit's device by tracing its gate,
        source and drain nets in the GDS, and fails where the sidecar
        disagrees. A test case swaps only the wires.
-     - Reasoned in "Second review of the bigrid_tia plan, five cases". Not built yet (pending row
-       bigrid:check:centroid).
+     - bigrid/checks/centroid.py traces every finger with klayout's
+       LayoutToNetlist and matches its gate, source and drain nets with the
+       unit the sidecar gives. tests/test_checks.py (case geometry_r4) swaps
+       only the wires of mirror_n_1to1 so that ABBA is wired BBAA, and the
+       check reports both units as miswired and A and B 2.56 um off centre.
    * - R5
      - A guard ring whose licons reach no supply passes a ring check that
        reads only tap diffusion, and LVS joins it through the substrate.
@@ -210,11 +224,13 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - The ring check traces li1, metal and vias alone from every ring contact
        to the ring's named supply pin, never through diffusion, well or
        substrate. A test case deletes one via.
-     - Reasoned in "Second review of the bigrid_tia plan, five cases". Not built yet (pending row
-       bigrid:check:ring). tests/test_ring.py, which stands in for lvs on the
-       ring cells, requires closed tap, li1 and met1 frames and the supply
-       label on a met2 strap with at least two vias onto the ring's met1, but
-       does not trace each contact.
+     - bigrid/checks/ring.py traces li1, mcon, metal and vias only (tap,
+       diffusion and wells join nothing) from every licon on the tap to the
+       label of the ring's net. Each ring's strap has two vias, so
+       tests/test_checks.py deletes both vias that join a ring cell's met1 to
+       its met2 strap, which fails, and then only one, which passes because
+       the other still joins them. tests/test_ring.py, which stands in for
+       lvs on the ring cells, requires closed tap, li1 and met1 frames.
    * - D15
      - MD2's channel noise reaches OUTV as M1's drain noise does, so near
        threshold it adds some three quarters of M1's thermal noise power.
@@ -299,8 +315,10 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        (one pitch), the offsets come out mirrored for ABAB and BABA, a
        mirror asked for BABA at nf = 4 is refused, and the gates of the
        drawn mirror_n_1to1, read from its sidecar, have area-weighted
-       centroids within one pitch of the array centre. The centroid check on
-       the GDS is issue 4's work (pending row bigrid:check:centroid).
+       centroids within one pitch of the array centre. The centroid check
+       (``make check-geometry``) passes every shipped array, mirror and pair
+       on the GDS, and tests/test_checks.py fails a centroid one pitch plus
+       5 nm off in x and in y and passes one exactly a pitch off.
    * - D20
      - With ``BIGRID_BACKEND=klayout`` bigrid's templates were fallback
        objects, and a laygo2 Design or ``pg.mn.bottom_right()`` misread or
@@ -364,9 +382,11 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - The test draws each wire's box from its track, span, width and
        extension and requires the box inside its layer.
      - tests/test_sidecar.py. Moving every track of mirror_n_1to4 one line
-       now fails 19 of 31 wires (a one-off script over the build of commit
-       3aab7d1, with the test's own box check); a move onto a neighbour of the same extent
-       (OUT onto IN) is kept as a listed miss for the grid check.
+       fails 19 of 31 wires in the test's own box check (a one-off script
+       over the build of commit 3aab7d1). The grid check also traces the net
+       under each recorded wire, and fails two recorded nets on one traced
+       net: tests/test_sidecar.py moves the OUT track onto the IN track,
+       which has the same extent, and the grid check reports it.
    * - L6
      - ``interdigitated`` gave BBABBBAB for 2:6, refused at four fingers,
        while BABBBBAB is centred.
@@ -375,8 +395,9 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        B take the middle places, which leaves the least offset possible.
      - tests/test_prims.py for 2:6, 6:2, 3:5 and 3:3.
    * - L7
-     - ``common_centroid`` as a mirror pattern, a 1:1 mirror of three
-       fingers and a tap piece without its length gave unclear errors.
+     - A 1:1 mirror of three fingers and a tap piece without its length gave
+       unclear errors (``common_centroid``, refused for mirrors then, is a
+       mirror pattern now).
      - medium
      - Each now names the cause.
      - tests/test_prims.py.
@@ -393,3 +414,67 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - Docstrings corrected. The fallback copies laygo2's rounding, which
        tests/test_fallback.py compares call by call.
      - tests/test_fallback.py.
+   * - L10
+     - Two-row mirrors and pairs at L = 0.15 to 0.17 um failed m2.2 and
+       met2.2 on the ring's upper line, where the top row's source straps
+       ended in via pads one finger pitch apart with no met2 wire under them.
+     - high
+     - The top row's source straps land on a met2 strap along the ring's
+       upper side, as on the lower side.
+     - mirror_n_1to8_cc and diffpair_nfet_01v8_w1_l0p15 (L = 0.15 um) in
+       signoff/prims.toml pass drc, lvs, pex and lef;
+       tests/test_arrays.py requires the strap under the top row's vias.
+   * - L11
+     - DAAAAAAD/DBCEECBD/DAAAAAAD put B, C and E 0.63 um below the centre
+       (limit 0.43 um) while the pattern check passed it, because each gap
+       between rows took only its own rows' tracks.
+     - medium
+     - Every gap between two rows takes the lines of the widest, so rows sit
+       one pitch apart.
+     - tests/test_arrays.py builds that array and requires equal row
+       spacing; the review's cell passes the centroid check after the fix.
+   * - L12
+     - DABD/ABBA/DBAD was accepted with no dummies in its middle row.
+     - medium
+     - With dummies in any row, every row needs the asked number at each end.
+     - tests/test_arrays.py refuses that pattern.
+   * - L13
+     - dummies = 0 drew arrays and pairs whose rows end in active fingers.
+     - medium
+     - Rows, mirrors, arrays and pairs refuse fewer than one dummy an end.
+     - tests/test_prims.py, mirror with dummies = 0.
+   * - L14
+     - A narrow pair was refused with "use more or wider units", and W does
+       not widen the array.
+     - low
+     - The error gives the met3 lines needed and held, and names fingers,
+       units and L as what widens it.
+     - tests/test_arrays.py.
+   * - L15
+     - Errors from the array generator named neither the cell nor the cause
+       for three separate gates in common_centroid or an interdigitated pair.
+     - low
+     - Every error of a cell build starts with the cell's name;
+       common_centroid with three separate gates and an interdigitated pair
+       are refused with a written pattern to use.
+     - tests/test_arrays.py (three gate nets in a row).
+   * - L16
+     - Mirrors and pairs of odd finger counts were refused even as AABB,
+       which the array draws.
+     - low
+     - The up-front odd-finger refusals are gone; the diffusion-sharing
+       error says that odd counts meet only in pairs.
+     - tests/test_prims.py (a 2:2 mirror of three fingers is refused with
+       that cause); the review's AABB cells passed drc and lvs.
+   * - L17
+     - ``pattern = 5`` was refused as an empty pattern.
+     - low
+     - A pattern that is not a string is refused as such.
+     - tests/test_prims.py.
+   * - L18
+     - The bulk strap's end vias were drawn twice where a source strap
+       already ended on the ring line (a note of the checks' writer).
+     - low
+     - The strap takes a via only where no strap lands.
+     - The GDS of every cell is unchanged (XOR of the builds before and
+       after, a one-off script); the sidecars list each via once.

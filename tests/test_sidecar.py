@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 
 import klayout.db as kdb
 import pytest
@@ -94,12 +95,20 @@ def test_a_track_moved_one_line_is_seen(built):
     assert misplaced(moved, os.path.join(folder, "gds", "mirror_n_1to4.gds"), "mirror_n_1to4")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the geometry alone cannot tell the OUT track "
-                   "from the IN track one line below, which has the same extent; the grid check "
-                   "must trace nets (pending row bigrid:check:grid)")
-def test_a_track_moved_onto_its_neighbour_is_seen(built):
+def test_the_grid_check_sees_a_track_moved_onto_its_neighbour(built, tmp_path):
+    # the IN track one line below has the same extent, so only the net under the wire tells them apart
+    from bigrid import checks
+
     folder, _ = built["laygo2"]
     data = sidecar(built, "mirror_n_1to4")
-    wire = next(w for w in data["wires"] if w["layer"] == "met2" and w["net"] == "OUT")
-    moved = dict(data, wires=[dict(wire, track=wire["track"] - 1)])
-    assert misplaced(moved, os.path.join(folder, "gds", "mirror_n_1to4.gds"), "mirror_n_1to4")
+    wires = list(data["wires"])
+    index = next(k for k, w in enumerate(wires) if w["layer"] == "met2" and w["net"] == "OUT")
+    below = wires[index]["track"] - 1
+    assert any(w["layer"] == "met2" and w["net"] == "IN" and w["track"] == below for w in wires)
+    wires[index] = dict(wires[index], track=below)
+    gds = shutil.copy(os.path.join(folder, "gds", "mirror_n_1to4.gds"), tmp_path)
+    with open(tmp_path / "mirror_n_1to4.json", "w") as handle:
+        json.dump(dict(data, wires=wires), handle)
+    failures = checks.run(gds, checks=["grid"])
+    assert any("wires recorded as IN, OUT are drawn on one net, IN" in line for line in failures), failures
+    assert checks.run(os.path.join(folder, "gds", "mirror_n_1to4.gds"), checks=["grid"]) == []

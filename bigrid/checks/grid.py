@@ -3,6 +3,7 @@
 import functools
 import re
 
+import klayout.db as kdb
 import numpy as np
 
 from bigrid.checks.layout import CheckError, Failures, um
@@ -172,8 +173,12 @@ def _part(cell, part, failures):
                          f"{entry.get('mn')}", ox + x, oy + y)
 
     # ROUTED WIRES
+    carried = []
     for entry in part.need("wires"):
-        _wire(cell, part, entry, grid_of, failures)
+        found = _wire(cell, part, entry, grid_of, failures)
+        if found:
+            carried.append(found)
+    _nets(cell, part, carried, failures)
 
     # VIAS
     for entry in part.need("vias"):
@@ -234,7 +239,10 @@ def _wire(cell, part, entry, grid_of, failures):
     moved = (rect[0] + ox, rect[1] + oy, rect[2] + ox, rect[3] + oy)
     drawn = cell.boxes(layer)
     if moved in drawn:
-        return
+        if net is None:
+            return None
+        centre_point = kdb.Point((moved[0] + moved[2]) // 2, (moved[1] + moved[3]) // 2)
+        return str(net), cell.metal.net_at(layer, centre_point), centre_point
     width, height = moved[2] - moved[0], moved[3] - moved[1]
     near = [b for b in drawn if b[2] - b[0] == width and b[3] - b[1] == height
             and abs(b[0] - moved[0]) < width + height and abs(b[1] - moved[1]) < width + height]
@@ -245,6 +253,34 @@ def _wire(cell, part, entry, grid_of, failures):
                      (b[0] + b[2]) // 2, (b[1] + b[3]) // 2)
     else:
         failures.add(f"{what} on {on_track}, span {span}, is not drawn in the GDS", *place)
+
+
+def _nets(cell, part, carried, failures):
+    """Each recorded net on one traced net, and no traced net under two recorded names.
+
+    A wire recorded on its neighbour's track of the same extent is drawn, on the grid, and still
+    wrong: the metal under it carries the other net. Only li1, metal and vias conduct here.
+    """
+    traced, claimed = {}, {}
+    for net, found, point in carried:
+        traced.setdefault(net, {}).setdefault(found, point)
+        claimed.setdefault(found, {}).setdefault(net, point)
+    for found, names in sorted(claimed.items(), key=lambda item: str(item[0])):
+        if found is None:
+            for net, point in names.items():
+                failures.add(f"wire of {part.label(net)} lies on no traced metal", point.x, point.y)
+            continue
+        labels = cell.metal.labels.get(found, set()) if not part.scope else set()
+        if len(names) > 1 or (labels and not set(names) & labels):
+            point = min(names.values(), key=lambda p: (p.x, p.y))
+            failures.add(f"wires recorded as {', '.join(part.label(n) for n in sorted(names))} are "
+                         f"drawn on one net, {cell.metal.describe(found)}", point.x, point.y)
+    for net, found in sorted(traced.items()):
+        pieces = [key for key in found if key is not None]
+        if len(pieces) > 1:
+            point = min(found.values(), key=lambda p: (p.x, p.y))
+            failures.add(f"wires recorded as {part.label(net)} are drawn on {len(pieces)} separate "
+                         "nets", point.x, point.y)
 
 
 def _via(cell, part, entry, grid_of, failures):

@@ -1,9 +1,10 @@
 # bigrid
 
 bigrid is a Python library of layout primitives for SKY130, drawn on laygo2's
-template-and-grid objects: MOS rows with end dummies, guard rings and current
-mirrors so far, with common-centroid and interdigitated arrays and the
-differential pair to follow. It is proved on bigrid_tia, an active
+template-and-grid objects: MOS rows, interdigitated and common-centroid
+arrays in one and two dimensions, current mirrors of both polarities and
+differential pairs with their tail, each with end dummies inside its guard
+ring. It is proved on bigrid_tia, an active
 current-feedback transimpedance preamplifier for strip and pixel sensors at
 1.2 V and C_IN = 5 pF ("A Transimpedance Amplifier Using a Novel Current Mode
 Feedback Loop", sections 2 and 3).
@@ -14,13 +15,14 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: sets up the venv, draws every cell with its views into build/, runs the sizing of bigrid_tia at tt, ss and ff (build/sizing/report.md), runs `signoff run signoff/prims.toml` and prints signoff/pending |
-| `make test` | what CI runs: draws every cell and netlist from source, runs pytest (the sizing tests among them), runs `signoff run signoff/prims.toml` and prints signoff/pending |
+| `make` | the main job: sets up the venv, draws every cell with its views into build/, runs the geometry checks on them, runs the sizing of bigrid_tia at tt, ss and ff (build/sizing/report.md), runs `signoff run signoff/prims.toml` and prints signoff/pending |
+| `make test` | what CI runs: draws every cell and netlist from source, runs pytest (the sizing and bench tests among them), the geometry checks and `signoff run signoff/prims.toml`, and prints signoff/pending |
 
 Other targets, each run as needed:
 
 | target | what it does |
 |---|---|
+| `make check-geometry` | `bigrid check build/gds/*.gds`: the grid, centroid, dummies and ring checks on every built cell |
 | `make views` | copies the primitives' netlists and LEFs from build/ over the committed ones in cells/ and lef/, after a change to a generator; signoff's rebuilt group then holds the two equal |
 | `make sizing` | `bigrid sizing --faults`: the sized netlist of bigrid_tia at tt, ss and ff beside the two-pole equations, device regions, the ENC device by device and the two spec faults predicted |
 | `make tia` | sizes bigrid_tia again (`python3 -m bigrid.tia`): cells/bigrid_tia.toml, benches/bias.inc, xschem/bigrid_tia.sch and the netlist cells/bigrid_tia.spice that xschem writes from it |
@@ -50,7 +52,7 @@ bigrid is written in laygo2's three layers.
 | layer | module | coordinates |
 |---|---|---|
 | technology | `bigrid.tech.templates()`: a TemplateLibrary with a MOS unit of nf fingers and an end dummy for each device type, the p+ and n+ tap pieces, the guard ring and the li1, via and via2 stacks. `bigrid.tech.grids()`: a GridLibrary with the placement grid (10 nm by 0.42 um), the block grid `routing_23` (met2 along x on 0.42 um, met3 along y on 0.7 um) and, for each row, the grids whose columns follow the finger pitch of its L (`bigrid.tech.row_grids`) | nm, from the rules in bigrid/tech/sky130.py |
-| primitives | bigrid/prims: the row, the ring and the mirror place unit templates with `Design.place` and wire them with `route` and `via`, by mn | mn only |
+| primitives | bigrid/prims: the array (array.py), with the row, the mirror and the differential pair drawn as arrays, and the ring, place unit templates with `Design.place` and wire them with `route` and `via`, by mn | mn only |
 | templates | `bigrid.templates()`: each primitive as a laygo2 template whose `generate(name, params=...)` gives an instance with its pins and its bounding box on the placement grid | mn |
 
 The two technology modules are bigrid/tech/units.py and bigrid/tech/tracks.py.
@@ -60,14 +62,22 @@ package.
 
 A row's strips sit on columns of the finger pitch (L + 0.28 um) and its wires
 on lines 0.42 um apart (the met2 pitch that leaves room for a via2 beside a
-wire on the next line). Sources strap down and drains up, in met1, to met2
-tracks. The gates of a row join on a poly bar above the diffusion with a pad
-on each source strip, and the end dummies' gates on a bar below that reaches
-the ring in li1. An end dummy is off and shorted. Its gate goes to the bulk
-rail, and both of its diffusions take the outer unit's outer net, so it never
-shorts that terminal to the rail. Every pin is a met2 line on the placement
-grid, the ring's supply included (a strap along its lower side with vias onto
-its met1), so a block routes to any pin on `routing_23`. A primitive's template
+wire on the next line). Strips strap in met1 to met2 tracks above and below
+the row. An array stacks rows in one ring, listed top to bottom as in its
+pattern. Rows in the lower half send their drains up and their sources down;
+rows in the upper half are flipped, so that the outer rows' sources face the
+ring. A row holds at most two gate nets: the first (by unit letter) joins on
+a poly bar on the drain side, the second on a bar on the source side, each
+with a met1 pad on every strip that leaves the bar's side. The bars are
+centred on track lines. The gaps between rows all take the lines of the
+widest, so rows sit one pitch apart. A net on tracks of several rows is
+joined by a met3 line of `routing_23` with a via2 on each of its tracks.
+An end dummy is off and shorted. Its gate goes to the bulk rail on a bar on
+the side away from its neighbour's, which reaches the ring in li1, and both
+of its diffusions take the outer unit's outer net, so it never shorts that
+terminal to the rail. Every pin is a met2 line on the placement grid, the
+ring's supply included (a strap along its lower side with vias onto its
+met1), so a block routes to any pin on `routing_23`. A primitive's template
 keeps a margin inside its bounding box on every side (half the n-well spacing
 around PMOS, half the implant spacing around NMOS, half the hvi spacing around
 thick-oxide devices), so templates placed edge to edge, as laygo2 places a
@@ -86,15 +96,72 @@ build/lef/CELL.lef from the GDS.
 | row_DEVICE_wW_lL | one device of `units` units of `fingers` fingers, with end dummies, in its ring; ports D G S B |
 | ring_ptap_4x3, ring_ntap_4x3 | a p+ tap ring in the substrate and an n+ tap ring in an n-well around a hole of at least 4 um by 3 um |
 | ring_ptap_least, ring_ntap_least | the same around the least legal hole, 0.63 um by 0.63 um (a smaller hole is refused) |
-| mirror_n_1to1, mirror_n_1to4 | NMOS mirrors (nfet_01v8, 2/1 um fingers) interdigitated as DABBAD and DBBABBD, in a p+ ring; ports IN OUT VSS |
+| mirror_n_1to1, mirror_n_1to4, mirror_n_1to8 | NMOS mirrors (nfet_01v8) interdigitated as DABBAD, DBBABBD and DBBBBABBBBD, in a p+ ring; ports IN OUT VSS |
+| mirror_n_1to4_w8_l4 | the mirror bench's NMOS reference: 1:4 at 16 times the unit area of mirror_n_1to4 and the same W/L |
+| mirror_n_1to1_cc, mirror_n_1to8_cc | NMOS mirrors in 2-D common centroid (DABD/DBAD, and 1:8 as two rows of DBBBBABBBBD, at L = 0.15 um) |
+| mirror_p_1to1, mirror_p_1to4, mirror_p_1to8 | PMOS mirrors (pfet_01v8, pfet_01v8_lvt) in an n+ ring, sources and well on VDD; ports IN OUT VDD |
+| array_cc_*, array_id_*, array_1d_* | devices A, B (and C) with drains DA, DB, gates GA, GB (or one gate G) and a common source S: common centroid in two rows, interdigitated in one, and the written 1-D pattern DAABBAABBD; ports D*, G*, S, B |
+| diffpair_DEVICE_wW_lL | A (gate INP, drain OUTN) and B (gate INN, drain OUTP) in 2-D common centroid between two rows of the tail T (gate VB), as DTTTTD/DABBAD/DBAABD/DTTTTD; ports INP INN OUTP OUTN VB and VSS or VDD |
 | example_mirror_and_row | the example below: mirror_n_1to4 loaded by row_pfet_01v8_w2_l1; ports IN OUT G S B VSS |
 
 Rows are drawn for nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt
 (L of at least 0.35 um) and nfet_03v3_nvt (L of at least 0.5 um), three sizes
-each, among them odd finger counts, six units, W of 5 um and L of 1 um.
+each, among them odd finger counts, six units, W of 5 um and L of 1 um. Every
+other primitive is drawn at two sizes or more.
+
+A pattern has one letter a unit, D a dummy and `/` between rows.
 `interdigitated` gives two devices of equal count a mirror-symmetric order
-(ABBA, ABBAABBA), and a pattern whose centroid lies more than one finger pitch
-off the array centre is refused.
+(ABBA, ABBAABBA). `common_centroid` puts every device's centroid on the
+centre: with every count even, two rows, the second the first reversed (AB/BA,
+ABBA/BAAB); with one odd count, one row mirrored about that device's middle
+unit (BBABB). Counts with two odd devices are refused, since in a full
+rectangle of units only the centre place maps onto itself. A pattern whose
+centroid lies more than one finger pitch off the array centre is refused.
+
+### Geometry checks
+
+`bigrid check build/gds/CELL.gds` (bigrid/checks) reads the GDS, the sidecar
+and the technology's grids, and prints one line a failure naming the cell, the
+check and the place. `make check-geometry` runs it on every built cell, and a
+check that cannot run (a missing or garbled GDS or sidecar) fails.
+
+| check | passes when |
+|---|---|
+| grid | every instance origin lies on its placement grid, every recorded wire and via is drawn on its track, and each recorded net lies on one traced net of its own |
+| centroid | each finger's gate, source and drain nets, traced with klayout's LayoutToNetlist, agree with the sidecar's unit, and each device's area-weighted gate centroid lies within one finger pitch of the array centre in x and in y |
+| dummies | every row of transistors begins and ends with a finger whose gate is on the ring's net and whose source equals its drain |
+| ring | the tap of each ring is one polygon with one hole holding every gate, licons lie along all four sides at most 2 um apart, the implant matches the well, and every licon reaches the ring's supply label through li1, metal and vias alone |
+
+Two faults, planted by patches in a copy, must fail `make check-geometry`:
+tests/faults/cc_unit_swapped.patch swaps the outermost A unit with the
+farthest B unit in the array generator, and
+tests/faults/ring_segment_deleted.patch leaves one side out of the ring
+template. signoff's faults group runs both.
+
+### Benches
+
+benches/mirror.sp holds the NMOS reference mirror (mirror_n_1to4_w8_l4 at
+10 uA) and the PMOS one (mirror_p_1to4 at 0.5 uA) at 1:4, each output drain
+held at its reference drain's voltage, and prints `ratio_err_pct` for each and
+`ratio` for the NMOS one. benches/diffpair.sp loads
+diffpair_nfet_01v8_lvt_w1_l0p5 with 40 kOhm to VDD at a 0.8 V common mode and
+VB = 0.55 V, and finds the input that zeroes the output difference. signoff
+runs both on the extracted netlists (R and C) at tt, ss and ff.
+tests/test_prim_benches.py compares the figures at tt on the schematic with
+the unit counts (ratio 4 within 0.1 %, which a copy with one output unit
+deleted fails) and with zero offset (within 0.05 mV, which a copy with one B
+unit deleted fails by 14.9 mV).
+
+| row | limit | figure | run |
+|---|---|---|---|
+| mirror_ratio | 1 % | 0.022 % at worst (ff) | `signoff run signoff/prims.toml` at commit 49ba80d |
+| diffpair_offset | 0.5 mV | 0.11 uV at worst (ff) | the same run |
+| mirror_spread (stretch) | 1 % | 0.69 % (sigma/mean, 30 samples at tt) | the same run |
+
+With mirror_n_1to4 (the same W/L at a sixteenth of the area) as the NMOS
+reference, the ratio spread 3.3 % over 30 samples (`signoff sim
+signoff/prims.toml mirror --schematic` in a scratch copy of the working tree
+before commit 49ba80d), which is why the bench's reference is the larger cell.
 
 ### A generator script
 
