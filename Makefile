@@ -8,6 +8,7 @@ PY      := $(VENV)/bin/python
 RUN     := PYTHONPATH=$(CURDIR) $(PY)
 BIGRID  := $(RUN) -m bigrid.cli
 PARAMS  := cells/prims.toml
+MAKEFLAGS += --no-print-directory
 
 .PHONY: all venv build views check-geometry signoff pytest test pending clean sizing tia tables study
 
@@ -28,9 +29,11 @@ build: venv
 	$(RUN) examples/mirror_and_row.py --lef build/lef/example_mirror_and_row.lef
 
 # the geometry checks (grid, centroid, dummies, ring) on every cell in build/gds; with build/gds
-# empty the glob stays literal and the run fails rather than passing
+# empty the glob stays literal and the run fails rather than passing. A planted fault is judged
+# by a word in this output ("ring", "centroid"), so neither the recipe nor make's "Entering
+# directory" lines are printed: either can hold the word on a clean copy.
 check-geometry: venv
-	$(BIGRID) check build/gds/*.gds
+	@$(BIGRID) check build/gds/*.gds
 
 # refresh the committed netlists and LEFs from build/ (signoff's rebuilt check compares them)
 views: build
