@@ -154,9 +154,15 @@ unit deleted fails by 14.9 mV).
 
 | row | limit | figure | run |
 |---|---|---|---|
-| mirror_ratio | 1 % | 0.022 % at worst (ff) | `signoff run signoff/prims.toml` at commit 49ba80d |
+| mirror_ratio | 1 % | 0.022 % at worst (ff) | `signoff run signoff/prims.toml` inside `bash .ci/run` on a clean clone at commit cd831fe |
 | diffpair_offset | 0.5 mV | 0.11 uV at worst (ff) | the same run |
 | mirror_spread (stretch) | 1 % | 0.69 % (sigma/mean, 30 samples at tt) | the same run |
+
+The extracted cells carry no layout-dependent stress, so the two systematic
+figures come only from the wiring's R and C, and the benches and the layouts
+are symmetric. Under mismatch the PMOS mirror at 0.5 uA spreads much more
+(its ratio error reached 12.5 % in the 30 samples of the bench's writer);
+no row judges it.
 
 With mirror_n_1to4 (the same W/L at a sixteenth of the area) as the NMOS
 reference, the ratio spread 3.3 % over 30 samples (`signoff sim
@@ -231,21 +237,25 @@ The design review table is doc/design_review.rst.
 
 ## Measured times
 
-Commit 08f6bf8, a clean clone with an empty HOME and a copy of the shared
-folder beside it, `bash .ci/run` on the 8-core development machine and, in a
-second clean clone, under `taskset -c 0,1`. Both drew with the laygo2 backend
-(probe passed). The pytest and group times are those printed inside each run.
-The sizing and study runs were timed at earlier commits with the same sizing
-code.
+Commit cd831fe, a clean clone with an empty HOME and a copy of the shared
+folder beside it, `bash .ci/run` under `taskset -c 0,1`, and before it on the
+8-core development machine at commit 5bd7fa0 (that run's faults group failed
+on make's "Entering directory" line, which commit cd831fe silences; the other
+times stand). Both drew with the laygo2 backend (probe passed). The pytest
+and group times are those printed inside each run; signoff runs its groups
+side by side, so they overlap. The sizing and study runs were timed at
+earlier commits with the same sizing code.
 
 | what | 8 cores | 2 cores |
 |---|---|---|
-| .ci/run, whole | 65 s | 70 s |
-| make test (venv, build, example, pytest, signoff) | 61 s | 66 s |
-| pytest (the sizing tests run ngspice about 30 times) | 29 s | 30 s |
-| signoff drc, 22 cells | 5 s | 8 s |
-| signoff lvs | 2 s | 9 s |
-| signoff pex | 2 s | 9 s |
-| signoff lock, lef, rebuilt, spec | 1 s or less each | under 1 s each |
+| .ci/run, whole | 133 s | 147 s |
+| make test (venv, build, example, pytest, geometry checks, signoff) | | 145 s |
+| pytest (the sizing and bench tests run ngspice about 45 times) | 77 s | 74 s |
+| signoff drc, 39 cells | 8 s | 14 s |
+| signoff lvs | 4 s | 19 s |
+| signoff pex | 4 s | 19 s |
+| signoff spec (mirror and diffpair benches, 3 corners and 30 samples) | 6 s | 23 s |
+| signoff faults (two patched copies, each rebuilt and checked) | 16 s | 17 s |
+| signoff lock, lef, rebuilt | 1 s each | 2 s or less each |
 | `bigrid sizing --faults --lin` (not in CI) | | 54 s at commit 9699f8e |
 | `make study` (not in CI) | 107 s at commit ec6abac, two ngspice processes | |
