@@ -249,7 +249,7 @@ same sizing code.
 |---|---|---|
 | .ci/run, whole | 120 s | 147 s |
 | make test (venv, build, example, pytest, geometry checks, signoff) | 117 s | 145 s |
-| pytest (the sizing and bench tests run ngspice about 45 times) | 65 s | 74 s |
+| pytest (the sizing and bench tests run ngspice, about 5 s of model loading a run) | 65 s | 74 s |
 | signoff drc, 39 cells | 7 s | 14 s |
 | signoff lvs | 4 s | 19 s |
 | signoff pex | 4 s | 19 s |
