@@ -5,10 +5,9 @@ import tomllib
 from bigrid.prims import pattern as patterns
 from bigrid.prims.array import array
 from bigrid.prims.diffpair import diffpair
-from bigrid.prims.mirror import expand, mirror
+from bigrid.prims.mirror import mirror
 from bigrid.prims.ring import ring
 from bigrid.prims.row import row
-from bigrid.tech.units import TemplateError
 
 KEYS = {
     "row": {"name", "device", "w", "l", "fingers", "units", "dummies"},
@@ -116,7 +115,7 @@ def build_array(backend, p):
                          "two gate nets, which common_centroid does not arrange, so write the "
                          "pattern (such as DCCD/DABD/DBAD/DCCD)")
     fingers = count(p["fingers"], "fingers", name)
-    rows = expand(name, units, p["pattern"], count(p["dummies"], "dummies", name), fingers)
+    rows = patterns.expand(name, units, p["pattern"], count(p["dummies"], "dummies", name), fingers)
     letters = sorted(units)
     gate = {k: "G" if p["gates"] == "common" else f"G{k}" for k in letters}
     nets = {k: {"d": f"D{k}", "g": gate[k], "s": "S"} for k in letters}

@@ -3,7 +3,6 @@
 from bigrid import tech
 from bigrid.prims import pattern as patterns
 from bigrid.prims.array import array
-from bigrid.prims.mirror import expand
 
 
 def pair_pattern(pair, tail):
@@ -27,7 +26,7 @@ def diffpair(backend, name, device, w, l, fingers, pair, tail, pattern, dummies)
             pattern = pair_pattern(pair, tail)
         except ValueError as error:
             raise ValueError(f"{name}: {error}") from None
-    rows = expand(name, {"A": pair, "B": pair, "T": tail}, pattern, dummies, fingers)
+    rows = patterns.expand(name, {"A": pair, "B": pair, "T": tail}, pattern, dummies, fingers)
     rail = "VSS" if tech.device(device).polarity == "n" else "VDD"
     nets = {"A": {"d": "OUTN", "g": "INP", "s": "TAIL"},
             "B": {"d": "OUTP", "g": "INN", "s": "TAIL"},

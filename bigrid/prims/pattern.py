@@ -150,3 +150,20 @@ def check_centroid(rows, fingers, name="pattern"):
             raise ValueError(f"{name}: device {letter} of {'/'.join(rows)} with {fingers} fingers a "
                              f"unit has its centroid {where} off the array centre; at most one "
                              "finger pitch is allowed")
+
+
+def expand(name, units, pattern, dummies, fingers):
+    """Rows of a pattern given by name (interdigitated, common_centroid) or written out, checked
+    for its counts, its dummies and its clean centroid."""
+    try:
+        if pattern == "interdigitated":
+            text = interdigitated(units)
+        elif pattern == "common_centroid":
+            text = common_centroid(units)
+        else:
+            text = pattern
+        rows, _ = parse(text, units, dummies)
+    except ValueError as error:
+        raise ValueError(f"{name}: {error}") from None
+    check_centroid(rows, fingers, name)
+    return rows
