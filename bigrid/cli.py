@@ -6,7 +6,7 @@ import os
 import sys
 
 from bigrid import cells, draw, library
-from bigrid.backend import select_backend
+from bigrid.design import select_backend
 from bigrid.tech import sky130 as tech
 from bigrid.views import lef, spice
 

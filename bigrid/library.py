@@ -3,7 +3,7 @@
 import numpy as np
 
 from bigrid import cells
-from bigrid.backend import resolve
+from bigrid.design import resolve
 from bigrid.tech import sky130
 from bigrid.tech import units
 

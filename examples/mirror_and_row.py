@@ -10,7 +10,7 @@ import os
 
 import bigrid
 from bigrid import draw, tech
-from bigrid.backend import describe, select_backend
+from bigrid.design import describe, select_backend
 from bigrid.tech.sky130 import PLACEMENT_PITCH as PITCH
 from bigrid.views import lef
 

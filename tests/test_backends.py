@@ -1,8 +1,13 @@
+import ast
 import os
 
 import klayout.db as kdb
+import pytest
 
-from bigrid.backend import probe, select_backend
+from bigrid import tech
+from bigrid.design import probe, select_backend
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def test_probe_runs_the_whole_laygo2_path():
@@ -13,6 +18,32 @@ def test_forced_fallback(monkeypatch):
     monkeypatch.setenv("BIGRID_BACKEND", "klayout")
     backend, reason = select_backend()
     assert backend.name == "klayout" and "BIGRID_BACKEND" in reason
+
+
+def imports_of(path):
+    found = set()
+    for node in ast.walk(ast.parse(open(os.path.join(ROOT, path)).read())):
+        if isinstance(node, ast.ImportFrom) and node.module:
+            found |= {node.module} | {f"{node.module}.{alias.name}" for alias in node.names}
+        elif isinstance(node, ast.Import):
+            found |= {alias.name for alias in node.names}
+    return {name for name in found if name.startswith("bigrid")}
+
+
+@pytest.mark.parametrize("path, above", [
+    ("bigrid/backend.py", ("bigrid.tech", "bigrid.design", "bigrid.draw", "bigrid.library")),
+    ("bigrid/grid.py", ("bigrid.",)),
+    ("bigrid/tech/units.py", ("bigrid.design", "bigrid.draw", "bigrid.library", "bigrid.prims")),
+    ("bigrid/tech/tracks.py", ("bigrid.design", "bigrid.draw", "bigrid.library", "bigrid.prims")),
+])
+def test_the_class_namespace_sits_below_the_technology_layer(path, above):
+    wrong = sorted(name for name in imports_of(path) if name.startswith(above))
+    assert wrong == [], f"{path} imports {wrong}"
+
+
+def test_the_technology_layer_needs_a_design_or_backend():
+    with pytest.raises(TypeError, match="backend of a Design or a Backend"):
+        tech.templates(None)
 
 
 def _xor_count(first, second, name):

@@ -6,7 +6,8 @@ import pytest
 
 import bigrid
 from bigrid import draw, tech
-from bigrid.backend import Cell, laygo2_backend, own_backend
+from bigrid.backend import laygo2_backend, own_backend
+from bigrid.design import Cell
 from bigrid.tech import units
 from bigrid.tech.sky130 import LAYERS, PLACEMENT_PITCH
 

@@ -64,7 +64,7 @@ class Spec:
 
 @functools.lru_cache(maxsize=None)
 def backend(name):
-    from bigrid.backend import select_backend
+    from bigrid.design import select_backend
     return select_backend(name)[0]
 
 

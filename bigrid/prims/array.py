@@ -1,7 +1,7 @@
 """MOS array: rows of units of one or more devices, with end dummies, inside one guard ring."""
 
 from bigrid import tech
-from bigrid.backend import Cell, grid_record
+from bigrid.design import Cell, grid_record
 from bigrid.prims import pattern as patterns
 from bigrid.tech import tracks, units
 

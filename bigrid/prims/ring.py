@@ -1,7 +1,7 @@
 """Guard ring on its own: p+ tap in the substrate around NMOS, n+ tap in an n-well around PMOS."""
 
 from bigrid import tech
-from bigrid.backend import Cell, grid_record
+from bigrid.design import Cell, grid_record
 from bigrid.tech import units
 
 

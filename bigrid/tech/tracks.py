@@ -4,6 +4,7 @@ from collections import namedtuple
 
 import numpy as np
 
+from bigrid.backend import resolve
 from bigrid.tech import sky130 as tech
 from bigrid.tech import units
 from bigrid.tech.sky130 import rule
@@ -62,8 +63,6 @@ def cell_routing(backend, step=units.TRACK):
 
 def row_grids(where, device, length):
     """The grids of a row whose finger pitch follows L: columns on the S/D strips, lines on the tracks."""
-    from bigrid.backend import resolve
-
     backend = resolve(where)
     stacks = _stacks(backend)
     pitch = units.finger_pitch(device, length)
@@ -80,11 +79,9 @@ def row_grids(where, device, length):
                  stacks["via_m1_m2"]))
 
 
-def grids(where=None, rows=()):
+def grids(where, rows=()):
     """GridLibrary with the placement grid, the block routing grid and, for each (device, L) in
     rows, the finger-pitch grids of that row."""
-    from bigrid.backend import resolve
-
     backend = resolve(where)
     library = backend.GridLibrary(name="bigrid_grids")
     library.append(placement(backend))

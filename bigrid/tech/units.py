@@ -4,6 +4,7 @@ import functools
 
 import numpy as np
 
+from bigrid.backend import resolve
 from bigrid.tech import sky130 as tech
 from bigrid.tech.sky130 import rule
 
@@ -453,10 +454,8 @@ STACKS = {
 
 
 # LIBRARY
-def templates(where=None):
-    """TemplateLibrary of the unit templates, on the backend of a Design, a Backend or the probe's."""
-    from bigrid.backend import resolve
-
+def templates(where):
+    """TemplateLibrary of the unit templates, on the backend of a Design or a Backend."""
     backend = resolve(where)
     library = backend.TemplateLibrary(name="bigrid_tech")
     for device in tech.DEVICES:
