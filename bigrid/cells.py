@@ -102,10 +102,10 @@ def build_array(backend, p):
     """Devices A, B, ... with drains DA, DB, ... on a common source S; gates G (common) or GA, GB, ..."""
     name = p["name"]
     units = p["units"]
-    if (not isinstance(units, dict) or len(units) < 2
+    if (not isinstance(units, dict) or not units
             or not all(isinstance(k, str) and len(k) == 1 and k.isupper() and k != patterns.DUMMY
                        for k in units)):
-        raise ValueError(f"{name}: units = {units!r}, give two or more devices as capital letters "
+        raise ValueError(f"{name}: units = {units!r}, give one or more devices as capital letters "
                          "other than D with their unit counts, such as {A = 2, B = 2}")
     units = {k: count(v, f"units of {k}", name) for k, v in units.items()}
     if p["gates"] not in ("common", "separate"):

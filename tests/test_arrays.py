@@ -56,7 +56,7 @@ def test_count_that_no_common_centroid_holds(units):
     ({"pattern": "DAbBD"}, "unknown letter 'b'"),
     ({"pattern": "DABD/DBAAD"}, "rows of unequal length 4, 5"),
     ({"units": {"A": 1, "B": 3}}, "no common-centroid pattern holds"),
-    ({"units": {"A": 2}}, "two or more devices"),
+    ({"units": {}}, "one or more devices"),
     ({"units": {"A": 2, "D": 2}}, "other than D"),
     ({"gates": "both"}, "use common or separate"),
     ({"pattern": "DABD/ABBA/DBAD", "units": {"A": 4, "B": 4}}, "0 dummies on the left and 0 on the right"),

@@ -193,6 +193,42 @@ def tap_bar(copy, case):
     copy.insert("tap", (middle - half, hole.bottom, middle + half, hole.top))
 
 
+def tap_row(copy):
+    ring = copy.record["rings"][0]
+    (x0, y0, x1, y1), = ring["tap_rows"]
+    return kdb.Box(x0, y0, x1, y1), ring["tap_width"]
+
+
+def cut_tap_row_tie(copy, case):
+    """Cut the tap row's li1 and met1 where it meets the ring's sides, at one end or both."""
+    row, width = tap_row(copy)
+    slots = [kdb.Box(row.left + width, row.bottom, row.left + width + 110, row.top),
+             kdb.Box(row.right - width - 110, row.bottom, row.right - width, row.top)][:case["ends"]]
+    for key in ("li1", "met1"):
+        cut = [shape for shape in copy.shapes(key).each() if any(shape.bbox().overlaps(s) for s in slots)]
+        for shape in cut:
+            kept = kdb.Region(shape.bbox()) - kdb.Region(slots)
+            copy.shapes(key).erase(shape)
+            copy.shapes(key).insert(kept)
+
+
+def delete_tap_row(copy, case):
+    row, width = tap_row(copy)
+    kept = kdb.Region(copy.shapes("tap")) - kdb.Region(row.enlarged(-width, 0))
+    copy.shapes("tap").clear()
+    copy.shapes("tap").insert(kept)
+
+
+def tap_row_licon_gap(copy, case):
+    """Contacts along the tap row: one where it meets the left side, then at the offsets given."""
+    row, width = tap_row(copy)
+    start, across = row.left + width // 2, (row.bottom + row.top) // 2
+    copy.erase("licon", lambda b: not (row.bottom < centre(b)[1] < row.top
+                                       and centre(b)[0] <= start + case["at"][-1]))
+    for offset in [0] + case["at"]:
+        copy.insert("licon", licon(start + offset, across))
+
+
 def delete_layer(copy, case):
     copy.shapes(case["layer"]).clear()
 
@@ -215,7 +251,8 @@ def drop_key(copy, case):
 
 
 EDITS = {f.__name__: f for f in (shift_instance, shift_wire, swap_drains, delete_dummy, licon_gap,
-                                 licon_corner, cut_tap, tap_bar, delete_layer, delete_ring_vias, edit_grid_record,
+                                 licon_corner, cut_tap, tap_bar, cut_tap_row_tie, delete_tap_row,
+                                 tap_row_licon_gap, delete_layer, delete_ring_vias, edit_grid_record,
                                  drop_key)}
 
 

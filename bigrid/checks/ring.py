@@ -1,5 +1,6 @@
-"""ring: each guard ring one closed tap with one hole around every gate, contacts at most 2 um apart
-on all four sides, the implant of its well, and every contact on its named supply by metal alone."""
+"""ring: each guard ring one closed tap, with one hole for each band between its tap rows, around
+every gate, contacts at most 2 um apart on all four sides of every hole, the implant of its well,
+and every tap contact inside it on its named supply by metal alone."""
 
 import klayout.db as kdb
 
@@ -19,9 +20,9 @@ def check(cell):
     for part in cell.parts:
         for k, ring in enumerate(part.rings()):
             count += 1
-            hole = _ring(cell, part, k, ring, taps, failures)
-            if hole is not None:
-                holes.insert(hole)
+            traced = _ring(cell, part, k, ring, taps, failures)
+            if traced is not None:
+                holes.insert(traced)
 
     # GUARDED DEVICES
     gates = cell.merged("poly") & cell.merged("diff")
@@ -34,21 +35,26 @@ def check(cell):
 
 
 def _ring(cell, part, index, ring, taps, failures):
-    """Judge one ring; return its traced hole as a polygon, or None when it has none."""
+    """Judge one ring; return its traced holes as a region, or None when it has none."""
     if not isinstance(ring, dict):
         raise CheckError(f"sidecar {part.source}: ring entry {ring!r} is not an object")
-    for key in ("outer", "hole", "implant", "well", "net"):
+    for key in ("outer", "holes", "tap_width", "implant", "well", "net"):
         if key not in ring:
             raise CheckError(f"sidecar {part.source}: ring {index} has no key {key!r}")
     name = part.label(f"ring {index} ({ring['net']})")
     outer = part.shift(ring["outer"], f"sidecar {part.source}: ring {index} outer")
-    hole = part.shift(ring["hole"], f"sidecar {part.source}: ring {index} hole")
-    frame = kdb.Region(outer) - kdb.Region(hole)
+    listed, grow = ring["holes"], ring["tap_width"]
+    if not isinstance(listed, list) or not listed:
+        raise CheckError(f"sidecar {part.source}: ring {index} holes is {listed!r}, not a list of boxes")
+    if isinstance(grow, bool) or not isinstance(grow, int) or grow <= 0:
+        raise CheckError(f"sidecar {part.source}: ring {index} tap_width is {grow!r}, not a width in nm")
+    holes = [part.shift(box, f"sidecar {part.source}: ring {index} hole {k}") for k, box in enumerate(listed)]
+    frame = kdb.Region(outer) - kdb.Region(holes)
 
-    # ONE TAP WITH ONE HOLE
+    # ONE TAP WITH ONE HOLE A BAND
     tap = taps.dup().interacting(frame)
     pieces = list(tap.each())
-    traced_hole = None
+    traced = None
     if not pieces:
         failures.add(f"{name} has no tap drawn on its sidecar outline", outer.left, outer.bottom)
         return None
@@ -56,24 +62,35 @@ def _ring(cell, part, index, ring, taps, failures):
         failures.add(f"{name} tap is {len(pieces)} separate polygons, not one closed ring",
                      outer.left, outer.bottom)
     for piece in pieces:
-        if piece.holes() != 1:
-            what = "no hole, so the ring is open" if piece.holes() == 0 else f"{piece.holes()} holes"
-            failures.add(f"{name} tap has {what}", piece.bbox().left, piece.bbox().bottom)
-    if len(pieces) == 1 and pieces[0].holes() == 1:
+        if piece.holes() != len(holes):
+            what = ("no hole, so the ring is open" if piece.holes() == 0 else
+                    f"{piece.holes()} hole{'s' if piece.holes() > 1 else ''}")
+            given = f", the sidecar gives {len(holes)}" if len(holes) > 1 or piece.holes() > 1 else ""
+            failures.add(f"{name} tap has {what}{given}", piece.bbox().left, piece.bbox().bottom)
+    if len(pieces) == 1 and pieces[0].holes() == len(holes):
         piece = pieces[0]
-        traced_hole = kdb.Polygon(list(piece.each_point_hole(0)))
-        if piece.bbox() != outer or traced_hole.bbox() != hole:
-            failures.add(f"{name} tap spans {_text(piece.bbox())} around a hole of {_text(traced_hole.bbox())}, "
-                         f"the sidecar gives {_text(outer)} around {_text(hole)}", outer.left, outer.bottom)
+        found = [kdb.Polygon(list(piece.each_point_hole(k))) for k in range(piece.holes())]
+        traced = kdb.Region(found)
+        drawn = sorted(_key(h.bbox()) for h in found)
+        if piece.bbox() != outer or drawn != sorted(_key(h) for h in holes):
+            failures.add(f"{name} tap spans {_text(piece.bbox())} around holes "
+                         f"{', '.join(_text(h.bbox()) for h in found)}, the sidecar gives "
+                         f"{_text(outer)} around {', '.join(_text(h) for h in holes)}", outer.left, outer.bottom)
 
     # IMPLANT AND WELL
     _implant(cell, name, ring, tap, failures)
 
-    # CONTACTS ALONG THE FOUR SIDES
-    contacts = list(cell.region("licon").dup().interacting(tap).each())
-    _gaps(name, outer, hole, [c.bbox().center() for c in contacts], failures)
+    # CONTACTS ALONG THE FOUR SIDES OF EVERY HOLE
+    licons = cell.region("licon")
+    for k, hole in enumerate(holes):
+        around = hole.enlarged(grow, grow)
+        near = licons.dup().interacting(tap & (kdb.Region(around) - kdb.Region(hole)))
+        label = name if len(holes) == 1 else f"{name} hole {k}"
+        _gaps(label, around, hole, [c.bbox().center() for c in near.each()], failures)
 
-    # CONTACTS TO THE NAMED SUPPLY BY METAL ALONE
+    # EVERY TAP CONTACT INSIDE THE RING TO THE NAMED SUPPLY BY METAL ALONE
+    inside = taps.dup().interacting(kdb.Region(outer)) & kdb.Region(outer)
+    contacts = list(licons.dup().interacting(inside).each())
     trace = cell.metal
     supply = trace.named(str(ring["net"]))
     if not supply:
@@ -91,7 +108,11 @@ def _ring(cell, part, index, ring, taps, failures):
             carried = trace.describe(net)
             failures.add(f"{name}: {len(points)} of {len(contacts)} contacts reach no {ring['net']} pin "
                          f"through li1 and metal (their net is {carried})", first.x, first.y)
-    return traced_hole
+    return traced
+
+
+def _key(b):
+    return (b.left, b.bottom, b.right, b.top)
 
 
 def _text(b):

@@ -1,5 +1,7 @@
 """MOS array: rows of units of one or more devices, with end dummies, inside one guard ring."""
 
+from fractions import Fraction
+
 from bigrid import tech
 from bigrid.design import Cell, grid_record
 from bigrid.prims import pattern as patterns
@@ -89,6 +91,7 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     mn on the array's grids. The cell carries .devices, .ports, .size and .keepout.
     """
     dev = tech.device(device)
+    pattern = list(rows)
     library = tech.templates(backend)
     grids = tech.row_grids(backend, device, l)
     block = tracks.block_routing(backend)
@@ -121,28 +124,28 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     gap = units.end_columns(device, grids.pitch)
     first_column = ring_column + gap
     last_column = first_column + len(plans[0].terminals) - 1
-    # every gap between two rows takes the lines of the widest, so that the rows sit one pitch
-    # apart and a pattern symmetric in rows stays symmetric in y
-    between = max([len(lower.group["top"]) + 1 + len(upper.group["bottom"])
-                   for lower, upper in zip(plans, plans[1:])], default=0)
-    unit_lines = []
-    track = {}
-    line = ring_line + units.RING_TO_TRACK + len(plans[0].group["bottom"])
-    for plan in plans:
-        unit_line = line if not plan.level else unit_lines[-1] + height + between
-        unit_lines.append(unit_line)
-        track.update({(plan.level, "bottom", net): unit_line - 1 - k
-                      for k, net in enumerate(plan.group["bottom"])})
-        track.update({(plan.level, "top", net): unit_line + height + k
-                      for k, net in enumerate(plan.group["top"])})
-        line = unit_line + height + len(plan.group["top"])
-    top_line = line - 1 + units.RING_TO_TRACK
-    span = (last_column + gap - ring_column, top_line - ring_line)
+    right_column = last_column + gap
+
+    # TAP ROWS, the fewest that bring every diffusion within the latch-up reach
+    for taps in _tap_choices(len(plans)):
+        unit_lines, track, top_line, tap_lines = _stack(plans, height, ring_line, taps)
+        far = units.tap_distances(w, grids.pitch, (first_column, last_column), unit_lines,
+                                  (ring_column, right_column), [ring_line, top_line] + tap_lines)
+        if max(far) <= units.LATCHUP_REACH:
+            break
+    else:
+        worst = max(range(len(far)), key=lambda k: far[k])
+        raise ValueError(f"{name}: row {len(plans) - 1 - worst} of the pattern lies {far[worst] / 1000:g} um "
+                         f"from the nearest tap even with a tap row in every gap, past the latch-up "
+                         f"reach of {units.LATCHUP_REACH / 1000:g} um (LU.2, LU.3); tap strips along a "
+                         "row are not drawn, so use narrower fingers or fewer fingers a row")
+    span = (right_column - ring_column, top_line - ring_line)
+    _check_centroid(name, pattern, unit_lines, taps)
 
     # PLACEMENT
     ring = library["ring"].generate(name="RING", params={
         "polarity": dev.polarity, "net": bulk, "pitch": [grids.pitch, units.TRACK],
-        "span": list(span), "thick_oxide": dev.thick_oxide})
+        "span": list(span), "thick_oxide": dev.thick_oxide, "tap_rows": tap_lines})
     cell.place(ring, grids.placement, [0, 0], role="ring")
     for plan, line_units, unit_line in zip(plans, made, unit_lines):
         column = first_column
@@ -231,6 +234,8 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
         devices += _device_list(plan.text, fingers, nets, bulk, plan.terminals, dev, w, l, counts)
     _record_ring(cell, ring, library)
     used = [grids.placement, li1, metal] + ([block] if joined else [])
+    cell.record["latchup"] = {"reach_nm": units.LATCHUP_REACH, "farthest_nm": max(far),
+                              "tap_rows_above_rows": sorted(g + 1 for g in taps)}
     cell.record.update({"device": device, "w_nm": w, "l_nm": l, "pitch_nm": grids.pitch,
                         "pattern": "/".join(rows), "rows": len(rows),
                         "grids": {g.name: grid_record(g) for g in used}})
@@ -239,6 +244,80 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     cell.size = [int(v) for v in ring.bbox[1]]
     cell.keepout = units.keepout(dev.polarity, dev.thick_oxide)
     return cell
+
+
+def _tap_choices(count):
+    """Sets of gaps (gap g lies above row g, counted from the bottom) for tap rows, fewest first.
+
+    k tap rows cut the rows into k + 1 bands as equal as they can be, placed symmetrically about
+    the array centre; a k that allows no symmetric cut is passed over.
+    """
+    seen = set()
+    for k in range(count):
+        lower = [int(j * count / (k + 1) + 0.5) for j in range(1, k // 2 + 1)]
+        if k % 2 and count % 2:
+            continue
+        middle = [count // 2] if k % 2 else []
+        cuts = lower + middle + [count - cut for cut in reversed(lower)]
+        if any(b <= a for a, b in zip(cuts, cuts[1:])) or any(not 0 < cut < count for cut in cuts):
+            continue
+        gaps = frozenset(cut - 1 for cut in cuts)
+        if gaps not in seen:
+            seen.add(gaps)
+            yield gaps
+
+
+def _stack(plans, height, ring_line, taps):
+    """The line of each row's units, of each track and of the ring's top side and tap rows.
+
+    Every gap between two rows takes the lines of the widest, so that the rows sit one pitch
+    apart and a pattern symmetric in rows stays symmetric in y. A gap with a tap row takes the
+    tap's line in its middle and the ring's clearance on each side, and every such gap is equal.
+    """
+    pairs = list(zip(plans, plans[1:]))
+    between = max([len(lower.group["top"]) + 1 + len(upper.group["bottom"]) for lower, upper in pairs], default=0)
+    widest = max([max(len(lower.group["top"]), len(upper.group["bottom"]))
+                  for g, (lower, upper) in enumerate(pairs) if g in taps], default=0)
+    with_tap = 2 * (widest + units.RING_TO_TRACK) - 1
+    unit_lines, track, tap_lines = [], {}, []
+    line = ring_line + units.RING_TO_TRACK + len(plans[0].group["bottom"])
+    for plan in plans:
+        unit_line = line
+        if plan.level:
+            start = unit_lines[-1] + height
+            if plan.level - 1 in taps:
+                tap_lines.append(start + (with_tap - 1) // 2)
+                unit_line = start + with_tap
+            else:
+                unit_line = start + between
+        unit_lines.append(unit_line)
+        track.update({(plan.level, "bottom", net): unit_line - 1 - k
+                      for k, net in enumerate(plan.group["bottom"])})
+        track.update({(plan.level, "top", net): unit_line + height + k
+                      for k, net in enumerate(plan.group["top"])})
+        line = unit_line + height + len(plan.group["top"])
+    return unit_lines, track, line - 1 + units.RING_TO_TRACK, tap_lines
+
+
+def _check_centroid(name, pattern, unit_lines, taps):
+    """Refuse a pattern (rows top to bottom) whose device centroids the tap rows move off the
+    array centre in y."""
+    if not taps:
+        return
+    places = {}
+    for text, line in zip(reversed(pattern), unit_lines):
+        for letter in text:
+            if letter != patterns.DUMMY:
+                places.setdefault(letter, []).append(line)
+    every = [line for found in places.values() for line in found]
+    centre = Fraction(min(every) + max(every), 2)
+    for letter, found in sorted(places.items()):
+        offset = Fraction(sum(found), len(found)) - centre
+        if offset:
+            raise ValueError(f"{name}: with tap rows above rows {sorted(g + 1 for g in taps)} "
+                             f"(counted from the bottom), device {letter} of {'/'.join(pattern)} has "
+                             f"its centroid {float(abs(offset)):g} track lines off the array centre "
+                             "in y, because its units are not spread evenly about the centre row by row")
 
 
 def _join(cell, block, metal, columns, joined, name):

@@ -100,6 +100,9 @@ RULES = {
     # the periphery rules name no hvi enclosure of thick-oxide diff; difftap.8's value is kept
     "hvi_enc_diff": _r(180, "difftap.8", "hvi margin around thick-oxide diff and tap"),
     "hvi_width": _r(600, "hvi.1", "hvi width"),
+    # Magic's deck grows each tap contact by this much, square, and fails any diffusion left outside
+    "latchup_reach": _r(15000, "LU.2", "n+ diffusion to the nearest p+ tap contact, and p+ "
+                        "diffusion to the nearest n+ tap contact (LU.3), at most"),
 }
 
 GRID_NM = 5          # manufacturing grid

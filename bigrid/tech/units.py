@@ -28,6 +28,9 @@ RING_M1 = max(MCON_M1[1], VIA1_M1[1])       # the bulk strap's vias land on the 
 # the implant grows into the hole from both sides and must leave a legal space between
 RING_HOLE_MIN = rule("implant_space") + 2 * rule("implant_enc")
 
+# the latch-up reach, from a tap contact's centre to any diffusion of the other type
+LATCHUP_REACH = rule("latchup_reach")
+
 # MOS UNIT
 GATE_BAR_GAP = 400      # diffusion edge to the gate bar's licons: licon.14 and the npc around them
 RING_TO_TRACK = 2       # track lines from a ring side to the nearest track: via pads clear the ring's met1
@@ -166,6 +169,31 @@ def finger_pitch(device, length):
 def diffusion_bottom():
     """Diffusion edge above the unit's origin: the lower gate bar sits on the first track line."""
     return TRACK + rule("licon") // 2 + GATE_BAR_GAP
+
+
+def tap_distances(w, pitch, columns, unit_lines, tap_columns, tap_lines):
+    """How far the farthest point of each row's diffusion lies from the nearest tap (nm).
+
+    A row's strips run from columns[0] to columns[1] and its units sit on unit_lines; taps run
+    along tap_columns (x) and tap_lines (y), their contacts on the centre line. The distance is
+    square (the larger of x and y), as Magic grows its tap contacts for LU.2 and LU.3.
+    """
+    end = rule("licon") // 2 + rule("diff_enc_licon_end")
+    x0, x1 = columns[0] * pitch - end, columns[1] * pitch + end
+    xs = sorted(column * pitch for column in tap_columns)
+    ys = sorted(line * TRACK for line in tap_lines)
+    far_x = _farthest(x0, x1, xs)
+    found = []
+    for line in unit_lines:
+        y0 = line * TRACK + diffusion_bottom()
+        found.append(min(far_x, _farthest(y0, y0 + w, ys)))
+    return found
+
+
+def _farthest(low, high, taps):
+    """The largest distance from a point of low..high to its nearest tap position."""
+    points = [low, high] + [(a + b) / 2 for a, b in zip(taps, taps[1:]) if low < (a + b) / 2 < high]
+    return max(min(abs(point - tap) for tap in taps) for point in points)
 
 
 @functools.lru_cache(maxsize=None)
@@ -394,14 +422,21 @@ def check_hole(hole):
 
 
 @functools.lru_cache(maxsize=None)
-def _ring(polarity, net, pitch, span, thick_oxide):
+def _ring(polarity, net, pitch, span, thick_oxide, tap_rows=()):
+    """A closed tap ring, with a tap row across its hole on each line of tap_rows (lines from
+    the ring's origin), each joined to both sides so that the ring holds one hole a band."""
     if polarity not in ("n", "p"):
         raise TemplateError(f"ring polarity {polarity!r}, use n (guards NMOS) or p (guards PMOS)")
     px, py = pitch
     sx, sy = span
-    for count, step in ((sx, px), (sy, py)):
-        check_hole(count * step - TAP_WIDTH)
     cx, cy = ring_lines(polarity, pitch, thick_oxide)
+    check_hole(sx * px - TAP_WIDTH)
+    lines = [cy] + sorted(tap_rows) + [cy + sy]
+    if len(set(lines)) != len(lines) or lines != sorted(lines):
+        raise TemplateError(f"ring: tap rows on lines {list(tap_rows)} must lie strictly between "
+                            f"the ring's sides on lines {cy} and {cy + sy}, one to a line")
+    for low, high in zip(lines, lines[1:]):
+        check_hole((high - low) * py - TAP_WIDTH)
     plan = Plan(((2 * cx + sx) * px, (2 * cy + sy) * py))
     half = TAP_WIDTH // 2
     x0, y0 = cx * px - half, cy * py - half
@@ -411,6 +446,12 @@ def _ring(polarity, net, pitch, span, thick_oxide):
     cell = "tap_p" if polarity == "n" else "tap_n"
     plan.children += [(along, cell, (x0, y0)), (along, cell, (x0, y1 - TAP_WIDTH)),
                       (side, cell, (x0, y0)), (side, cell, (x1 - TAP_WIDTH, y0))]
+    # a tap row keeps its cuts clear of the sides, which carry their own
+    across = _tap(polarity, x1 - x0, False, TAP_WIDTH)
+    plan.children += [(across, cell, (x0, line * py - half)) for line in sorted(tap_rows)]
+    bands = [(y0, y0 + TAP_WIDTH)] + [(line * py - half, line * py + half) for line in sorted(tap_rows)] + [
+        (y1 - TAP_WIDTH, y1)]
+    holes = [[x0 + TAP_WIDTH, below[1], x1 - TAP_WIDTH, above[0]] for below, above in zip(bands, bands[1:])]
     grow = ring_grow(polarity, thick_oxide)
     if polarity == "p":
         plan.rect("nwell", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
@@ -422,18 +463,20 @@ def _ring(polarity, net, pitch, span, thick_oxide):
         "outer": [x0, y0, x1, y1], "hole": [x0 + TAP_WIDTH, y0 + TAP_WIDTH, x1 - TAP_WIDTH, y1 - TAP_WIDTH],
         "tap_width": TAP_WIDTH, "implant": "psdm" if polarity == "n" else "nsdm",
         "well": "nwell" if polarity == "p" else "substrate", "net": net,
-        "licon_pitch_max": tech.RING_TAP_PITCH,
-        "licons": 2 * along.info["licons"] + 2 * side.info["licons"]}
+        "licon_pitch_max": tech.RING_TAP_PITCH, "holes": holes,
+        "tap_rows": [[x0, line * py - half, x1, line * py + half] for line in sorted(tap_rows)],
+        "licons": 2 * along.info["licons"] + 2 * side.info["licons"] + len(tap_rows) * across.info["licons"]}
     return plan
 
 
 def ring_planner(params):
     p = dict(params or {})
-    unknown = set(p) - {"polarity", "net", "pitch", "span", "thick_oxide"}
+    unknown = set(p) - {"polarity", "net", "pitch", "span", "thick_oxide", "tap_rows"}
     if unknown:
         raise TemplateError(f"ring: unknown parameters {sorted(unknown)}")
     return _ring(p["polarity"], p["net"], tuple(int(v) for v in p["pitch"]),
-                 tuple(int(v) for v in p["span"]), bool(p.get("thick_oxide", False)))
+                 tuple(int(v) for v in p["span"]), bool(p.get("thick_oxide", False)),
+                 tuple(int(v) for v in p.get("tap_rows", ())))
 
 
 # CONTACTS AND VIAS

@@ -105,3 +105,50 @@ cell = "ring_ptap_4x3"
 edit = "delete_ring_vias"
 count = 1
 fails = []
+
+# TAP ROWS (review item D29): the four-row pair holds one tap row across its ring
+[[case]]
+name = "tap_row_passes"
+cell = "diffpair_nfet_03v3_nvt_w6p95_l2p82"
+edit = "cut_tap_row_tie"
+ends = 0
+fails = []
+
+[[case]]
+name = "tap_row_tie_cut"
+cell = "diffpair_nfet_03v3_nvt_w6p95_l2p82"
+edit = "cut_tap_row_tie"
+ends = 2
+fails = ["ring"]
+says = ["contacts reach no VSS pin through li1 and metal"]
+
+# the other end still joins the row to the ring
+[[case]]
+name = "tap_row_tie_cut_at_one_end"
+cell = "diffpair_nfet_03v3_nvt_w6p95_l2p82"
+edit = "cut_tap_row_tie"
+ends = 1
+fails = []
+
+[[case]]
+name = "tap_row_deleted"
+cell = "diffpair_nfet_03v3_nvt_w6p95_l2p82"
+edit = "delete_tap_row"
+fails = ["ring"]
+says = ["tap has 1 hole, the sidecar gives 2"]
+
+[[case]]
+name = "tap_row_gap_2um"
+cell = "diffpair_nfet_03v3_nvt_w6p95_l2p82"
+edit = "tap_row_licon_gap"
+at = [2000, 3000]
+fails = []
+
+[[case]]
+name = "tap_row_gap_2um_plus_5"
+cell = "diffpair_nfet_03v3_nvt_w6p95_l2p82"
+edit = "tap_row_licon_gap"
+at = [2005, 3000]
+fails = ["ring"]
+says = ["hole 0 contacts are 2.005 um apart along the ring", "hole 1 contacts are 2.005 um apart along the ring"]
+
