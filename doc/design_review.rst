@@ -2,8 +2,8 @@ Design review table
 ===================
 
 This table follows each finding of the plan's design review ("Design review of
-the plan", items D1 to D12, and of its second round, items D13 to D18 and D20
-so far)
+the plan", items D1 to D12, of its second round, items D13 to D18 and D20 so
+far, and of its third round, items D21 to D30)
 and of the second review of the plan (items R1 to R5) to the test or run that
 covers it. Rows L1 to L9 come from a reading review of the template layer at
 commit 6951853, which also ran a sweep of 35 generated cells through
@@ -478,3 +478,123 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - The strap takes a via only where no strap lands.
      - The GDS of every cell is unchanged (XOR of the builds before and
        after, a one-off script); the sidecars list each via once.
+   * - D21
+     - signoff runs every deck in the kit's compatibility mode ("hs a"), and the
+       project's own runs (sizing, tables, study, review decks) run without it,
+       so a device of nf fingers is binned on its total W. A 4-finger
+       pfet_01v8_lvt of 1 um fingers reads V_T = 0.079 V instead of 0.283 V,
+       and a second simulation with the mode gives 84.1 deg and 5.77 ns where
+       the sizing report gives 81.0 deg and 6.28 ns.
+     - high
+     - Every own run uses the kit's mode, and the runner fails a log that lacks
+       it. Not built yet.
+     - The issue "The kit's compatibility mode in every own simulation, and the
+       sizing again" will build the runner's refusal, its 4-finger against
+       1-finger case and the sizing run again.
+   * - D22
+     - The ENC of the chain (noise and the 1 e pulse both through Z_T and the
+       shaper) is 514 e at tt, the OUTV noise referred to IN and shaped as an
+       ideal preamplifier's is 557 e; M1 at W/4 gives 546 e and 607 e.
+     - medium
+     - Both figures are printed, and D28 chooses the one the row is judged on.
+       Not built yet.
+     - The issue "The kit's compatibility mode in every own simulation, and the
+       sizing again" will print both, each against a second simulation at tt.
+   * - D23
+     - A four-row pair of nfet_03v3_nvt (W 6.95 um, L 2.82 um) and one of
+       pfet_01v8_lvt (W 6.59 um, L 3.265 um) passed every geometry check and
+       lvs and failed Magic's LU.2 and LU.3, because the ring was the only tap
+       and their diffusion lay about 20 um from it.
+     - high
+     - bigrid.tech.units.tap_distances gives each row's farthest diffusion
+       from the nearest tap contact, square as Magic grows it, against the
+       reach of 15 um (rule latchup_reach in bigrid.tech.sky130). The array
+       adds the fewest tap rows, placed symmetrically about the centre, that
+       bring every row within it. The two pairs now lie 9.955 and 9.595 um
+       from a tap, and 20.875 and 20.095 um in a scratch copy at commit
+       4502603 whose generator draws no tap row. A pattern whose
+       centroid the tap rows move in y is refused, and so is a row past the
+       reach with a tap row in every gap, because tap strips along a row are
+       not drawn (pending row bigrid:prims:tap_strips).
+     - tests/test_taps.py with tests/cases/latchup_reach.toml: an array 15.000
+       um from a tap gets no tap row and one 5 nm of W past it gets one, a
+       common-centroid pair keeps every centroid on the centre with and without
+       it, an uneven pattern is refused only with its tap row, a single row at
+       14.7 um draws and one at 15.12 um is refused, the tap choices are
+       symmetric and fewest first, and the distance takes the smaller of the
+       farthest in x and in y in both orders. The two pairs,
+       array_4row_pfet_01v8_lvt_w5_l4 (one tap row) and
+       array_2row_pfet_01v8_w5_l0p5 (no tap row needed) pass drc, lvs, pex
+       and lef in ``signoff run signoff/prims.toml``.
+   * - D24
+     - 10 of the 40 sweep cells were refused because a unit of odd nf ends on
+       its drain, so A next to B cannot share diffusion at nf = 1 or 3.
+     - medium
+     - Diffusion breaks where no orientation shares. Not built yet.
+     - The issue "Odd finger counts, three-device orders and the recorded
+       pattern against the drawing" will draw mirrors, arrays and pairs at
+       nf = 1 and 3.
+   * - D25
+     - A4 B4 C4 interdigitated expands to CABCAB... and is refused at nf = 1 to
+       4, and A2 B2 C4 leaves A exactly one pitch off centre.
+     - low
+     - A mirror-symmetric order for three devices. Not built yet.
+     - The issue "Odd finger counts, three-device orders and the recorded
+       pattern against the drawing" will draw A4 B4 C4 at nf = 1 to 4.
+   * - D26
+     - Rows stacked in reverse order, and upper rows left unflipped, passed
+       every geometry check, drc and lvs while the sidecar still recorded the
+       pattern.
+     - medium
+     - The centroid check reads each traced unit's letter and row against the
+       recorded pattern. Not built yet.
+     - The issue "Odd finger counts, three-device orders and the recorded
+       pattern against the drawing" will plant both mutations as patches.
+   * - D27
+     - Starting every unit on its source puts a break left of DABBAD's centre,
+       makes DABD at nf = 1 1.5 pitches off, and a break is one or two finger
+       pitches wide, not one spacing.
+     - high
+     - Each unit's orientation is chosen, a break ends on a dummy finger each
+       side, and the centroid prediction includes the break widths. Not built
+       yet.
+     - The issue "Odd finger counts, three-device orders and the recorded
+       pattern against the drawing" will draw DABBAD, DABD and DABABBAD at
+       nf = 1 and 3 centred.
+   * - D28
+     - With poles at 5 and 27 MHz the chain's 1 e response peaks at 86 ns, not
+       50 ns, and a slower amplifier passes the row on the chain with no
+       change in its noise.
+     - high
+     - The noise bench prints both figures under enc_e, so the row is judged
+       on the larger, and the D6 fault analysis is redone on it. Not built yet.
+     - The issue "The kit's compatibility mode in every own simulation, and the
+       sizing again" will build the two figures, with a flat-Z_T case equal
+       and a slow-pole case apart.
+   * - D29
+     - A tap row joined to the ring makes the tap one polygon with two holes,
+       which the ring check failed, and a row standing clear keeps one hole
+       but its contacts were never traced, so a cut met1 tie passed.
+     - medium
+     - The tap row joins both sides of the ring, and the sidecar records one
+       hole a band. The ring check requires one tap with exactly those holes,
+       judges the contact gaps along all four sides of every hole, and traces
+       every licon on a tap inside the ring, tap rows and clear taps alike, to
+       the ring's label through li1 and metal.
+     - tests/cases/geometry_ring.toml on diffpair_nfet_03v3_nvt_w6p95_l2p82:
+       the tap row's li1 and met1 cut at both ends fails (its contacts reach
+       no VSS pin), cut at one end passes, the tap row deleted fails (1 hole,
+       the sidecar gives 2), and contacts 2 um apart along the tap row pass
+       while 2.005 um fails on both holes beside it. ``make check-geometry``
+       passes every shipped cell, and tests/faults/ring_segment_deleted.patch
+       fails the four new cells too.
+   * - D30
+     - A1 B1 C1 is at least 1.5 pitches off at any nf, A3 B3 C3 has no
+       mirror-symmetric order, and three separate gates do not fit a row.
+     - low
+     - A mirrored order for even counts, a searched centred order for odd
+       counts, and clear errors for A1 B1 C1 and three gate nets. Not built
+       yet.
+     - The issue "Odd finger counts, three-device orders and the recorded
+       pattern against the drawing" will draw A2 B2 C2 and A3 B3 C3 centred.
+

@@ -135,8 +135,9 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
             break
     else:
         worst = max(range(len(far)), key=lambda k: far[k])
+        every = " even with a tap row in every gap" if len(plans) > 1 else ""
         raise ValueError(f"{name}: row {len(plans) - 1 - worst} of the pattern lies {far[worst] / 1000:g} um "
-                         f"from the nearest tap even with a tap row in every gap, past the latch-up "
+                         f"from the nearest tap{every}, past the latch-up "
                          f"reach of {units.LATCHUP_REACH / 1000:g} um (LU.2, LU.3); tap strips along a "
                          "row are not drawn, so use narrower fingers or fewer fingers a row")
     span = (right_column - ring_column, top_line - ring_line)

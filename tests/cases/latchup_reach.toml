@@ -66,11 +66,21 @@ gates = "separate"
 pattern = "BBBBBBBB/BAAAAAAB/BBBBBBBB/BBBAABBB"
 refused = "device A .* 0.75 track lines off the array centre in y"
 
-# one row of wide fingers lies past the reach whatever the gaps hold
+# one row of fingers 25.5 um wide lies 15.12 um from the ring's sides, which tap rows cannot mend
+# (at 25 um it lies 14.7 um from them)
 [[case]]
-name = "one_row_too_tall"
-w = 30.0
+name = "one_row_just_inside"
+w = 25.0
 units = {A = 8}
 gates = "common"
 pattern = "AAAAAAAA"
-refused = "row 0 of the pattern lies .* past the latch-up reach of 15 um .* tap strips along a row are not drawn"
+tap_rows = []
+farthest_nm = 14700
+
+[[case]]
+name = "one_row_too_tall"
+w = 25.5
+units = {A = 8}
+gates = "common"
+pattern = "AAAAAAAA"
+refused = "row 0 of the pattern lies 15.12 um from the nearest tap, past the latch-up reach of 15 um .* tap strips along a row are not drawn"

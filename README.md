@@ -58,7 +58,12 @@ bigrid is written in laygo2's three layers.
 The two technology modules are bigrid/tech/units.py and bigrid/tech/tracks.py.
 They are not named templates.py and grids.py, because those names would hide
 the functions `bigrid.tech.templates()` and `bigrid.tech.grids()` in the
-package.
+package. Below them sits bigrid/backend.py, the namespace of laygo2's classes
+(or the fallback's) that they draw with, so each takes the Design or Backend
+it draws for. Above them sits bigrid/design.py with the probe that chooses the
+backend, the Cell that records every placement and wire, and the sidecar
+writer of a generator script. `bigrid.templates()` with no design takes the
+probe's choice.
 
 A row's strips sit on columns of the finger pitch (L + 0.28 um) and its wires
 on lines 0.42 um apart (the met2 pitch that leaves room for a via2 beside a
@@ -72,7 +77,19 @@ with a met1 pad on every strip that leaves the bar's side. The bars are
 centred on track lines. The gaps between rows all take the lines of the
 widest, so rows sit one pitch apart. A net on tracks of several rows is
 joined by a met3 line of `routing_23` with a via2 on each of its tracks.
-An end dummy is off and shorted. Its gate goes to the bulk rail on a bar on
+An array whose diffusion would lie farther than the latch-up reach from a
+tap (15 um from a tap contact's centre, measured square as Magic grows it for
+LU.2 and LU.3) gets tap rows of its ring's type between its rows. It takes the
+fewest that bring every diffusion within reach, cutting the rows into bands as
+equal as they can be and placed symmetrically about the array centre, so that
+no centroid moves. A tap row runs across the ring's hole and joins both sides,
+so the ring holds one hole a band. It sits in the middle of its gap with the
+ring's two-line clearance to each row's tracks, which adds two or three track
+lines to that gap. A pattern whose centroid the tap rows would move off the
+centre in y is refused, and so is a row that lies past the reach with a tap
+row in every gap (tap strips along a row are not drawn). The sidecar's
+`latchup` entry gives the farthest distance and the rows the tap rows lie
+above. An end dummy is off and shorted. Its gate goes to the bulk rail on a bar on
 the side away from its neighbour's, which reaches the ring in li1, and both
 of its diffusions take the outer unit's outer net, so it never shorts that
 terminal to the rail. Every pin is a met2 line on the placement grid, the
@@ -101,7 +118,8 @@ build/lef/CELL.lef from the GDS.
 | mirror_n_1to1_cc, mirror_n_1to8_cc | NMOS mirrors in 2-D common centroid (DABD/DBAD, and 1:8 as two rows of DBBBBABBBBD, at L = 0.15 um) |
 | mirror_p_1to1, mirror_p_1to4, mirror_p_1to8 | PMOS mirrors (pfet_01v8, pfet_01v8_lvt) in an n+ ring, sources and well on VDD; ports IN OUT VDD |
 | array_cc_*, array_id_*, array_1d_* | devices A, B (and C) with drains DA, DB, gates GA, GB (or one gate G) and a common source S: common centroid in two rows, interdigitated in one, and the written 1-D pattern DAABBAABBD; ports D*, G*, S, B |
-| diffpair_DEVICE_wW_lL | A (gate INP, drain OUTN) and B (gate INN, drain OUTP) in 2-D common centroid between two rows of the tail T (gate VB), as DTTTTD/DABBAD/DBAABD/DTTTTD; ports INP INN OUTP OUTN VB and VSS or VDD |
+| array_2row_pfet_01v8_w5_l0p5, array_4row_pfet_01v8_lvt_w5_l4 | one device in several rows, the size of bigrid_tia's large devices: 40 fingers of 5/0.5 um in two rows (as MD2, within the reach with no tap row), and 84 fingers of 5/4 um in four rows with one tap row (the filter capacitor has 82 fingers, and 82 = 2 x 41 fills no more than two equal rows); ports DA, G, S, B |
+| diffpair_DEVICE_wW_lL | A (gate INP, drain OUTN) and B (gate INN, drain OUTP) in 2-D common centroid between two rows of the tail T (gate VB), as DTTTTD/DABBAD/DBAABD/DTTTTD; ports INP INN OUTP OUTN VB and VSS or VDD. diffpair_nfet_03v3_nvt_w6p95_l2p82 and diffpair_pfet_01v8_lvt_w6p59_l3p265 are the two pairs that failed LU.2 and LU.3 with no tap row, and each now holds one |
 | example_mirror_and_row | the example below: mirror_n_1to4 loaded by row_pfet_01v8_w2_l1; ports IN OUT G S B VSS |
 
 Rows are drawn for nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt
@@ -130,7 +148,7 @@ check that cannot run (a missing or garbled GDS or sidecar) fails.
 | grid | every instance origin lies on its placement grid, every recorded wire and via is drawn on its track, and each recorded net lies on one traced net of its own |
 | centroid | each finger's gate, source and drain nets, traced with klayout's LayoutToNetlist, agree with the sidecar's unit, and each device's area-weighted gate centroid lies within one finger pitch of the array centre in x and in y |
 | dummies | every row of transistors begins and ends with a finger whose gate is on the ring's net and whose source equals its drain |
-| ring | the tap of each ring is one polygon with one hole holding every gate, licons lie along all four sides at most 2 um apart, the implant matches the well, and every licon reaches the ring's supply label through li1, metal and vias alone |
+| ring | the tap of each ring is one polygon with one hole a band between its tap rows, each hole as the sidecar records it, every gate lies in a hole, licons lie along all four sides of every hole at most 2 um apart, the implant matches the well, and every licon on a tap inside the ring reaches the ring's supply label through li1, metal and vias alone |
 
 Two faults, planted by patches in a copy, must fail `make check-geometry`:
 tests/faults/cc_unit_swapped.patch swaps the outermost A unit with the
