@@ -12,7 +12,9 @@ reading review of the array generator at commit 0808cd7, which built 66
 parameter sets and ran 46 of them through ``signoff run --only drc,lvs`` and
 the geometry checks in a scratch clone; after the fixes, 78 cells (the
 shipped ones and the review's cases) passed ``signoff run --only drc,lvs`` in
-a scratch clone of the working tree that became commit 49ba80d. Where that test is not built yet, the
+a scratch clone of the working tree that became commit 49ba80d. Rows L19 to
+L23 come from a reading review of the tap rows and the layering at commit
+4502603, which ran its cases in scratch copies (row D23 gives its runs). Where that test is not built yet, the
 row names the part of the work that will build it, and signoff/pending holds
 the open item. The figures in rows D3, D6, D10, D12 and D15 to D17 come from
 ``make sizing`` (``bigrid sizing --faults``) at commit 0a0576e, on the sized
@@ -512,20 +514,35 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        adds the fewest tap rows, placed symmetrically about the centre, that
        bring every row within it. The two pairs now lie 9.955 and 9.595 um
        from a tap, and 20.875 and 20.095 um in a scratch copy at commit
-       4502603 whose generator draws no tap row. A pattern whose
-       centroid the tap rows move in y is refused, and so is a row past the
-       reach with a tap row in every gap, because tap strips along a row are
-       not drawn (pending row bigrid:prims:tap_strips).
+       4502603 whose generator draws no tap row. Where the fewest tap rows
+       would move a device's centroid in y, the array takes the next choice,
+       and a tap row in every gap spaces the rows evenly again. A row past the
+       reach with a tap row in every gap is refused, because tap strips along
+       a row are not drawn (pending row bigrid:prims:tap_strips).
      - tests/test_taps.py with tests/cases/latchup_reach.toml: an array 15.000
        um from a tap gets no tap row and one 5 nm of W past it gets one, a
        common-centroid pair keeps every centroid on the centre with and without
-       it, an uneven pattern is refused only with its tap row, a single row at
+       it, an uneven pattern takes a tap row in every gap and stays centred,
+       the ring template refuses a tap row on or beyond its sides or one that
+       leaves a band under the least hole, the ring's record moves with the
+       ring, a single row at
        14.7 um draws and one at 15.12 um is refused, the tap choices are
        symmetric and fewest first, and the distance takes the smaller of the
        farthest in x and in y in both orders. The two pairs,
        array_4row_pfet_01v8_lvt_w5_l4 (one tap row) and
        array_2row_pfet_01v8_w5_l0p5 (no tap row needed) pass drc, lvs, pex
-       and lef in ``signoff run signoff/prims.toml``.
+       and lef in ``signoff run signoff/prims.toml`` (``bash .ci/run`` on a
+       clean clone at commit 1b11bc3, whose GDS the later commits leave
+       unchanged). A reading review at commit 4502603 ran, in scratch
+       copies, ``signoff run --only drc`` on that array for all five device
+       types: Magic's LU.2 and LU.3 pass it at W = 4.435 um (15.000 um) and
+       fail it at 4.44 um (15.005 um) with the tap rows taken out, and in x a
+       span of 15.000 um passes and the next drawable step, 15.075 um, fails.
+       Its own script, which finds the least square growth of the tap
+       contacts that covers all diffusion, gave the sidecar's farthest
+       distance on all 63 cells it built. A sweep of 49 random arrays,
+       mirrors and pairs past the reach (all five device types, 2 to 6 rows)
+       got their tap rows and passed ``make check-geometry``, drc, lvs and lef.
    * - D24
      - 10 of the 40 sweep cells were refused because a unit of odd nf ends on
        its drain, so A next to B cannot share diffusion at nf = 1 or 3.
@@ -597,4 +614,54 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        yet.
      - The issue "Odd finger counts, three-device orders and the recorded
        pattern against the drawing" will draw A2 B2 C2 and A3 B3 C3 centred.
+   * - L19
+     - After the layering split (commit 319b0cf), ``bigrid.tech.templates()``
+       and ``bigrid.tech.grids()`` with no argument failed with Python's
+       missing-argument error, while the README still showed that call.
+     - medium
+     - The technology layer cannot run the probe, which draws with it, so it
+       takes the Design or Backend it draws for. ``where`` defaults to None
+       again and is refused with an error that names what to give and that
+       ``bigrid.templates()`` chooses by the probe. The README gives
+       ``bigrid.tech.templates(design)``.
+     - tests/test_backends.py calls both with no argument and requires that
+       error, and requires that bigrid.backend and the technology modules
+       import nothing above them.
+   * - L20
+     - A tap row sits on the middle track line of its gap, not midway between
+       the diffusions beside it (2.215 um below, 2.585 um above in the
+       W = 4.44 um case).
+     - low
+     - No change: every unit sits on a track line, and the lines are
+       symmetric about the centre, so no centroid moves. The README says
+       where the row sits.
+     - tests/test_taps.py, test_a_tap_row_moves_no_centroid and
+       test_tap_row_lies_between_the_two_rows_it_parts.
+   * - L21
+     - A pattern whose units are not spread evenly row by row was refused past
+       the reach, although a tap row in every gap draws it centred and clean
+       (it passed check-geometry, drc and lvs in a scratch copy).
+     - low
+     - A choice of tap rows that moves a centroid in y is passed over for the
+       next, and a tap row in every gap spaces the rows evenly again.
+     - tests/test_taps.py, uneven_past takes tap rows above rows 1, 2 and 3 and
+       keeps every centroid on the centre.
+   * - L22
+     - The ring's sidecar entry kept ``hole``, the whole interior across the
+       tap rows, beside ``holes``.
+     - low
+     - The interior is recorded as ``interior`` (the dummies and centroid
+       checks read it to find a ring's units), and the holes as ``holes``.
+     - tests/test_sidecar.py and tests/test_prims.py read the new keys; the
+       ring check refuses a ring entry without ``holes``.
+   * - L23
+     - The array moved only the ring's outer box and hole by the ring's origin,
+       not its holes or tap rows, so a ring placed away from the origin would
+       record them in the wrong place (both generators place it at the
+       origin).
+     - low
+     - One record_ring in bigrid.prims.ring moves every box, for the ring cell
+       and the array alike.
+     - tests/test_taps.py, test_the_ring_record_moves_with_the_ring, with a
+       ring placed at mn [3, 2].
 

@@ -41,9 +41,10 @@ def test_the_class_namespace_sits_below_the_technology_layer(path, above):
     assert wrong == [], f"{path} imports {wrong}"
 
 
-def test_the_technology_layer_needs_a_design_or_backend():
-    with pytest.raises(TypeError, match="backend of a Design or a Backend"):
-        tech.templates(None)
+@pytest.mark.parametrize("call", [tech.templates, tech.grids])
+def test_the_technology_layer_needs_a_design_or_backend(call):
+    with pytest.raises(TypeError, match="backend of a Design or a Backend; give one"):
+        call()
 
 
 def _xor_count(first, second, name):

@@ -72,7 +72,8 @@ class Copy:
 
     def ring(self):
         ring = self.record["rings"][0]
-        return kdb.Box(*ring["outer"]), kdb.Box(*ring["hole"])
+        hole, = ring["holes"]
+        return kdb.Box(*ring["outer"]), kdb.Box(*hole)
 
 
 def licon(x, y):

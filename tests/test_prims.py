@@ -201,7 +201,7 @@ def test_bad_ring(changes, message):
 
 def test_least_ring_hole_draws():
     cell = cells.build_ring(BACKEND, {"name": "case", "polarity": "p", "hole": [0.63, 0.63]})
-    x0, y0, x1, y1 = cell.record["rings"][0]["hole"]
+    (x0, y0, x1, y1), = cell.record["rings"][0]["holes"]
     assert x1 - x0 >= 630 and y1 - y0 >= 630
 
 

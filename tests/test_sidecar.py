@@ -31,7 +31,7 @@ def test_sidecar_of_a_mirror(built):
     assert all(d["g"] == "VSS" and d["s"] == d["d"] == "VSS" for d in data["dummies"])
     ring, = data["rings"]
     assert ring["implant"] == "psdm" and ring["well"] == "substrate" and ring["net"] == "VSS"
-    x0, y0, x1, y1 = ring["hole"]
+    x0, y0, x1, y1 = ring["interior"]
     for unit in data["units"] + data["dummies"]:
         for gx0, gy0, gx1, gy1 in unit["gates"]:
             assert x0 < gx0 < gx1 < x1 and y0 < gy0 < gy1 < y1

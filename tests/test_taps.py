@@ -4,9 +4,11 @@ from fractions import Fraction
 
 import pytest
 
-from bigrid import cells
+from bigrid import cells, tech
 from bigrid.backend import own_backend
+from bigrid.design import Cell
 from bigrid.prims.array import _tap_choices
+from bigrid.prims.ring import record_ring
 from bigrid.tech import units
 
 from conftest import CASES
@@ -59,11 +61,29 @@ def test_tap_rows_at_the_reach(case):
     assert len(ring["tap_rows"]) == len(case["tap_rows"]) and len(ring["holes"]) == len(case["tap_rows"]) + 1
 
 
-def test_the_same_pattern_past_the_reach_is_refused_only_with_its_tap_row():
+def test_an_uneven_pattern_takes_a_tap_row_in_every_gap():
     cases = {case.id: case.values[0] for case in reach_cases()}
-    build(cases["uneven_inside"])
-    with pytest.raises(ValueError):
-        build(cases["uneven_past"])
+    for name in ("uneven_inside", "uneven_past"):
+        assert set(centroids(build(cases[name]).record).values()) == {(0, 0)}
+
+
+def test_the_ring_record_moves_with_the_ring():
+    library = tech.templates(BACKEND)
+    grid = tech.tracks.placement(BACKEND)
+    params = {"polarity": "n", "net": "VSS", "pitch": list(tech.PLACEMENT_PITCH), "span": [400, 30],
+              "tap_rows": [16]}
+    cell = Cell("case", BACKEND)
+    ring = cell.place(library["ring"].generate(name="RING", params=params), grid, [3, 2])
+    record_ring(cell, ring, library)
+    info = library["ring"].plan(params).info
+    dx, dy = 3 * tech.PLACEMENT_PITCH[0], 2 * tech.PLACEMENT_PITCH[1]
+    entry, = cell.record["rings"]
+    for key in ("holes", "tap_rows"):
+        assert len(entry[key]) == (2 if key == "holes" else 1)
+        for moved, box in zip(entry[key], info[key]):
+            assert moved == [box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy]
+    assert entry["outer"] == [info["outer"][0] + dx, info["outer"][1] + dy, info["outer"][2] + dx,
+                              info["outer"][3] + dy]
 
 
 def test_a_tap_row_moves_no_centroid():
@@ -84,6 +104,24 @@ def test_tap_row_lies_between_the_two_rows_it_parts():
     below, above = rows[2], rows[1]          # rows counted from the top of the pattern
     assert max(g[3] for g in below) < y0 < y1 < min(g[1] for g in above)
     assert x0 < min(g[0] for g in below) and x1 > max(g[2] for g in below)
+
+
+@pytest.mark.parametrize("tap_rows, message", [
+    ([1], "must lie strictly between the ring's sides on lines 1 and 31"),
+    ([31], "must lie strictly between"),
+    ([12, 12], "one to a line"),
+    ([3], "ring hole 0.43 um is below the least legal hole 0.63 um"),
+    ([4], None),
+])
+def test_ring_template_refuses_a_tap_row_off_its_hole(tap_rows, message):
+    params = {"polarity": "n", "net": "VSS", "pitch": list(tech.PLACEMENT_PITCH), "span": [400, 30],
+              "tap_rows": tap_rows}
+    template = tech.templates(BACKEND)["ring"]
+    if message is None:
+        assert len(template.plan(params).info["holes"]) == 2
+        return
+    with pytest.raises(units.TemplateError, match=message):
+        template.plan(params)
 
 
 @pytest.mark.parametrize("count, first", [

@@ -150,7 +150,7 @@ def _part(cell, part, units, dummies, failures):
                          f"fingers)", t.x, t.y)
 
     # ARRAYS: THE UNITS INSIDE EACH RING
-    holes = [part.shift(ring.get("hole"), f"sidecar {part.source}: ring hole") for ring in part.rings()]
+    holes = [part.shift(ring.get("interior"), f"sidecar {part.source}: ring interior") for ring in part.rings()]
     arrays = {}
     for entry, fingers in entries:
         inside = [k for k, hole in enumerate(holes) if all(hole.contains(g.p1) and hole.contains(g.p2)

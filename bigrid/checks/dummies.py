@@ -8,7 +8,8 @@ NAME = "dummies"
 
 
 def rings_of(cell, trace):
-    """Each guard ring of the sidecar parts: its hole and the traced nets of its tap contacts."""
+    """Each guard ring of the sidecar parts: its interior (inside its sides, tap rows included)
+    and the traced nets of the contacts on its sides."""
     taps = cell.merged("tap")
     licons = cell.region("licon")
     found = []
@@ -17,7 +18,7 @@ def rings_of(cell, trace):
             if not isinstance(ring, dict):
                 raise CheckError(f"sidecar {part.source}: ring entry {ring!r} is not an object")
             outer = part.shift(ring.get("outer"), f"sidecar {part.source}: ring {k} outer")
-            hole = part.shift(ring.get("hole"), f"sidecar {part.source}: ring {k} hole")
+            hole = part.shift(ring.get("interior"), f"sidecar {part.source}: ring {k} interior")
             frame = kdb.Region(outer) - kdb.Region(hole)
             contacts = licons.dup().interacting(taps & frame)
             nets = {trace.net_at("licon", c.bbox().center()) for c in contacts.each()} - {None}

@@ -5,6 +5,7 @@ from fractions import Fraction
 from bigrid import tech
 from bigrid.design import Cell, grid_record
 from bigrid.prims import pattern as patterns
+from bigrid.prims.ring import record_ring
 from bigrid.tech import tracks, units
 
 
@@ -126,12 +127,13 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     last_column = first_column + len(plans[0].terminals) - 1
     right_column = last_column + gap
 
-    # TAP ROWS, the fewest that bring every diffusion within the latch-up reach
+    # TAP ROWS, the fewest that bring every diffusion within the latch-up reach and keep every
+    # device's centroid on the centre; with one in every gap the rows are evenly spaced again
     for taps in _tap_choices(len(plans)):
         unit_lines, track, top_line, tap_lines = _stack(plans, height, ring_line, taps)
         far = units.tap_distances(w, grids.pitch, (first_column, last_column), unit_lines,
                                   (ring_column, right_column), [ring_line, top_line] + tap_lines)
-        if max(far) <= units.LATCHUP_REACH:
+        if max(far) <= units.LATCHUP_REACH and _centred(pattern, unit_lines):
             break
     else:
         worst = max(range(len(far)), key=lambda k: far[k])
@@ -141,7 +143,6 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
                          f"reach of {units.LATCHUP_REACH / 1000:g} um (LU.2, LU.3); tap strips along a "
                          "row are not drawn, so use narrower fingers or fewer fingers a row")
     span = (right_column - ring_column, top_line - ring_line)
-    _check_centroid(name, pattern, unit_lines, taps)
 
     # PLACEMENT
     ring = library["ring"].generate(name="RING", params={
@@ -233,7 +234,7 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     for plan, line_units in zip(plans, made):
         _record_units(cell, line_units, plan, fingers, nets, bulk, len(plans))
         devices += _device_list(plan.text, fingers, nets, bulk, plan.terminals, dev, w, l, counts)
-    _record_ring(cell, ring, library)
+    record_ring(cell, ring, library)
     used = [grids.placement, li1, metal] + ([block] if joined else [])
     cell.record["latchup"] = {"reach_nm": units.LATCHUP_REACH, "farthest_nm": max(far),
                               "tap_rows_above_rows": sorted(g + 1 for g in taps)}
@@ -300,11 +301,9 @@ def _stack(plans, height, ring_line, taps):
     return unit_lines, track, line - 1 + units.RING_TO_TRACK, tap_lines
 
 
-def _check_centroid(name, pattern, unit_lines, taps):
-    """Refuse a pattern (rows top to bottom) whose device centroids the tap rows move off the
-    array centre in y."""
-    if not taps:
-        return
+def _centred(pattern, unit_lines):
+    """Whether every device of a pattern (rows top to bottom) keeps its centroid on the array
+    centre in y with its rows on these lines."""
     places = {}
     for text, line in zip(reversed(pattern), unit_lines):
         for letter in text:
@@ -312,13 +311,7 @@ def _check_centroid(name, pattern, unit_lines, taps):
                 places.setdefault(letter, []).append(line)
     every = [line for found in places.values() for line in found]
     centre = Fraction(min(every) + max(every), 2)
-    for letter, found in sorted(places.items()):
-        offset = Fraction(sum(found), len(found)) - centre
-        if offset:
-            raise ValueError(f"{name}: with tap rows above rows {sorted(g + 1 for g in taps)} "
-                             f"(counted from the bottom), device {letter} of {'/'.join(pattern)} has "
-                             f"its centroid {float(abs(offset)):g} track lines off the array centre "
-                             "in y, because its units are not spread evenly about the centre row by row")
+    return all(Fraction(sum(found), len(found)) == centre for found in places.values())
 
 
 def _join(cell, block, metal, columns, joined, name):
@@ -372,15 +365,6 @@ def _gates(unit):
     kind, _, device = unit.cellname.partition("_")
     planner = units.dummy_planner if kind == "dummy" else units.mos_planner
     return planner(device)(unit.params).info["gates"]
-
-
-def _record_ring(cell, ring, library):
-    info = dict(library["ring"].plan(ring.params).info)
-    ox, oy = (int(v) for v in ring.xy)
-    for key in ("outer", "hole"):
-        x0, y0, x1, y1 = info[key]
-        info[key] = [x0 + ox, y0 + oy, x1 + ox, y1 + oy]
-    cell.record["rings"].append(info)
 
 
 def _device_list(row_pattern, fingers, nets, bulk, terminals, dev, w, l, counts):

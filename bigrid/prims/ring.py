@@ -23,11 +23,26 @@ def ring(backend, name, hole_w, hole_h, polarity, net):
     cell.route(metal, [start, end], net, via_tag=[True, True])
     cell.pin(net, metal, [start, end])
 
-    info = dict(library["ring"].plan(guard.params).info)
-    cell.record["rings"].append(info)
+    record_ring(cell, guard, library)
     cell.record["grids"] = {g.name: grid_record(g) for g in (placement, metal)}
     cell.ports = [net]
     cell.devices = []
     cell.size = [int(v) for v in guard.bbox[1]]
     cell.keepout = units.keepout(polarity)
     return cell
+
+
+def record_ring(cell, ring, library):
+    """The ring's entry in the sidecar, every box moved to where the ring is placed."""
+    info = dict(library["ring"].plan(ring.params).info)
+    ox, oy = (int(v) for v in ring.xy)
+
+    def moved(box):
+        x0, y0, x1, y1 = box
+        return [x0 + ox, y0 + oy, x1 + ox, y1 + oy]
+
+    for key in ("outer", "interior"):
+        info[key] = moved(info[key])
+    for key in ("holes", "tap_rows"):
+        info[key] = [moved(box) for box in info[key]]
+    cell.record["rings"].append(info)

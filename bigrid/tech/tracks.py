@@ -79,7 +79,7 @@ def row_grids(where, device, length):
                  stacks["via_m1_m2"]))
 
 
-def grids(where, rows=()):
+def grids(where=None, rows=()):
     """GridLibrary with the placement grid, the block routing grid and, for each (device, L) in
     rows, the finger-pitch grids of that row."""
     backend = resolve(where)

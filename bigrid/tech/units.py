@@ -460,7 +460,8 @@ def _ring(polarity, net, pitch, span, thick_oxide, tap_rows=()):
     m1_in = (TAP_WIDTH - RING_M1) // 2
     plan.pin("ring", "met1", (x0, y0 + m1_in, x1, y0 + TAP_WIDTH - m1_in), net)
     plan.info = {
-        "outer": [x0, y0, x1, y1], "hole": [x0 + TAP_WIDTH, y0 + TAP_WIDTH, x1 - TAP_WIDTH, y1 - TAP_WIDTH],
+        "outer": [x0, y0, x1, y1],
+        "interior": [x0 + TAP_WIDTH, y0 + TAP_WIDTH, x1 - TAP_WIDTH, y1 - TAP_WIDTH],
         "tap_width": TAP_WIDTH, "implant": "psdm" if polarity == "n" else "nsdm",
         "well": "nwell" if polarity == "p" else "substrate", "net": net,
         "licon_pitch_max": tech.RING_TAP_PITCH, "holes": holes,
@@ -497,7 +498,7 @@ STACKS = {
 
 
 # LIBRARY
-def templates(where):
+def templates(where=None):
     """TemplateLibrary of the unit templates, on the backend of a Design or a Backend."""
     backend = resolve(where)
     library = backend.TemplateLibrary(name="bigrid_tech")

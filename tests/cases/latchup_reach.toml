@@ -46,9 +46,9 @@ gates = "separate"
 pattern = "ABBAABBA/BAABBAAB/BAABBAAB/ABBAABBA"
 tap_rows = [2]
 
-# A takes two units in the lowest row and six in the third, so its mean row is the centre row
-# but the tap row above the second row moves its centroid up by a quarter of the three lines it
-# adds to that gap
+# A takes two units in the lowest row and six in the third, so its mean row is the centre row.
+# One tap row above the second row would move A's centroid up by a quarter of the three lines it
+# adds to that gap, so the array takes one in every gap, where the rows sit evenly again
 [[case]]
 name = "uneven_inside"
 w = 4.015
@@ -64,7 +64,7 @@ w = 4.02
 units = {A = 8, B = 24}
 gates = "separate"
 pattern = "BBBBBBBB/BAAAAAAB/BBBBBBBB/BBBAABBB"
-refused = "device A .* 0.75 track lines off the array centre in y"
+tap_rows = [1, 2, 3]
 
 # one row of fingers 25.5 um wide lies 15.12 um from the ring's sides, which tap rows cannot mend
 # (at 25 um it lies 14.7 um from them)

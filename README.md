@@ -51,7 +51,7 @@ bigrid is written in laygo2's three layers.
 
 | layer | module | coordinates |
 |---|---|---|
-| technology | `bigrid.tech.templates()`: a TemplateLibrary with a MOS unit of nf fingers and an end dummy for each device type, the p+ and n+ tap pieces, the guard ring and the li1, via and via2 stacks. `bigrid.tech.grids()`: a GridLibrary with the placement grid (10 nm by 0.42 um), the block grid `routing_23` (met2 along x on 0.42 um, met3 along y on 0.7 um) and, for each row, the grids whose columns follow the finger pitch of its L (`bigrid.tech.row_grids`) | nm, from the rules in bigrid/tech/sky130.py |
+| technology | `bigrid.tech.templates(design)`: a TemplateLibrary with a MOS unit of nf fingers and an end dummy for each device type, the p+ and n+ tap pieces, the guard ring and the li1, via and via2 stacks. `bigrid.tech.grids(design)`: a GridLibrary with the placement grid (10 nm by 0.42 um), the block grid `routing_23` (met2 along x on 0.42 um, met3 along y on 0.7 um) and, for each row, the grids whose columns follow the finger pitch of its L (`bigrid.tech.row_grids`) | nm, from the rules in bigrid/tech/sky130.py |
 | primitives | bigrid/prims: the array (array.py), with the row, the mirror and the differential pair drawn as arrays, and the ring, place unit templates with `Design.place` and wire them with `route` and `via`, by mn | mn only |
 | templates | `bigrid.templates()`: each primitive as a laygo2 template whose `generate(name, params=...)` gives an instance with its pins and its bounding box on the placement grid | mn |
 
@@ -83,11 +83,13 @@ LU.2 and LU.3) gets tap rows of its ring's type between its rows. It takes the
 fewest that bring every diffusion within reach, cutting the rows into bands as
 equal as they can be and placed symmetrically about the array centre, so that
 no centroid moves. A tap row runs across the ring's hole and joins both sides,
-so the ring holds one hole a band. It sits in the middle of its gap with the
-ring's two-line clearance to each row's tracks, which adds two or three track
-lines to that gap. A pattern whose centroid the tap rows would move off the
-centre in y is refused, and so is a row that lies past the reach with a tap
-row in every gap (tap strips along a row are not drawn). The sidecar's
+so the ring holds one hole a band. It sits on the middle track line of its
+gap with the ring's two-line clearance to each row's tracks, which adds two or
+three track lines to that gap. Where the fewest tap rows would move a device's
+centroid in y (a pattern whose units are not spread evenly row by row), the
+array takes the next choice, and a tap row in every gap spaces the rows evenly
+again. A row that lies past the reach with a tap row in every gap is refused
+(tap strips along a row are not drawn). The sidecar's
 `latchup` entry gives the farthest distance and the rows the tap rows lie
 above. An end dummy is off and shorted. Its gate goes to the bulk rail on a bar on
 the side away from its neighbour's, which reaches the ring in li1, and both
