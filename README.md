@@ -258,23 +258,23 @@ The design review table is doc/design_review.rst.
 ## Measured times
 
 A clean clone with an empty HOME and a copy of the shared folder beside it,
-`bash .ci/run`: under `taskset -c 0,1` at commit cd831fe, and on the 8-core
-development machine at commit 34a81fd (which changes only this file). Both
-drew with the laygo2 backend (probe passed). The pytest and group times are
-those printed inside each run; signoff runs its groups side by side, so they
-overlap. The sizing and study runs were timed at earlier commits with the
-same sizing code.
+`bash .ci/run` at commit d8f31b2: once under `taskset -c 0,1` and once on the
+8-core development machine, one after the other. Both drew with the laygo2
+backend (probe passed). The pytest and group times are those printed inside
+each run; signoff runs its groups side by side, so they overlap. pytest runs in
+one process, so the two columns differ there only by the machine's load. The
+sizing and study runs were timed at earlier commits with the same sizing code.
 
 | what | 8 cores | 2 cores |
 |---|---|---|
-| .ci/run, whole | 120 s | 147 s |
-| make test (venv, build, example, pytest, geometry checks, signoff) | 117 s | 145 s |
-| pytest (the sizing and bench tests run ngspice, about 5 s of model loading a run) | 65 s | 74 s |
-| signoff drc, 39 cells | 7 s | 14 s |
-| signoff lvs | 4 s | 19 s |
-| signoff pex | 4 s | 19 s |
-| signoff spec (mirror and diffpair benches, 3 corners and 30 samples) | 5 s | 23 s |
-| signoff faults (two patched copies, each rebuilt and checked) | 14 s | 17 s |
-| signoff lock, lef, rebuilt | 1 s or less each | 2 s or less each |
+| .ci/run, whole | 193 s | 175 s |
+| make test (venv, build, example, pytest, geometry checks, signoff) | 189 s | 173 s |
+| pytest (both backends draw all 43 cells and the example; the sizing and bench tests run ngspice, about 5 s of model loading a run) | 104 s | 89 s |
+| signoff drc, 43 cells | 12 s | 20 s |
+| signoff lvs | 6 s | 23 s |
+| signoff pex | 6 s | 23 s |
+| signoff spec (mirror and diffpair benches, 3 corners and 30 samples) | 8 s | 29 s |
+| signoff faults (two patched copies, each rebuilt and checked) | 28 s | 24 s |
+| signoff lock, lef, rebuilt | 2 s or less each | 1 s or less each |
 | `bigrid sizing --faults --lin` (not in CI) | | 54 s at commit 9699f8e |
 | `make study` (not in CI) | 107 s at commit ec6abac, two ngspice processes | |
