@@ -65,7 +65,7 @@ def _ring(cell, part, index, ring, taps, failures):
         if piece.holes() != len(holes):
             what = ("no hole, so the ring is open" if piece.holes() == 0 else
                     f"{piece.holes()} hole{'s' if piece.holes() > 1 else ''}")
-            given = f", the sidecar gives {len(holes)}" if len(holes) > 1 or piece.holes() > 1 else ""
+            given = f", the sidecar gives {len(holes)}" if piece.holes() else ""
             failures.add(f"{name} tap has {what}{given}", piece.bbox().left, piece.bbox().bottom)
     if len(pieces) == 1 and pieces[0].holes() == len(holes):
         piece = pieces[0]
@@ -89,8 +89,7 @@ def _ring(cell, part, index, ring, taps, failures):
         _gaps(label, around, hole, [c.bbox().center() for c in near.each()], failures)
 
     # EVERY TAP CONTACT INSIDE THE RING TO THE NAMED SUPPLY BY METAL ALONE
-    inside = taps.dup().interacting(kdb.Region(outer)) & kdb.Region(outer)
-    contacts = list(licons.dup().interacting(inside).each())
+    contacts = list(licons.dup().interacting(taps & kdb.Region(outer)).each())
     trace = cell.metal
     supply = trace.named(str(ring["net"]))
     if not supply:

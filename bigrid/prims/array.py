@@ -256,9 +256,9 @@ def _tap_choices(count):
     """
     seen = set()
     for k in range(count):
-        lower = [int(j * count / (k + 1) + 0.5) for j in range(1, k // 2 + 1)]
         if k % 2 and count % 2:
             continue
+        lower = [int(j * count / (k + 1) + 0.5) for j in range(1, k // 2 + 1)]
         middle = [count // 2] if k % 2 else []
         cuts = lower + middle + [count - cut for cut in reversed(lower)]
         if any(b <= a for a, b in zip(cuts, cuts[1:])) or any(not 0 < cut < count for cut in cuts):
