@@ -115,7 +115,7 @@ def build_array(backend, p):
                          "two gate nets, which common_centroid does not arrange, so write the "
                          "pattern (such as DCCD/DABD/DBAD/DCCD)")
     fingers = count(p["fingers"], "fingers", name)
-    rows = patterns.expand(name, units, p["pattern"], count(p["dummies"], "dummies", name), fingers)
+    rows = patterns.expand(name, units, p["pattern"], count(p["dummies"], "dummies", name))
     letters = sorted(units)
     gate = {k: "G" if p["gates"] == "common" else f"G{k}" for k in letters}
     nets = {k: {"d": f"D{k}", "g": gate[k], "s": "S"} for k in letters}

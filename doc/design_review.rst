@@ -547,37 +547,66 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - 10 of the 40 sweep cells were refused because a unit of odd nf ends on
        its drain, so A next to B cannot share diffusion at nf = 1 or 3.
      - medium
-     - Diffusion breaks where no orientation shares. Not built yet.
-     - The issue "Odd finger counts, three-device orders and the recorded
-       pattern against the drawing" will draw mirrors, arrays and pairs at
-       nf = 1 and 3.
+     - Each unit starts on its source or its drain so that it shares a strip
+       with its neighbours (D27), and a row breaks its diffusion only where no
+       orientation shares.
+     - mirror_n_1to1_nf1, mirror_p_1to1_cc_nf3, array_cc_nfet_01v8_w1_l0p5_nf1,
+       array_cc_pfet_01v8_w1_l0p5_nf3, diffpair_nfet_01v8_w1_l0p5_nf1 and
+       diffpair_pfet_01v8_lvt_w1_l0p5_nf3 in signoff/prims.toml pass drc, lvs,
+       pex, lef and ``make check-geometry``, none with a break.
+       tests/test_prims.py (test_odd_fingers_in_a_shared_row) and
+       tests/test_arrays.py (a pair at nf = 1) build the shared rows.
    * - D25
      - A4 B4 C4 interdigitated expands to CABCAB... and is refused at nf = 1 to
        4, and A2 B2 C4 leaves A exactly one pitch off centre.
      - low
-     - A mirror-symmetric order for three devices. Not built yet.
-     - The issue "Odd finger counts, three-device orders and the recorded
-       pattern against the drawing" will draw A4 B4 C4 at nf = 1 to 4.
+     - Three devices of even counts take a mirrored order: ABCCBA and its
+       repeats for equal counts, the half spread and mirrored otherwise
+       (CBACCABC for A2 B2 C4, which array_id_pfet_01v8_lvt_w1_l0p35 now
+       draws with every centroid on the centre).
+     - tests/test_orientation.py: the orders of A2 B2 C2, A4 B4 C4 and A2 B2 C4
+       have zero offset, and A4 B4 C4 with a common gate draws at nf = 1 to 4
+       and passes the four geometry checks.
+       array_id_a4b4c4_nfet_01v8_w1_l0p5_nf1 (four breaks) passes drc, lvs,
+       pex and lef.
    * - D26
      - Rows stacked in reverse order, and upper rows left unflipped, passed
        every geometry check, drc and lvs while the sidecar still recorded the
        pattern.
      - medium
-     - The centroid check reads each traced unit's letter and row against the
-       recorded pattern. Not built yet.
-     - The issue "Odd finger counts, three-device orders and the recorded
-       pattern against the drawing" will plant both mutations as patches.
+     - The centroid check reads the traced units top row first and left to
+       right (each unit's device from its traced nets) against the sidecar's
+       pattern without its dummies, and requires the met1 on every drain
+       strip to run up in the lower half of the rows and down in the upper
+       half.
+     - tests/test_pattern_faults.py applies tests/faults/rows_stacked_reversed.patch
+       and tests/faults/upper_rows_unflipped.patch to a copy and builds every
+       array, mirror and pair. mirror_n_1to1_cc fails the centroid check under
+       both. Under the first, 16 cells are drawn otherwise and all 16 fail, and
+       15 are drawn alike (one row, or rows alike). Under the second, 19 are
+       drawn otherwise and all 19 fail, 11 are drawn alike, and
+       diffpair_nfet_01v8_w1_l0p5_nf1 is refused (7 nets span rows). The cases
+       pattern_* in tests/cases/geometry_centroid.toml fail two rows swapped,
+       one unit moved, an upper row unflipped, a lower row flipped and a
+       missing pattern.
    * - D27
      - Starting every unit on its source puts a break left of DABBAD's centre,
        makes DABD at nf = 1 1.5 pitches off, and a break is one or two finger
        pitches wide, not one spacing.
      - high
-     - Each unit's orientation is chosen, a break ends on a dummy finger each
-       side, and the centroid prediction includes the break widths. Not built
-       yet.
-     - The issue "Odd finger counts, three-device orders and the recorded
-       pattern against the drawing" will draw DABBAD, DABD and DABABBAD at
-       nf = 1 and 3 centred.
+     - Each unit's orientation is chosen: a row that reads the same both ways
+       with an even count is built from its left half and mirrored, any other
+       row is searched, and the array takes the fewest breaks that keep every
+       centroid within one pitch. A break is one pitch at L of 0.24 um or more
+       and two below, ends on a one-finger dummy each side, and the centroid
+       prediction places the units with the breaks.
+     - tests/test_orientation.py: DABBAD, DABD/DBAD and DABABBAD at nf = 1 and
+       3 pass the four geometry checks, DABBAD with no break and DABABBAD with
+       one. DABD at nf = 1 is half a pitch off. DABABBAD at nf = 3 sits exactly
+       one pitch off at L = 0.5 um and is refused at 0.15 um (1.17 pitches),
+       DABD at nf = 3 is refused (1.5 pitches, tests/test_prims.py), the break
+       width is 2 pitches at L = 0.235 um and 1 at 0.24 um, and ABAABBA takes
+       three breaks over one to stay within a pitch, in both orders.
    * - D28
      - With poles at 5 and 27 MHz the chain's 1 e response peaks at 86 ns, not
        50 ns, and a slower amplifier passes the row on the chain with no
@@ -609,11 +638,15 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - A1 B1 C1 is at least 1.5 pitches off at any nf, A3 B3 C3 has no
        mirror-symmetric order, and three separate gates do not fit a row.
      - low
-     - A mirrored order for even counts, a searched centred order for odd
-       counts, and clear errors for A1 B1 C1 and three gate nets. Not built
-       yet.
-     - The issue "Odd finger counts, three-device orders and the recorded
-       pattern against the drawing" will draw A2 B2 C2 and A3 B3 C3 centred.
+     - A mirrored order for even counts, a searched centred order for two or
+       three odd counts (ABCCABBCA for A3 B3 C3, a relabelling of the plan's
+       CABBCAABC), and clear errors for A1 B1 C1 and three gate nets.
+     - tests/test_orientation.py: A3 B3 C3 given in either letter order gives
+       ABCCABBCA with zero offset, A2 B2 C2 and A3 B3 C3 with a common gate
+       draw at nf = 1 to 3 and pass the four geometry checks, A1 B1 C1 and
+       three gate nets in a row are refused.
+       array_id_a3b3c3_pfet_01v8_lvt_w1_l0p35_nf3 (three breaks) passes drc,
+       lvs, pex and lef.
    * - L19
      - After the layering split (commit 319b0cf), ``bigrid.tech.templates()``
        and ``bigrid.tech.grids()`` with no argument failed with Python's

@@ -81,7 +81,8 @@ def test_bad_array(changes, message):
 @pytest.mark.parametrize("changes, message", [
     ({"tail": 6}, "its tail takes 4 units"),
     ({"tail": 5}, "its tail takes 4 units"),
-    ({"fingers": 1}, "even count"),
+    ({"fingers": 1}, "6 nets span rows .* the array holds 4"),
+    ({"fingers": 1, "pair": 4, "tail": 8}, None),
     ({"pattern": "interdigitated"}, "take common_centroid or a written pattern"),
     ({"pair": 3, "tail": 6}, "no common-centroid pattern holds"),
     ({"pattern": "DTTD/DABD/DBAD/DTTD", "tail": 4}, None),

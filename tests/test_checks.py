@@ -301,8 +301,17 @@ def synthetic(scratch, case):
         top.shapes(layout.layer(*LAYERS["li1.label"])).insert(kdb.Text(text, x, y))
 
     half_l, half_w = case["l_nm"] // 2, case["w_nm"] // 2
+    heights = sorted({y for _, _, y in case["units"]}, reverse=True)
+    rows = [sorted((x, letter) for letter, x, y in case["units"] if y == height) for height in heights]
+    pattern = case.get("pattern", "/".join("".join(letter for _, letter in row) for row in rows))
+    # the rows from the top: drains down in the upper half, up in the lower, unless the case says
+    facing = case.get("drains_up", [len(heights) - 1 - k < len(heights) / 2 for k in range(len(heights))])
     entries = []
     for position, (letter, x, y) in enumerate(case["units"]):
+        up = facing[heights.index(y)]
+        for key, x0, x1, goes_up in (("d", x + 130, x + 300, up), ("s", x - 300, x - 130, not up)):
+            draw("mcon", (x0, y - 85, x1, y + 85))
+            draw("met1", (x0, y - 115, x1, y + 600) if goes_up else (x0, y - 600, x1, y + 115))
         draw("diff", (x - half_l - 320, y - half_w, x + half_l + 320, y + half_w))
         draw("poly", (x - half_l, y - half_w - 130, x + half_l, y + half_w + 300))
         pad = (x - 150, y + half_w + 300, x + 150, y + half_w + 600)
@@ -319,7 +328,7 @@ def synthetic(scratch, case):
     layout.write(gds)
     pitch = tech.finger_pitch(tech.device(case["device"]), case["l_nm"])
     record = {"cell": name, "kind": "row", "backend": "klayout", "device": case["device"],
-              "l_nm": case["l_nm"], "w_nm": case["w_nm"], "pitch_nm": pitch, "units": entries,
+              "l_nm": case["l_nm"], "w_nm": case["w_nm"], "pitch_nm": pitch, "units": entries, "pattern": pattern,
               "dummies": [], "rings": [], "grids": {}, "instances": [], "wires": [], "vias": []}
     with open(os.path.join(scratch, f"{name}.json"), "w") as handle:
         json.dump(record, handle)

@@ -160,10 +160,12 @@ def test_mirror_refuses_an_off_centre_pattern():
 
 
 def test_odd_fingers_in_a_shared_row():
+    # A starts on its drain, so that it ends on the source that B starts on: IN VSS OUT
     params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 1,
               "ratio": [1, 1], "pattern": "AB", "dummies": 1}
-    with pytest.raises(ValueError, match="even count"):
-        cells.build_mirror(BACKEND, params)
+    cell = cells.build_mirror(BACKEND, params)
+    assert cell.record["breaks"] == []
+    assert [(d["d"], d["s"]) for d in cell.devices if not d["dummy"]] == [("IN", "VSS"), ("OUT", "VSS")]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -212,7 +214,8 @@ def test_least_ring_hole_draws():
     ({"pattern": "ABBB"}, "holds units"),
     ({"pattern": "common_centroid", "ratio": [1, 3]}, "no common-centroid pattern holds"),
     ({"pattern": "ABXA"}, "unknown letter"),
-    ({"fingers": 3, "ratio": [2, 2]}, "meet only in pairs"),
+    ({"fingers": 3, "ratio": [1, 1], "pattern": "AB"}, "device A of DABD with 3 fingers a unit has its "
+                                                       "centroid 1.5 finger pitches in x off"),
     ({"dummies": 0}, "dummies = 0, a whole number from 1"),
     ({"pattern": 5}, "not a string of unit letters"),
 ])

@@ -112,3 +112,14 @@ def test_the_grid_check_sees_a_track_moved_onto_its_neighbour(built, tmp_path):
     failures = checks.run(gds, checks=["grid"])
     assert any("wires recorded as IN, OUT are drawn on one net, IN" in line for line in failures), failures
     assert checks.run(os.path.join(folder, "gds", "mirror_n_1to4.gds"), checks=["grid"]) == []
+
+
+def test_example_children_are_the_cells_whose_sidecars_the_checks_read():
+    # the checks read a child's units from build/gds/CELL.json, written from cells/prims.toml
+    from bigrid import cells
+    from conftest import PARAMS, load_example
+
+    example = load_example()
+    entries = {entry["name"]: entry for _, entry in cells.read_params(PARAMS)}
+    for params in (example.MIRROR, example.LOAD):
+        assert entries[params["name"]] == params

@@ -4,6 +4,8 @@ found by tracing each unit's nets in the GDS."""
 from collections import Counter
 from fractions import Fraction
 
+import klayout.db as kdb
+
 from bigrid.checks.layout import CheckError, Failures, um
 from bigrid.tech import sky130 as tech
 
@@ -169,6 +171,7 @@ def _part(cell, part, units, dummies, failures):
 
         # each unit counts for the device whose nets its fingers trace to
         traced = {}
+        drawn = []
         for entry, fingers in members:
             if any(t is None for _, t in fingers):
                 continue
@@ -177,6 +180,8 @@ def _part(cell, part, units, dummies, failures):
             if owners:
                 owner = entry["letter"] if entry["letter"] in owners else owners[0]
                 traced.setdefault(owner, []).extend(t for _, t in fingers)
+                drawn.append((owner, [t for _, t in fingers], mapping.nets(entry["d"]) - mapping.nets(entry["s"])))
+        _against_pattern(cell, part, drawn, pitch, failures)
 
         for letter in sorted({entry["letter"] for entry, _ in members}):
             found = traced.get(letter)
@@ -195,3 +200,63 @@ def _part(cell, part, units, dummies, failures):
                     failures.add(f"device {part.label(letter)}: gate centroid {um(float(abs(offset)))} {side} "
                                  f"the array centre in {axis}, more than one finger pitch ({um(pitch)})",
                                  round(cx), round(cy))
+
+
+# THE DRAWING AGAINST THE RECORDED PATTERN
+def _against_pattern(cell, part, drawn, pitch, failures):
+    """The traced units, in rows from the top and left to right, must spell the sidecar's pattern
+    without its dummies, and every row must face its drains the way its place in the pattern
+    gives: up in the lower half of the rows, down in the upper half (flipped, so that the outer
+    rows' sources face the ring)."""
+    if not drawn:
+        return
+    text = part.need("pattern")
+    if not isinstance(text, str) or not text:
+        raise CheckError(f"sidecar {part.source}: pattern {text!r} is not a string of unit letters")
+    expected = [row.strip("D") for row in text.split("/")]
+    heights = sorted({sum(t.y for t in fingers) / len(fingers) for _, fingers, _ in drawn}, reverse=True)
+    rows = [[] for _ in heights]
+    for owner, fingers, drains in drawn:
+        y = sum(t.y for t in fingers) / len(fingers)
+        rows[heights.index(y)].append((sum(t.x for t in fingers) / len(fingers), owner, fingers, drains))
+    found = ["".join(unit[1] for unit in sorted(row, key=lambda unit: unit[0])) for row in rows]
+    if found != expected:
+        first = min(rows[0], key=lambda unit: unit[0])[2][0]
+        failures.add(f"{part.label('array')}: the traced units read {'/'.join(found)} from the top row "
+                     f"down, left to right, but the sidecar records the pattern {text} "
+                     f"({'/'.join(expected)} without its dummies)", first.x, first.y)
+        return
+
+    metal = cell.merged("met1")
+    for index, row in enumerate(rows):
+        level = len(rows) - 1 - index
+        wanted = "up" if level < len(rows) / 2 else "down"
+        against = [t for _, _, fingers, drains in row for t in fingers
+                   if _drain_faces(cell, metal, t, drains, pitch) not in (wanted, None)]
+        if against:
+            half = "lower" if wanted == "up" else "upper"
+            failures.add(f"{part.label('array')}: row {index} of the pattern (from the top) faces the drains "
+                         f"of {len(against)} of its fingers {'down' if wanted == 'up' else 'up'}, but a row in "
+                         f"the {half} half of the rows faces them {wanted}", against[0].x, against[0].y)
+
+
+def _drain_faces(cell, metal, t, drains, pitch):
+    """up or down: the side of the diffusion to which the met1 on the finger's drain strip runs
+    (drains: the traced nets of the unit's drain and not its source); None when there are none."""
+    if not drains:
+        return None
+    middle = (t.box.bottom + t.box.top) // 2
+    centre = (t.box.left + t.box.right) // 2
+    for x in (centre - pitch // 2, centre + pitch // 2):
+        point = kdb.Point(x, middle)
+        if cell.devices.net_at("met1", point) not in drains:
+            continue
+        probe = kdb.Region(kdb.Box(x - 1, middle - 1, x + 1, middle + 1))
+        shapes = list(metal.interacting(probe).each())
+        if len(shapes) != 1:
+            raise CheckError(f"the drain strip of the finger at {um(t.x)}, {um(t.y)} lies on "
+                             f"{len(shapes)} met1 shapes")
+        reach = shapes[0].bbox()
+        return "up" if reach.top - t.box.top > t.box.bottom - reach.bottom else "down"
+    raise CheckError(f"no met1 of the unit's drain net on either strip of the finger at "
+                     f"{um(t.x)}, {um(t.y)}")

@@ -9,38 +9,6 @@ from bigrid.prims.ring import record_ring
 from bigrid.tech import tracks, units
 
 
-def strips_of(row, nets, fingers):
-    """Net and role (s or d) of each S/D strip along a row, and the unit letter behind each gate."""
-    main = row.strip(patterns.DUMMY)
-    left = len(row) - len(row.lstrip(patterns.DUMMY))
-    right = len(row) - len(row.rstrip(patterns.DUMMY))
-    terminals = []
-    gates = []
-    for index, letter in enumerate(main):
-        net = nets[letter]
-        if index == 0:
-            start = "s"
-        else:
-            shared = terminals[-1][0]
-            if shared == net["s"]:
-                start = "s"
-            elif shared == net["d"]:
-                start = "d"
-            else:
-                hint = (f"; with {fingers} fingers a unit ends on its drain, so units of two "
-                        "devices meet only in pairs (AABB) or with an even count") if fingers % 2 else ""
-                raise ValueError(f"row {row!r}: unit {index} ({letter}) cannot share "
-                                 f"diffusion with net {shared}{hint}")
-        order = [start, "d" if start == "s" else "s"]
-        chain = [(net[order[k % 2]], order[k % 2]) for k in range(fingers + 1)]
-        terminals.extend(chain if index == 0 else chain[1:])
-        gates.extend([letter] * fingers)
-    outer_left, outer_right = terminals[0], terminals[-1]
-    terminals = [outer_left] * (left * fingers) + terminals + [outer_right] * (right * fingers)
-    gates = [patterns.DUMMY] * (left * fingers) + gates + [patterns.DUMMY] * (right * fingers)
-    return terminals, gates
-
-
 def _ordered(nets):
     order = []
     for net in nets:
@@ -49,37 +17,67 @@ def _ordered(nets):
     return order
 
 
+def _pad_role(side, up):
+    """The role of the strips that take a gate pad on a bar on this side: those whose stub
+    leaves it."""
+    return ("s" if up == "d" else "d") if side == "top" else up
+
+
 class _Row:
-    """One row of units: its strips, the side of each gate net's bar and the nets of its tracks.
+    """One row of units: its pieces, the side of each gate net's bar and the nets of its tracks.
 
     Rows in the lower half send their drains up and their sources down; rows in the upper half
     are flipped, so that the outer rows' sources face the ring. The first gate net of a row
-    (by unit letter) has its bar on the drain side, a second on the source side.
+    (by unit letter) has its bar on the drain side, a second on the source side. A dummy's bar
+    lies on the side away from its unit's; a dummy beside a diffusion break takes pads there,
+    strapped to a bulk track.
     """
 
-    def __init__(self, text, level, count, nets, fingers):
-        self.text = text
+    def __init__(self, layout, shift, level, count, nets, bulk):
+        self.text = layout.text
+        self.layout = layout
+        self.shift = shift
         self.level = level
         self.up = "d" if level < count / 2 else "s"
-        self.terminals, _ = strips_of(text, nets, fingers)
-        letters = sorted(set(text) - {patterns.DUMMY})
+        self.terminals = layout.terminals
+        letters = sorted(set(self.text) - {patterns.DUMMY})
         gate_nets = _ordered(nets[letter]["g"] for letter in letters)
         if len(gate_nets) > 2:
-            raise ValueError(f"row {text!r}: gate nets {gate_nets}; a row holds at most two, one "
+            raise ValueError(f"row {self.text!r}: gate nets {gate_nets}; a row holds at most two, one "
                              "bar above the diffusion and one below")
         drain_side = "top" if self.up == "d" else "bottom"
         source_side = "bottom" if drain_side == "top" else "top"
         self.side = dict(zip(gate_nets, (drain_side, source_side)))
-        sides = [self.side[nets[letter]["g"]] if letter != patterns.DUMMY else None for letter in text]
-        self.unit_side = list(sides)
-        for position, letter in enumerate(text):
-            if letter == patterns.DUMMY:
-                outer = sides[position:] if position < len(text) // 2 else sides[position::-1]
-                neighbour = next(side for side in outer if side)
-                self.unit_side[position] = "bottom" if neighbour == "top" else "top"
+        unit_side = {p.position: self.side[nets[p.letter]["g"]] for p in layout.pieces if p.kind == "unit"}
+        placed = sorted(unit_side)
+        self.piece_side = []
         going = {"top": [], "bottom": []}
-        for net, role in self.terminals:
+        pads = []
+        for piece in layout.pieces:
+            if piece.kind == "unit":
+                side = unit_side[piece.position]
+            elif piece.kind == "dummy":
+                if piece.end == "break":
+                    neighbour = piece.beside
+                elif piece.end == "left":
+                    neighbour = placed[0]
+                else:
+                    neighbour = placed[-1]
+                side = "bottom" if unit_side[neighbour] == "top" else "top"
+                if piece.end == "break":
+                    if piece.strips[0][1] != _pad_role(side, self.up):
+                        raise ValueError(f"row {self.text!r}: the diffusion break beside unit {neighbour} "
+                                         f"would put its dummy's gate bar on the side that the dummy's "
+                                         f"{piece.strips[0][0]} strips leave, so its gate has no pad to "
+                                         "reach the bulk; such a break is not drawn")
+                    pads.append(side)
+            else:
+                side = None
+            self.piece_side.append(side)
+        for net, role in (strip for strip in self.terminals if strip):
             going["top" if role == self.up else "bottom"].append(net)
+        for side in pads:
+            going[side].append(bulk)
         self.group = {side: _ordered([g for g, s in self.side.items() if s == side] + going[side])
                       for side in ("bottom", "top")}
 
@@ -92,39 +90,52 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     mn on the array's grids. The cell carries .devices, .ports, .size and .keepout.
     """
     dev = tech.device(device)
+    layouts, shifts = patterns.arrange(rows, nets, fingers, units.break_columns(device, l))
+    breaks = sum(len(layout.breaks) for layout in layouts)
+    patterns.check_centroid(rows, fingers, name, [layout.places(shift) for layout, shift in zip(layouts, shifts)],
+                            breaks)
     pattern = list(rows)
     library = tech.templates(backend)
     grids = tech.row_grids(backend, device, l)
     block = tracks.block_routing(backend)
     metal, li1 = grids.metal, grids.li1
     cell = Cell(name, backend)
-    plans = [_Row(text, level, len(rows), nets, fingers) for level, text in enumerate(reversed(rows))]
+    plans = [_Row(layout, shift, level, len(rows), nets, bulk)
+             for level, (layout, shift) in enumerate(zip(reversed(layouts), reversed(shifts)))]
 
     # UNIT TEMPLATES
     made = []
     for plan in plans:
         line = []
-        for position, letter in enumerate(plan.text):
-            first = position * fingers
-            roles = "".join(role for _, role in plan.terminals[first:first + fingers + 1])
-            side = plan.unit_side[position]
-            if letter == patterns.DUMMY:
+        for index, (piece, side) in enumerate(zip(plan.layout.pieces, plan.piece_side)):
+            label = f"U{plan.level}_" if len(plans) > 1 else "U"
+            if piece.kind == "gap":
+                template = library[f"gap_{device}"]
+                params = {"w": w, "l": l, "columns": piece.fingers}
+                label += f"G{index}"
+            elif piece.kind == "dummy":
                 template = library[f"dummy_{device}"]
-                params = {"w": w, "l": l, "nf": fingers, "role": roles[0], "gate": side, "up": plan.up}
+                params = {"w": w, "l": l, "nf": piece.fingers, "role": piece.roles[0], "gate": side,
+                          "up": plan.up}
+                if piece.end == "break":
+                    params["pads"] = True
+                    label += f"K{index}"
+                else:
+                    label += f"{piece.position}D"
             else:
                 template = library[f"mos_{device}"]
-                params = {"w": w, "l": l, "nf": fingers, "roles": roles, "gate": side, "up": plan.up}
-            line.append((letter, template.generate(name=f"U{plan.level}_{position}{letter}"
-                                                   if len(plans) > 1 else f"U{position}{letter}",
-                                                   params=params)))
+                params = {"w": w, "l": l, "nf": piece.fingers, "roles": piece.roles, "gate": side,
+                          "up": plan.up}
+                label += f"{piece.position}{piece.letter}"
+            line.append((piece, template.generate(name=label, params=params)))
         made.append(line)
-    height = int(metal.mn.height(made[0][0][1]))
+    height = int(metal.mn.height(next(unit for piece, unit in made[0] if piece.kind != "gap")))
 
     # COLUMNS AND LINES
     ring_column, ring_line = units.ring_lines(dev.polarity, (grids.pitch, units.TRACK), dev.thick_oxide)
     gap = units.end_columns(device, grids.pitch)
     first_column = ring_column + gap
-    last_column = first_column + len(plans[0].terminals) - 1
+    last_column = first_column + max(plan.shift + len(plan.terminals) for plan in plans) - 1
     right_column = last_column + gap
 
     # TAP ROWS, the fewest that bring every diffusion within the latch-up reach and keep every
@@ -150,19 +161,20 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
         "span": list(span), "thick_oxide": dev.thick_oxide, "tap_rows": tap_lines})
     cell.place(ring, grids.placement, [0, 0], role="ring")
     for plan, line_units, unit_line in zip(plans, made, unit_lines):
-        column = first_column
-        for _, unit in line_units:
-            cell.place(unit, grids.placement, [column, unit_line], role="unit")
-            column += fingers
+        for piece, unit in line_units:
+            cell.place(unit, grids.placement, [first_column + plan.shift + piece.column, unit_line],
+                       role="unit")
 
     # S/D STRAPS
     to_ring = set()
     landed, landed_top = set(), set()     # columns whose source strap has a via on a ring side
     for plan, line_units in zip(plans, made):
-        for k, (net, role) in enumerate(plan.terminals):
-            position = min(k // fingers, len(line_units) - 1)
-            unit = line_units[position][1]
-            pin = unit.pins[f"{role.upper()}{k - position * fingers}"]
+        strip_pins = {}
+        for piece, unit in line_units:
+            for j, (_, role) in enumerate(piece.strips):
+                strip_pins[piece.column + j] = unit.pins[f"{role.upper()}{j}"]
+        for k, (net, role) in ((k, strip) for k, strip in enumerate(plan.terminals) if strip):
+            pin = strip_pins[k]
             side = "top" if role == plan.up else "bottom"
             start = cell.mn_of(metal, pin, "top_right" if side == "top" else "bottom_left")
             path = [start, [start[0], track[(plan.level, side, net)]]]
@@ -175,11 +187,16 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     # GATE PADS
     for plan, line_units in zip(plans, made):
         pads = {}
-        for (_, unit), side in zip(line_units, plan.unit_side):
+        for (piece, unit), side in zip(line_units, plan.piece_side):
+            if piece.kind == "gap":
+                continue
             for key, pin in unit.pins.items():
                 if key.startswith("G") and key != "G":
                     start = cell.mn_of(metal, pin, "top_right" if side == "top" else "bottom_left")
-                    gate = next(net for net, s in plan.side.items() if s == side)
+                    if piece.kind == "dummy":
+                        gate = bulk
+                    else:
+                        gate = next(net for net, s in plan.side.items() if s == side)
                     pads[(int(start[0]), side)] = (start, gate, side)
         for start, gate, side in pads.values():
             _strap(cell, metal, [start, [start[0], track[(plan.level, side, gate)]]], gate)
@@ -200,19 +217,21 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     for key, line in track.items():
         if key not in to_ring:
             lines.setdefault(key[2], []).append(line)
-    if bulk in lines and any(key[2] == bulk for key in to_ring):
+    if bulk in lines:
+        # the bulk strap on the ring's lower side joins the ring's own bulk to the rows' tracks
         lines[bulk].append(ring_line)
     joined = {net: sorted(set(found)) for net, found in lines.items() if len(set(found)) > 1}
     if joined:
         _join(cell, block, metal, (first_column, last_column), joined, name)
 
     # DUMMY GATES TO THE RING
-    for line_units in made:
+    for plan, line_units in zip(plans, made):
         ends = {}
-        if line_units[0][0] == patterns.DUMMY:
-            ends[first_column] = (ring_column, line_units[0][1])
-        if line_units[-1][0] == patterns.DUMMY:
-            ends[last_column] = (ring_column + span[0], line_units[-1][1])
+        left, right = line_units[0], line_units[-1]
+        if left[0].kind == "dummy":
+            ends[first_column + plan.shift] = (ring_column, left[1])
+        if right[0].kind == "dummy":
+            ends[first_column + plan.shift + len(plan.terminals) - 1] = (ring_column + span[0], right[1])
         for start, (side, unit) in ends.items():
             line = int(cell.mn_of(li1, unit.pins["G"], "bottom_left")[1])
             cell.route(li1, [[side, line], [start, line]], bulk)
@@ -231,9 +250,13 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     # SIDECAR AND DEVICE LIST
     devices = []
     counts = {}
+    cell.record["breaks"] = []
     for plan, line_units in zip(plans, made):
-        _record_units(cell, line_units, plan, fingers, nets, bulk, len(plans))
-        devices += _device_list(plan.text, fingers, nets, bulk, plan.terminals, dev, w, l, counts)
+        _record_units(cell, line_units, plan, nets, bulk, len(plans))
+        devices += _device_list(plan, nets, bulk, dev, w, l, counts)
+        cell.record["breaks"] += [{"row": len(plans) - 1 - plan.level, "after": after,
+                                   "pitches": 2 + units.break_columns(device, l)}
+                                  for after in plan.layout.breaks]
     record_ring(cell, ring, library)
     used = [grids.placement, li1, metal] + ([block] if joined else [])
     cell.record["latchup"] = {"reach_nm": units.LATCHUP_REACH, "farthest_nm": max(far),
@@ -342,21 +365,22 @@ def _strap(cell, grid, path, net):
         cell.route(grid, path, net, via_tag=[False] + [True] * (len(path) - 1))
 
 
-def _record_units(cell, line_units, plan, fingers, nets, bulk, count):
-    row_pattern = plan.text
-    for position, (letter, unit) in enumerate(line_units):
+def _record_units(cell, line_units, plan, nets, bulk, count):
+    for index, ((piece, unit), side) in enumerate(zip(line_units, plan.piece_side)):
+        if piece.kind == "gap":
+            continue
         ox, oy = (int(v) for v in unit.xy)
         gates = [[x0 + ox, y0 + oy, x1 + ox, y1 + oy] for x0, y0, x1, y1 in _gates(unit)]
-        entry = {"position": position, "letter": letter, "fingers": fingers, "gates": gates,
-                 "instance": unit.name, "row": count - 1 - plan.level,
-                 "gate_side": plan.unit_side[position]}
-        if letter == patterns.DUMMY:
-            side = "left" if position < len(row_pattern) // 2 else "right"
-            outer = plan.terminals[0][0] if side == "left" else plan.terminals[-1][0]
-            entry.update({"end": side, "g": bulk, "s": outer, "d": outer})
+        entry = {"position": piece.position, "letter": piece.letter, "fingers": piece.fingers,
+                 "gates": gates, "instance": unit.name, "row": count - 1 - plan.level, "gate_side": side}
+        if piece.kind == "dummy":
+            outer = piece.strips[0][0]
+            entry.update({"end": piece.end, "g": bulk, "s": outer, "d": outer})
+            if piece.end == "break":
+                entry.update({"position": None, "beside": piece.beside})
             cell.record["dummies"].append(entry)
         else:
-            entry.update({k: nets[letter][k] for k in ("d", "g", "s")})
+            entry.update({k: nets[piece.letter][k] for k in ("d", "g", "s")})
             entry["b"] = bulk
             cell.record["units"].append(entry)
 
@@ -367,22 +391,21 @@ def _gates(unit):
     return planner(device)(unit.params).info["gates"]
 
 
-def _device_list(row_pattern, fingers, nets, bulk, terminals, dev, w, l, counts):
+def _device_list(plan, nets, bulk, dev, w, l, counts):
     """One entry a finger: name, d, g, s, b, model, w and l in nm."""
     devices = []
-    finger = 0
-    for letter in row_pattern:
-        for _ in range(fingers):
-            left, right = terminals[finger][0], terminals[finger + 1][0]
-            if letter == patterns.DUMMY:
+    for piece in plan.layout.pieces:
+        if piece.kind == "gap":
+            continue
+        for finger in range(piece.fingers):
+            (left, left_role), (right, _) = piece.strips[finger], piece.strips[finger + 1]
+            if piece.kind == "dummy":
                 d, g, s = left, bulk, right
             else:
-                net = nets[letter]
-                d, s = (left, right) if terminals[finger][1] == "d" else (right, left)
-                g = net["g"]
-            index = counts.get(letter, 0)
-            counts[letter] = index + 1
-            devices.append({"name": f"M{letter}{index}", "d": d, "g": g, "s": s, "b": bulk,
-                            "model": dev.model, "w": w, "l": l, "dummy": letter == patterns.DUMMY})
-            finger += 1
+                d, s = (left, right) if left_role == "d" else (right, left)
+                g = nets[piece.letter]["g"]
+            index = counts.get(piece.letter, 0)
+            counts[piece.letter] = index + 1
+            devices.append({"name": f"M{piece.letter}{index}", "d": d, "g": g, "s": s, "b": bulk,
+                            "model": dev.model, "w": w, "l": l, "dummy": piece.kind == "dummy"})
     return devices

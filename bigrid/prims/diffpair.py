@@ -26,7 +26,7 @@ def diffpair(backend, name, device, w, l, fingers, pair, tail, pattern, dummies)
             pattern = pair_pattern(pair, tail)
         except ValueError as error:
             raise ValueError(f"{name}: {error}") from None
-    rows = patterns.expand(name, {"A": pair, "B": pair, "T": tail}, pattern, dummies, fingers)
+    rows = patterns.expand(name, {"A": pair, "B": pair, "T": tail}, pattern, dummies)
     rail = "VSS" if tech.device(device).polarity == "n" else "VDD"
     nets = {"A": {"d": "OUTN", "g": "INP", "s": "TAIL"},
             "B": {"d": "OUTP", "g": "INN", "s": "TAIL"},

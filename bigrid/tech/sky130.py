@@ -54,6 +54,7 @@ RULES = {
     "sd_ext": _r(250, "poly.7", "diff extension beyond gate"),
     "diff_width": _r(150, "difftap.1", "diff width"),
     "difftap_space": _r(270, "difftap.3", "diff to tap spacing"),
+    "diff_space_hv": _r(300, "difftap.3", "thick-oxide diff spacing (Magic's deck, alldiffmv)"),
     "licon": _r(170, "licon.1", "licon size"),
     "licon_space": _r(170, "licon.2", "licon spacing"),
     "diff_enc_licon": _r(60, "licon.5c", "diff enclosure of licon, along the finger"),

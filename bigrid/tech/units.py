@@ -166,6 +166,16 @@ def finger_pitch(device, length):
     return tech.finger_pitch(tech.device(device), length)
 
 
+def break_columns(device, length):
+    """Finger pitches between the two strips either side of a diffusion break: the strips stay on
+    their columns, and their diffusion ends must clear the diffusion spacing (difftap.3)."""
+    dev = tech.device(device)
+    pitch = tech.finger_pitch(dev, length)
+    ends = 2 * (rule("licon") // 2 + rule("diff_enc_licon_end"))
+    space = rule("diff_space_hv") if dev.thick_oxide else rule("difftap_space")
+    return -(-(space + ends) // pitch)
+
+
 def diffusion_bottom():
     """Diffusion edge above the unit's origin: the lower gate bar sits on the first track line."""
     return TRACK + rule("licon") // 2 + GATE_BAR_GAP
@@ -318,19 +328,54 @@ def mos_planner(device):
 
 
 def dummy_planner(device):
-    """An end dummy: every strip takes the outer unit's outer net, so one role for all, and its
-    gates join on a bar without pads, below the diffusion unless asked above it."""
+    """A dummy: every strip takes the net of the unit it touches, so one role for all, and its
+    gates join on a bar below the diffusion unless asked above it. An end dummy's bar reaches the
+    ring on li1 and has no pads; a dummy beside a diffusion break asks for pads, which its bar
+    takes on every strip whose stub leaves the bar's side."""
     def planner(params):
         p = dict(params or {})
-        unknown = set(p) - {"w", "l", "nf", "role", "gate", "up"}
+        unknown = set(p) - {"w", "l", "nf", "role", "gate", "up", "pads"}
         if unknown:
             raise TemplateError(f"dummy_{device}: unknown parameters {sorted(unknown)}")
         w, l, nf = whole_nm(p, ("w", "l", "nf"), f"dummy_{device}")
         role = p.get("role")
         if role not in ("s", "d"):
             raise TemplateError(f"dummy_{device}: role {role!r}, use s or d (the outer strip's role)")
+        pads = p.get("pads", False)
+        if not isinstance(pads, bool):
+            raise TemplateError(f"dummy_{device}: pads = {pads!r}, use true or false")
         return _mos(device, w, l, nf, role * (nf + 1), str(p.get("gate", "bottom")),
-                    str(p.get("up", "d")), pads=False)
+                    str(p.get("up", "d")), pads=pads)
+    return planner
+
+
+def _gap(device, w, columns, pitch):
+    """The implant and markers across a diffusion break of columns finger pitches, so that the
+    layers of the units on either side stay one shape."""
+    dev = tech.device(device)
+    d0 = diffusion_bottom()
+    width = columns * pitch
+    plan = Plan((width, 0))
+    enc = rule("implant_enc")
+    plan.rect(dev.implant, 0, d0 - enc, width, d0 + w + enc)
+    for marker in dev.markers:
+        grow = rule("lvtn_enc_gate")
+        plan.rect(marker, 0, d0 - grow, width, d0 + w + grow)
+    plan.info = {"columns": columns, "pitch": pitch}
+    return plan
+
+
+def gap_planner(device):
+    def planner(params):
+        p = dict(params or {})
+        unknown = set(p) - {"w", "l", "columns"}
+        if unknown:
+            raise TemplateError(f"gap_{device}: unknown parameters {sorted(unknown)}")
+        w, l, columns = whole_nm(p, ("w", "l", "columns"), f"gap_{device}")
+        check_size(tech.device(device), w, l)
+        if columns < 1:
+            raise TemplateError(f"gap_{device}: a break of {columns} finger pitches")
+        return _gap(device, w, columns, tech.finger_pitch(tech.device(device), l))
     return planner
 
 
@@ -505,6 +550,7 @@ def templates(where=None):
     for device in tech.DEVICES:
         library.append(make_template(backend, f"mos_{device}", mos_planner(device)))
         library.append(make_template(backend, f"dummy_{device}", dummy_planner(device)))
+        library.append(make_template(backend, f"gap_{device}", gap_planner(device)))
     library.append(make_template(backend, "tap_p", tap_planner("n")))
     library.append(make_template(backend, "tap_n", tap_planner("p")))
     library.append(make_template(backend, "ring", ring_planner))

@@ -1,0 +1,150 @@
+import pytest
+
+from bigrid import cells, checks
+from bigrid.backend import own_backend
+from bigrid.cli import write_views
+from bigrid.prims import pattern
+from bigrid.tech import units
+
+BACKEND = own_backend()
+MIRROR = {"A": {"d": "IN", "g": "IN", "s": "VSS"}, "B": {"d": "OUT", "g": "IN", "s": "VSS"}}
+
+
+def drawn(tmp_path, kind, params):
+    """The cell built and written, with the failure lines of the four geometry checks."""
+    cell = cells.build(BACKEND, kind, params)
+    for folder in ("gds", "spice", "lef"):
+        (tmp_path / folder).mkdir(exist_ok=True)
+    write_views(cell, str(tmp_path), kind, params, "test")
+    return cell, checks.run(str(tmp_path / "gds" / f"{params['name']}.gds"))
+
+
+def mirror(name, pattern_text, ratio, fingers, l=0.5, device="nfet_01v8"):
+    return {"name": name, "device": device, "w": 1.0, "l": l, "fingers": fingers, "ratio": ratio,
+            "pattern": pattern_text, "dummies": 1}
+
+
+def three(name, counts, fingers, l=0.5, gates="common", device="nfet_01v8"):
+    return {"name": name, "device": device, "w": 1.0, "l": l, "fingers": fingers,
+            "units": dict(zip("ABC", counts)), "gates": gates, "pattern": "interdigitated", "dummies": 1}
+
+
+# UNIT ORIENTATION
+@pytest.mark.parametrize("fingers", [1, 3])
+@pytest.mark.parametrize("text, ratio, breaks", [
+    ("DABBAD", [2, 2], 0),
+    ("DABD/DBAD", [2, 2], 0),
+    ("DABABBAD", [3, 3], 1),
+])
+def test_mirror_patterns_at_odd_finger_counts_draw_centred(tmp_path, fingers, text, ratio, breaks):
+    cell, failures = drawn(tmp_path, "mirror", mirror(f"case_{fingers}", text, ratio, fingers))
+    assert failures == []
+    assert len(cell.record["breaks"]) == breaks
+    assert cell.record["pattern"] == text
+
+
+def test_dabbad_at_one_finger_shares_every_strip():
+    cell = cells.build_mirror(BACKEND, mirror("case", "DABBAD", [2, 2], 1))
+    strips = [(d["d"], d["s"]) for d in cell.devices if not d["dummy"]]
+    assert strips == [("IN", "VSS"), ("OUT", "VSS"), ("OUT", "VSS"), ("IN", "VSS")]
+    assert cell.record["breaks"] == []
+
+
+def test_dabd_at_one_finger_is_half_a_pitch_off():
+    rows = ["DABD"]
+    layouts, shifts = pattern.arrange(rows, MIRROR, 1, 1)
+    assert layouts[0].breaks == []
+    offsets = pattern.placed_offsets([layouts[0].places(shifts[0])])
+    assert offsets == {"A": (-0.5, 0.0), "B": (0.5, 0.0)}
+
+
+def test_dababbad_past_the_limit_when_the_break_is_two_pitches():
+    # at L = 0.5 um a break spans 1 pitch and B sits exactly one pitch off; at 0.15 um, 2 pitches
+    cells.build_mirror(BACKEND, mirror("case", "DABABBAD", [3, 3], 3, l=0.5))
+    with pytest.raises(ValueError, match="device B of DABABBAD with 3 fingers a unit drawn with 1 "
+                                         "diffusion break has its centroid 1.17 finger pitches"):
+        cells.build_mirror(BACKEND, mirror("case", "DABABBAD", [3, 3], 3, l=0.15))
+
+
+@pytest.mark.parametrize("text", ["DABAABBAD", "DABBAABAD"])
+def test_more_breaks_are_taken_to_keep_the_centroid(text):
+    # the fewest breaks (one) leave a device 1.83 pitches off; three keep both within one pitch
+    layouts, shifts = pattern.arrange([text], MIRROR, 1, 1)
+    offsets = pattern.placed_offsets([layouts[0].places(shifts[0])])
+    assert len(layouts[0].breaks) == 3
+    assert max(abs(dx) for dx, _ in offsets.values()) <= 1
+
+
+def test_a_break_ends_on_a_dummy_finger_each_side():
+    cell = cells.build_array(BACKEND, three("case", [4, 4, 4], 1))
+    assert [b["after"] for b in cell.record["breaks"]] == [1, 5, 7, 11]
+    beside = [d for d in cell.record["dummies"] if d["end"] == "break"]
+    assert len(beside) == 8 and all(d["fingers"] == 1 and d["g"] == "B" for d in beside)
+    # every break dummy is off and shorted on the drain it touches
+    assert all(d["s"] == d["d"] and d["d"].startswith("D") for d in beside)
+
+
+@pytest.mark.parametrize("device, l, columns", [
+    ("nfet_01v8", 235, 2),
+    ("nfet_01v8", 240, 1),
+    ("pfet_01v8_lvt", 350, 1),
+    ("nfet_03v3_nvt", 500, 1),
+])
+def test_break_width_by_length(device, l, columns):
+    assert units.break_columns(device, l) == columns
+
+
+def test_break_of_two_pitches_in_the_record():
+    cell = cells.build_array(BACKEND, three("case", [4, 4, 4], 1, l=0.15))
+    assert {b["pitches"] for b in cell.record["breaks"]} == {4}
+
+
+def test_break_beside_a_source_strip_is_refused():
+    # with separate gates B's bar lies on the source side, so a dummy beside B's drain cannot
+    # take pads; ABAB at one finger breaks beside B's drain however its units are turned
+    params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 1,
+              "units": {"A": 2, "B": 2}, "gates": "separate", "pattern": "ABAB", "dummies": 1}
+    with pytest.raises(ValueError, match="diffusion break beside unit .* is not drawn"):
+        cells.build_array(BACKEND, params)
+
+
+# THREE DEVICES
+@pytest.mark.parametrize("counts, text", [
+    ({"A": 2, "B": 2, "C": 2}, "ABCCBA"),
+    ({"C": 4, "A": 4, "B": 4}, "ABCCBAABCCBA"),
+    ({"A": 2, "B": 2, "C": 4}, "CBACCABC"),
+])
+def test_three_even_counts_are_mirrored(counts, text):
+    assert pattern.interdigitated(counts) == text
+    assert all(offset == (0, 0) for offset in pattern.centroid_offsets([text], 1).values())
+
+
+@pytest.mark.parametrize("counts", [{"A": 3, "B": 3, "C": 3}, {"C": 3, "B": 3, "A": 3}])
+def test_three_odd_counts_take_a_searched_centred_order(counts):
+    text = pattern.interdigitated(counts)
+    assert text == "ABCCABBCA"
+    assert all(offset == (0, 0) for offset in pattern.centroid_offsets([text], 1).values())
+
+
+def test_one_unit_each_of_three_devices_is_refused():
+    with pytest.raises(ValueError, match="3 devices of one unit each have no centred order"):
+        pattern.interdigitated({"A": 1, "B": 1, "C": 1})
+
+
+def test_three_gate_nets_in_a_row_are_refused():
+    with pytest.raises(ValueError, match=r"gate nets \['GA', 'GB', 'GC'\]; a row holds at most two"):
+        cells.build_array(BACKEND, three("case", [2, 2, 2], 2, gates="separate"))
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 4])
+def test_a4_b4_c4_draws_at_one_to_four_fingers(tmp_path, fingers):
+    _, failures = drawn(tmp_path, "array", three(f"case_{fingers}", [4, 4, 4], fingers))
+    assert failures == []
+
+
+@pytest.mark.parametrize("counts", [[2, 2, 2], [3, 3, 3]])
+@pytest.mark.parametrize("fingers", [1, 2, 3])
+def test_three_devices_with_a_common_gate_are_centred(tmp_path, counts, fingers):
+    _, failures = drawn(tmp_path, "array", three(f"case_{fingers}", counts, fingers, l=0.35,
+                                                 device="pfet_01v8_lvt"))
+    assert failures == []

@@ -51,7 +51,7 @@ bigrid is written in laygo2's three layers.
 
 | layer | module | coordinates |
 |---|---|---|
-| technology | `bigrid.tech.templates(design)`: a TemplateLibrary with a MOS unit of nf fingers and an end dummy for each device type, the p+ and n+ tap pieces, the guard ring and the li1, via and via2 stacks. `bigrid.tech.grids(design)`: a GridLibrary with the placement grid (10 nm by 0.42 um), the block grid `routing_23` (met2 along x on 0.42 um, met3 along y on 0.7 um) and, for each row, the grids whose columns follow the finger pitch of its L (`bigrid.tech.row_grids`) | nm, from the rules in bigrid/tech/sky130.py |
+| technology | `bigrid.tech.templates(design)`: a TemplateLibrary with a MOS unit of nf fingers, a dummy and the implant across a diffusion break for each device type, the p+ and n+ tap pieces, the guard ring and the li1, via and via2 stacks. `bigrid.tech.grids(design)`: a GridLibrary with the placement grid (10 nm by 0.42 um), the block grid `routing_23` (met2 along x on 0.42 um, met3 along y on 0.7 um) and, for each row, the grids whose columns follow the finger pitch of its L (`bigrid.tech.row_grids`) | nm, from the rules in bigrid/tech/sky130.py |
 | primitives | bigrid/prims: the array (array.py), with the row, the mirror and the differential pair drawn as arrays, and the ring, place unit templates with `Design.place` and wire them with `route` and `via`, by mn | mn only |
 | templates | `bigrid.templates()`: each primitive as a laygo2 template whose `generate(name, params=...)` gives an instance with its pins and its bounding box on the placement grid | mn |
 
@@ -94,7 +94,31 @@ again. A row that lies past the reach with a tap row in every gap is refused
 above. An end dummy is off and shorted. Its gate goes to the bulk rail on a bar on
 the side away from its neighbour's, which reaches the ring in li1, and both
 of its diffusions take the outer unit's outer net, so it never shorts that
-terminal to the rail. Every pin is a met2 line on the placement grid, the
+terminal to the rail.
+
+A unit of an odd finger count ends on the strip it did not start on, so each
+unit starts on its source or its drain, whichever lets it share a strip with
+its neighbours. A row that reads the same both ways with an even number of
+units is built from its left half and mirrored. Any other row is searched,
+and the choice over all rows of an array takes the fewest breaks that keep
+every centroid within one finger pitch, then the centroids nearest the
+centre. DABBAD at nf = 1 or 3 draws as IN, VSS, OUT, VSS, IN with no break.
+Only where no orientation shares a strip does the row break its diffusion.
+The two strips either side of a break stay on their columns, one finger pitch
+apart at L of 0.24 um or more and two below (difftap.3 between the two
+diffusion ends, 0.30 um for nfet_03v3_nvt), and each side ends on a one-finger
+dummy that takes the net of the strip it touches. The dummy's bar lies on the
+side away from its unit's bar, with a met1 pad on each strip, strapped to a
+bulk track of that side. A break therefore costs 2 + 1 finger pitches of row
+width at L of 0.24 um or more (2.34 um at L = 0.5 um) and 2 + 2 below, two dummy
+fingers of capacitance on the drain it touches, and, in an array whose bulk is
+not its source, one bulk track line (0.42 um) on the side of the dummies'
+bars. A dummy beside a unit whose gate is a row's second gate net cannot take
+its pads (that unit's bar is on its source side), so a row that can draw only
+with such a break is refused with an error naming the unit. The centroid
+prediction that refuses a pattern places the units with their breaks, and the
+sidecar's `breaks` entry lists each break's row, the pattern place it follows
+and its width in pitches. Every pin is a met2 line on the placement grid, the
 ring's supply included (a strap along its lower side with vias onto its
 met1), so a block routes to any pin on `routing_23`. A primitive's template
 keeps a margin inside its bounding box on every side (half the n-well spacing
@@ -120,6 +144,8 @@ build/lef/CELL.lef from the GDS.
 | mirror_n_1to1_cc, mirror_n_1to8_cc | NMOS mirrors in 2-D common centroid (DABD/DBAD, and 1:8 as two rows of DBBBBABBBBD, at L = 0.15 um) |
 | mirror_p_1to1, mirror_p_1to4, mirror_p_1to8 | PMOS mirrors (pfet_01v8, pfet_01v8_lvt) in an n+ ring, sources and well on VDD; ports IN OUT VDD |
 | array_cc_*, array_id_*, array_1d_* | devices A, B (and C) with drains DA, DB, gates GA, GB (or one gate G) and a common source S: common centroid in two rows, interdigitated in one, and the written 1-D pattern DAABBAABBD; ports D*, G*, S, B |
+| mirror_n_1to1_nf1, mirror_p_1to1_cc_nf3, array_cc_*_nf1, array_cc_*_nf3, diffpair_*_nf1, diffpair_*_nf3 | a mirror, a common-centroid array and a pair at one and at three fingers a unit, each drawn with no break |
+| array_id_a4b4c4_nfet_01v8_w1_l0p5_nf1, array_id_a3b3c3_pfet_01v8_lvt_w1_l0p35_nf3 | three devices with a common gate, interdigitated as DABCCBAABCCBAD with four breaks and as DABCCABBCAD with three |
 | array_2row_pfet_01v8_w5_l0p5, array_4row_pfet_01v8_lvt_w5_l4 | one device in several rows, the size of bigrid_tia's large devices: 40 fingers of 5/0.5 um in two rows (as MD2, within the reach with no tap row), and 84 fingers of 5/4 um in four rows with one tap row (the filter capacitor has 82 fingers, and 82 = 2 x 41 fills no more than two equal rows); ports DA, G, S, B |
 | diffpair_DEVICE_wW_lL | A (gate INP, drain OUTN) and B (gate INN, drain OUTP) in 2-D common centroid between two rows of the tail T (gate VB), as DTTTTD/DABBAD/DBAABD/DTTTTD; ports INP INN OUTP OUTN VB and VSS or VDD. diffpair_nfet_03v3_nvt_w6p95_l2p82 and diffpair_pfet_01v8_lvt_w6p59_l3p265 are the two pairs that failed LU.2 and LU.3 with no tap row, and each now holds one |
 | example_mirror_and_row | the example below: mirror_n_1to4 loaded by row_pfet_01v8_w2_l1; ports IN OUT G S B VSS |
@@ -131,7 +157,12 @@ other primitive is drawn at two sizes or more.
 
 A pattern has one letter a unit, D a dummy and `/` between rows.
 `interdigitated` gives two devices of equal count a mirror-symmetric order
-(ABBA, ABBAABBA). `common_centroid` puts every device's centroid on the
+(ABBA, ABBAABBA). Three devices of even counts take a mirrored order
+(ABCCBA and its repeats, or the half spread and mirrored for unequal counts,
+CBACCABC for A2 B2 C4). With two or three odd counts no order is mirrored,
+so the centred order is searched (ABCCABBCA for A3 B3 C3, the least largest
+offset, then the least sum of squares, then the most neighbours of one
+device). A1 B1 C1 is refused, and so is a row of three gate nets. `common_centroid` puts every device's centroid on the
 centre: with every count even, two rows, the second the first reversed (AB/BA,
 ABBA/BAAB); with one odd count, one row mirrored about that device's middle
 unit (BBABB). Counts with two odd devices are refused, since in a full
@@ -148,7 +179,7 @@ check that cannot run (a missing or garbled GDS or sidecar) fails.
 | check | passes when |
 |---|---|
 | grid | every instance origin lies on its placement grid, every recorded wire and via is drawn on its track, and each recorded net lies on one traced net of its own |
-| centroid | each finger's gate, source and drain nets, traced with klayout's LayoutToNetlist, agree with the sidecar's unit, and each device's area-weighted gate centroid lies within one finger pitch of the array centre in x and in y |
+| centroid | each finger's gate, source and drain nets, traced with klayout's LayoutToNetlist, agree with the sidecar's unit, each device's area-weighted gate centroid lies within one finger pitch of the array centre in x and in y, the traced units read top row first and left to right spell the sidecar's pattern without its dummies, and the met1 on every drain strip runs up in the lower half of the rows and down in the upper half |
 | dummies | every row of transistors begins and ends with a finger whose gate is on the ring's net and whose source equals its drain |
 | ring | the tap of each ring is one polygon with one hole a band between its tap rows, each hole as the sidecar records it, every gate lies in a hole, licons lie along all four sides of every hole at most 2 um apart, the implant matches the well, and every licon on a tap inside the ring reaches the ring's supply label through li1, metal and vias alone |
 
@@ -156,7 +187,15 @@ Two faults, planted by patches in a copy, must fail `make check-geometry`:
 tests/faults/cc_unit_swapped.patch swaps the outermost A unit with the
 farthest B unit in the array generator, and
 tests/faults/ring_segment_deleted.patch leaves one side out of the ring
-template. signoff's faults group runs both.
+template. signoff's faults group runs both. Two more patches,
+tests/faults/rows_stacked_reversed.patch (the rows stacked in the reverse of
+the pattern's order) and tests/faults/upper_rows_unflipped.patch (the upper
+rows left unflipped), are run by tests/test_pattern_faults.py cell by cell:
+every array, mirror and pair that the patched generator draws otherwise than
+a clean copy must fail the centroid check. They are not signoff faults,
+because the unflipped rows leave diffpair_nfet_01v8_w1_l0p5_nf1 with more nets
+than met3 lines, so `make build` stops, and signoff counts a failed build as
+no catch.
 
 ### Benches
 
@@ -210,6 +249,14 @@ dsn.route_via_track(r23, [out_right, d_left], track=[(out_right[0] + d_left[0]) 
 build/gds/example_mirror_and_row.gds with its sidecar and the LEF. Its
 netlist, cells/example_mirror_and_row.spice, is hand-written, so lvs compares
 the script's wiring with an independent reference.
+
+The example's sidecar lists its two instances by cell name, and the geometry
+checks read each child's units, dummies and rings from the sidecar of that
+name beside the GDS, build/gds/mirror_n_1to4.json and
+build/gds/row_pfet_01v8_w2_l1.json, which `bigrid build` writes from
+cells/prims.toml. The example's parameters must therefore equal those two
+entries of cells/prims.toml, and the example must run after `bigrid build`
+into the same folder. tests/test_sidecar.py compares the parameters.
 
 ### Backends
 
