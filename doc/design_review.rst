@@ -14,7 +14,11 @@ the geometry checks in a scratch clone; after the fixes, 78 cells (the
 shipped ones and the review's cases) passed ``signoff run --only drc,lvs`` in
 a scratch clone of the working tree that became commit 49ba80d. Rows L19 to
 L23 come from a reading review of the tap rows and the layering at commit
-4502603, which ran its cases in scratch copies (row D23 gives its runs). Where that test is not built yet, the
+4502603, which ran its cases in scratch copies (row D23 gives its runs). Rows
+L24 to L31 come from a reading review of the unit orientation, the breaks and
+the pattern comparison at commit fae39fe, which built its cases in a scratch
+copy and ran 62 of them through ``signoff run --only drc,lvs`` and
+``bigrid check``. Where that test is not built yet, the
 row names the part of the work that will build it, and signoff/pending holds
 the open item. The figures in rows D3, D6, D10, D12 and D15 to D17 come from
 ``make sizing`` (``bigrid sizing --faults``) at commit 0a0576e, on the sized
@@ -698,3 +702,81 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - tests/test_taps.py, test_the_ring_record_moves_with_the_ring, with a
        ring placed at mn [3, 2].
 
+   * - L24
+     - The named orders are expanded before the nets and the finger count are
+       known. With separate gates A3 B3 at nf = 1 gives DABABBAD, which needs a
+       break beside B's drain and is refused, while ABBAAB draws with no break.
+       A2 B3 C4 with a common gate at nf = 1, L = 0.15 um gives DCBACBCABCD,
+       1.33 pitches off with 4 breaks, while BBCCAACCB draws with none. The
+       review's own search found 98 such combinations among small counts.
+     - medium
+     - None in this change. The refusal now tells the user to write a pattern
+       or use an even finger count, and signoff/pending holds the row
+       bigrid:prims:named_orders_at_odd_fingers.
+     - tests/test_orientation.py: both cases are strict expected failures, and
+       their written patterns draw with no break and pass the four geometry
+       checks.
+   * - L25
+     - Past 4096 combinations over the rows, the row-by-row choice filled the
+       later rows with their first candidate, which often could not take its
+       break-dummy pads, so the pad key decided nothing and three rows of the
+       signed-off A4 B4 C4 row were refused. A 4:16 mirror in four rows and
+       BAB in five rows were refused the same way.
+     - high
+     - Each row starts from its own best choice, then each row is chosen
+       again with the others held, in three rounds.
+     - tests/test_orientation.py, test_many_rows_are_chosen_row_by_row: three
+       rows of ABCCBAABCCBA and five rows of BAB draw and pass the four
+       geometry checks.
+   * - L26
+     - ``common_centroid`` halved the counts and ordered the half with
+       ``interdigitated``, so A2 B2 C2 was refused as "one unit each", and
+       three devices got two identical rows.
+     - medium
+     - The reversed second row (or the mirrored side) centres any order of the
+       half, so three or more devices take theirs in turn (ABC/CBA, ABCCCBA).
+     - tests/test_orientation.py, test_common_centroid_of_three_devices, for
+       A2 B2 C2 and A2 B2 C3, each passing the four geometry checks.
+   * - L27
+     - The search stopped at two breaks beyond the fewest and kept 64 break
+       sets over all counts, so ABBBBAABAB at nf = 1 was refused (1.17 pitches
+       with one break) although four breaks keep every device within 0.67.
+       Of 2,704 random written rows, 8 were refused this way.
+     - low
+     - Up to four breaks beyond the fewest, 64 sets for each number of breaks,
+       and the README states the bounds.
+     - tests/test_orientation.py,
+       test_a_mirror_takes_three_breaks_more_than_the_fewest.
+   * - L28
+     - The README said a dummy beside any unit of a row's second gate net
+       cannot take its pads. The limit holds only beside that unit's drain,
+       and the refusal test was named for a source strip.
+     - low
+     - The README and the test name are corrected.
+     - tests/test_orientation.py, test_break_beside_a_second_gate_drain_is_refused
+       and test_break_beside_a_second_gate_source_draws (A1 B3 with separate
+       gates at nf = 1 draws with a break beside B's source).
+   * - L29
+     - The pad refusal named "unit 6", a place counted from 0 with the end
+       dummies, with no row, letter or remedy.
+     - low
+     - The message names the row from the top, the place with its letter, and
+       the two remedies.
+     - tests/test_orientation.py, test_break_beside_a_second_gate_drain_is_refused,
+       matches the row, place and letter.
+   * - L30
+     - The sidecar's ``breaks`` list ran from the bottom row up while its row
+       numbers read from the top.
+     - low
+     - The list runs from the top row.
+     - tests/test_orientation.py, test_breaks_are_recorded_from_the_top_row.
+   * - L31
+     - For A3 B5 C5 the searched order is BBCCCAAABBCCB. It is centred, but the
+       tie-break on neighbours of one device groups A as AAA.
+     - low
+     - None. The tie-break favours neighbours of one device because they can
+       share a drain at odd finger counts, which saves breaks. It comes after
+       the largest offset and the sum of squared offsets, so it never costs
+       centring.
+     - Not covered by a test of its own. tests/test_orientation.py checks that
+       A3 B3 C3 gives ABCCABBCA.

@@ -99,13 +99,47 @@ def test_break_of_two_pitches_in_the_record():
     assert {b["pitches"] for b in cell.record["breaks"]} == {4}
 
 
-def test_break_beside_a_source_strip_is_refused():
+def test_break_beside_a_second_gate_drain_is_refused():
     # with separate gates B's bar lies on the source side, so a dummy beside B's drain cannot
     # take pads; ABAB at one finger breaks beside B's drain however its units are turned
     params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 1,
               "units": {"A": 2, "B": 2}, "gates": "separate", "pattern": "ABAB", "dummies": 1}
-    with pytest.raises(ValueError, match="diffusion break beside unit .* is not drawn"):
+    with pytest.raises(ValueError, match=r"row 0 of the pattern \(DABABD\): the diffusion break beside "
+                                         r"place \d \(B, counted from 0 with the end dummies\)"):
         cells.build_array(BACKEND, params)
+
+
+def test_break_beside_a_second_gate_source_draws(tmp_path):
+    # beside B's source the dummy's strips leave toward B's bar, so its pads fit
+    params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 1,
+              "units": {"A": 1, "B": 3}, "gates": "separate", "pattern": "interdigitated", "dummies": 1}
+    cell, failures = drawn(tmp_path, "array", params)
+    assert failures == [] and len(cell.record["breaks"]) == 1
+
+
+# SEARCH OVER THE ROWS
+@pytest.mark.parametrize("params", [
+    # three rows of the signed-off A4 B4 C4 row: more choices than are read together
+    {"units": {"A": 12, "B": 12, "C": 12}, "pattern": "ABCCBAABCCBA/ABCCBAABCCBA/ABCCBAABCCBA",
+     "gates": "common"},
+    {"units": {"A": 5, "B": 10}, "pattern": "BAB/BAB/BAB/BAB/BAB", "gates": "separate"},
+])
+def test_many_rows_are_chosen_row_by_row(tmp_path, params):
+    params = dict(params, name="case", device="nfet_01v8", w=1.0, l=0.5, fingers=1, dummies=1)
+    _, failures = drawn(tmp_path, "array", params)
+    assert failures == []
+
+
+def test_a_mirror_takes_three_breaks_more_than_the_fewest(tmp_path):
+    # one break leaves B 1.17 pitches off; four keep every device within 0.67
+    cell, failures = drawn(tmp_path, "mirror", mirror("case", "ABBBBAABAB", [4, 6], 1))
+    assert failures == [] and len(cell.record["breaks"]) == 4
+
+
+def test_breaks_are_recorded_from_the_top_row():
+    cell = cells.build_mirror(BACKEND, mirror("case", "BBABB/BBABB/BBABB/BBABB", [4, 16], 1))
+    rows = [b["row"] for b in cell.record["breaks"]]
+    assert rows == sorted(rows) and rows
 
 
 # THREE DEVICES
@@ -131,6 +165,16 @@ def test_one_unit_each_of_three_devices_is_refused():
         pattern.interdigitated({"A": 1, "B": 1, "C": 1})
 
 
+@pytest.mark.parametrize("counts, text", [
+    ([2, 2, 2], "DABCD/DCBAD"),
+    ([2, 2, 3], "DABCCCBAD"),
+])
+def test_common_centroid_of_three_devices(tmp_path, counts, text):
+    params = dict(three("case", counts, 2), pattern="common_centroid")
+    cell, failures = drawn(tmp_path, "array", params)
+    assert failures == [] and cell.record["pattern"] == text
+
+
 def test_three_gate_nets_in_a_row_are_refused():
     with pytest.raises(ValueError, match=r"gate nets \['GA', 'GB', 'GC'\]; a row holds at most two"):
         cells.build_array(BACKEND, three("case", [2, 2, 2], 2, gates="separate"))
@@ -148,3 +192,31 @@ def test_three_devices_with_a_common_gate_are_centred(tmp_path, counts, fingers)
     _, failures = drawn(tmp_path, "array", three(f"case_{fingers}", counts, fingers, l=0.35,
                                                  device="pfet_01v8_lvt"))
     assert failures == []
+
+
+# LISTED MISSES: the named orders are expanded before the nets and finger count are known, so
+# an order that needs a break it cannot draw, or one that breaks off centre, is refused although
+# a written pattern of the same counts draws with no break
+@pytest.mark.xfail(strict=True, reason="listed miss: interdigitated gives DABABBAD, which needs a break "
+                                       "beside B's drain; the written ABBAAB draws with none")
+def test_named_order_at_one_finger_with_separate_gates():
+    params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 1,
+              "units": {"A": 3, "B": 3}, "gates": "separate", "pattern": "interdigitated", "dummies": 1}
+    cells.build_array(BACKEND, params)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: interdigitated gives DCBACBCABCD, 1.33 pitches off "
+                                       "with 4 breaks at L = 0.15 um; the written BBCCAACCB draws with none")
+def test_named_order_of_three_devices_at_one_finger():
+    cells.build_array(BACKEND, three("case", [2, 3, 4], 1, l=0.15))
+
+
+@pytest.mark.parametrize("params", [
+    {"units": {"A": 3, "B": 3}, "gates": "separate", "pattern": "ABBAAB"},
+    {"units": {"A": 2, "B": 3, "C": 4}, "gates": "common", "pattern": "BBCCAACCB", "l": 0.15},
+])
+def test_the_written_patterns_of_the_listed_misses_draw(tmp_path, params):
+    params = dict({"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 1, "dummies": 1},
+                  **params)
+    cell, failures = drawn(tmp_path, "array", params)
+    assert failures == [] and cell.record["breaks"] == []

@@ -66,10 +66,14 @@ class _Row:
                 side = "bottom" if unit_side[neighbour] == "top" else "top"
                 if piece.end == "break":
                     if piece.strips[0][1] != _pad_role(side, self.up):
-                        raise ValueError(f"row {self.text!r}: the diffusion break beside unit {neighbour} "
-                                         f"would put its dummy's gate bar on the side that the dummy's "
-                                         f"{piece.strips[0][0]} strips leave, so its gate has no pad to "
-                                         "reach the bulk; such a break is not drawn")
+                        letter = self.text[neighbour]
+                        raise ValueError(f"row {count - 1 - level} of the pattern ({self.text}): the "
+                                         f"diffusion break beside place {neighbour} ({letter}, counted from 0 "
+                                         f"with the end dummies) would put its dummy's gate bar on the side "
+                                         f"that the dummy's {piece.strips[0][0]} strips leave, so its gate "
+                                         "has no pad to reach the bulk, and no other way to turn the units "
+                                         "avoids such a break; an even finger count needs no break, or "
+                                         "write a pattern")
                     pads.append(side)
             else:
                 side = None
@@ -254,6 +258,7 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     for plan, line_units in zip(plans, made):
         _record_units(cell, line_units, plan, nets, bulk, len(plans))
         devices += _device_list(plan, nets, bulk, dev, w, l, counts)
+    for plan in reversed(plans):
         cell.record["breaks"] += [{"row": len(plans) - 1 - plan.level, "after": after,
                                    "pitches": 2 + units.break_columns(device, l)}
                                   for after in plan.layout.breaks]

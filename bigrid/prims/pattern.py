@@ -158,15 +158,30 @@ def common_centroid(units):
                          "counts, and no common-centroid pattern holds more than one odd count "
                          "(only the centre place maps onto itself); give even counts or a pattern")
     half = {letter: count // 2 for letter, count in units.items() if count // 2}
+    # the reversed second row (or the mirrored side) centres any order of the half, so three or
+    # more devices take theirs in turn, which keeps the two rows apart
+    order = interdigitated if len(half) <= 2 else _in_turn
     if not odd:
-        first = interdigitated(half)
+        first = order(half)
         second = first[::-1]
         if second == first and len(half) == 2 and len(set(half.values())) == 1:
             a, b = sorted(half)
             second = first.translate(str.maketrans(a + b, b + a))
         return first + "/" + second
-    side = interdigitated(half) if half else ""
+    side = order(half) if half else ""
     return side + odd[0] + side[::-1]
+
+
+def _in_turn(units):
+    """One unit of each device in letter order, while any is left (ABCABC, ABCBCC)."""
+    left = dict(units)
+    text = ""
+    while any(left.values()):
+        for letter in sorted(left):
+            if left[letter]:
+                text += letter
+                left[letter] -= 1
+    return text
 
 
 def _mirrored(few, many, count_few, count_many):
@@ -189,10 +204,11 @@ def _mirrored(few, many, count_few, count_many):
 
 
 # UNIT ORIENTATION AND DIFFUSION BREAKS
-EXTRA_BREAKS = 2            # breaks beyond the fewest that a row is searched with, at most
-SOLUTIONS_KEPT = 64         # sets of break places of one row kept, at most
+EXTRA_BREAKS = 4            # breaks beyond the fewest that a row is searched with, at most
+SOLUTIONS_KEPT = 64         # sets of break places of one row kept for each number of breaks, at most
 ORIENTATIONS_READ = 4096    # orientations of one row read for each number of breaks, at most
 COMBINATIONS_READ = 4096    # choices over the rows of an array read at most, else row by row
+ROUNDS = 3                  # rounds of the row-by-row choice
 
 
 class Piece:
@@ -255,15 +271,16 @@ def _candidates(letters, nets, fingers):
     least = min(rest[0].values())
     found = {}
     for total in range(least, least + EXTRA_BREAKS + 1):
-        read = [0]
+        read, kept = [0], [0]
 
         def walk(i, chosen, spent, broken):
-            if len(found) == SOLUTIONS_KEPT or read[0] == ORIENTATIONS_READ:
+            if kept[0] == SOLUTIONS_KEPT or read[0] == ORIENTATIONS_READ:
                 return
             if i == count:
                 read[0] += 1
-                if spent == total:
-                    found.setdefault(tuple(broken), tuple(chosen))
+                if spent == total and tuple(broken) not in found:
+                    found[tuple(broken)] = tuple(chosen)
+                    kept[0] += 1
                 return
             for o in "sd":
                 step = breaks(i - 1, chosen[-1], o) if i else 0
@@ -358,9 +375,11 @@ def arrange(rows, nets, fingers, gap):
     if combinations <= COMBINATIONS_READ:
         best = min(itertools.product(*choices), key=key)
     else:
-        best = []
-        for k, found in enumerate(choices):
-            best.append(min(found, key=lambda layout: key(best + [layout] + [c[0] for c in choices[k + 1:]])))
+        # each row's own best to start, then each row again with the others held, a fixed count of rounds
+        best = [min(found, key=lambda layout: key([layout])) for found in choices]
+        for _ in range(ROUNDS):
+            for k, found in enumerate(choices):
+                best[k] = min(found, key=lambda layout: key(best[:k] + [layout] + best[k + 1:]))
     return list(best), shifts(best)
 
 
@@ -398,9 +417,10 @@ def check_centroid(rows, fingers, name="pattern", placed=None, breaks=0):
         if abs(dx) > 1 + 1e-9 or abs(dy) > 1e-9:
             where = f"{abs(dx):.3g} finger pitches in x" if abs(dx) > 1 + 1e-9 else f"{abs(dy):g} rows in y"
             drawn = f" drawn with {breaks} diffusion break{'' if breaks == 1 else 's'}" if breaks else ""
+            hint = "; an even finger count needs no break, or write a pattern" if breaks else ""
             raise ValueError(f"{name}: device {letter} of {'/'.join(rows)} with {fingers} finger"
                              f"{'' if fingers == 1 else 's'} a unit{drawn} has its centroid {where} off "
-                             "the array centre; at most one finger pitch is allowed")
+                             f"the array centre; at most one finger pitch is allowed{hint}")
 
 
 def expand(name, units, pattern, dummies):

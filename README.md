@@ -99,10 +99,13 @@ terminal to the rail.
 A unit of an odd finger count ends on the strip it did not start on, so each
 unit starts on its source or its drain, whichever lets it share a strip with
 its neighbours. A row that reads the same both ways with an even number of
-units is built from its left half and mirrored. Any other row is searched,
-and the choice over all rows of an array takes the fewest breaks that keep
-every centroid within one finger pitch, then the centroids nearest the
-centre. DABBAD at nf = 1 or 3 draws as IN, VSS, OUT, VSS, IN with no break.
+units is built from its left half and mirrored. Any other row is searched.
+Each row's orientations are read for the fewest breaks and for up to four
+more, keeping at most 64 sets of break places for each number. The choice
+over all rows of an array takes the fewest breaks that keep every centroid
+within one finger pitch, then the centroids nearest the centre. Past 4096
+combinations the rows are chosen one at a time with the others held, in
+three rounds. DABBAD at nf = 1 or 3 draws as IN, VSS, OUT, VSS, IN with no break.
 Only where no orientation shares a strip does the row break its diffusion.
 The two strips either side of a break stay on their columns, one finger pitch
 apart at L of 0.24 um or more and two below (difftap.3 between the two
@@ -113,9 +116,16 @@ bulk track of that side. A break therefore costs 2 + 1 finger pitches of row
 width at L of 0.24 um or more (2.34 um at L = 0.5 um) and 2 + 2 below, two dummy
 fingers of capacitance on the drain it touches, and, in an array whose bulk is
 not its source, one bulk track line (0.42 um) on the side of the dummies'
-bars. A dummy beside a unit whose gate is a row's second gate net cannot take
-its pads (that unit's bar is on its source side), so a row that can draw only
-with such a break is refused with an error naming the unit. The centroid
+bars. A dummy beside the drain of a unit whose gate is a row's second gate net
+cannot take its pads, because that unit's bar is on its source side and the
+drain strips leave toward the dummy's bar. A row that can draw only with such
+a break is refused with an error naming the row and the place. The named
+orders (`interdigitated`, `common_centroid`) are expanded before the nets and
+the finger count are known, so at odd finger counts an order can be refused
+where a written pattern of the same counts draws with no break (A3 B3 with
+separate gates at nf = 1 draws as ABBAAB, and interdigitated gives DABABBAD,
+which is refused). tests/test_orientation.py lists two such cases as strict
+expected failures. The centroid
 prediction that refuses a pattern places the units with their breaks, and the
 sidecar's `breaks` entry lists each break's row, the pattern place it follows
 and its width in pitches. Every pin is a met2 line on the placement grid, the
@@ -159,7 +169,9 @@ A pattern has one letter a unit, D a dummy and `/` between rows.
 `interdigitated` gives two devices of equal count a mirror-symmetric order
 (ABBA, ABBAABBA). Three devices of even counts take a mirrored order
 (ABCCBA and its repeats, or the half spread and mirrored for unequal counts,
-CBACCABC for A2 B2 C4). With two or three odd counts no order is mirrored,
+CBACCABC for A2 B2 C4), and `common_centroid` takes three or more devices in
+turn (ABC/CBA for A2 B2 C2, ABCCCBA for A2 B2 C3). With two or three odd
+counts no interdigitated order is mirrored,
 so the centred order is searched (ABCCABBCA for A3 B3 C3, the least largest
 offset, then the least sum of squares, then the most neighbours of one
 device). A1 B1 C1 is refused, and so is a row of three gate nets. `common_centroid` puts every device's centroid on the
