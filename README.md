@@ -317,7 +317,7 @@ The design review table is doc/design_review.rst.
 ## Measured times
 
 A clean clone with an empty HOME and a copy of the shared folder beside it,
-`bash .ci/run` at commit d8f31b2: once under `taskset -c 0,1` and once on the
+`bash .ci/run` at commit aadf8fe: once under `taskset -c 0,1` and once on the
 8-core development machine, one after the other. Both drew with the laygo2
 backend (probe passed). The pytest and group times are those printed inside
 each run; signoff runs its groups side by side, so they overlap. pytest runs in
@@ -326,14 +326,14 @@ sizing and study runs were timed at earlier commits with the same sizing code.
 
 | what | 8 cores | 2 cores |
 |---|---|---|
-| .ci/run, whole | 193 s | 175 s |
-| make test (venv, build, example, pytest, geometry checks, signoff) | 189 s | 173 s |
-| pytest (both backends draw all 43 cells and the example; the sizing and bench tests run ngspice, about 5 s of model loading a run) | 104 s | 89 s |
-| signoff drc, 43 cells | 12 s | 20 s |
-| signoff lvs | 6 s | 23 s |
-| signoff pex | 6 s | 23 s |
-| signoff spec (mirror and diffpair benches, 3 corners and 30 samples) | 8 s | 29 s |
-| signoff faults (two patched copies, each rebuilt and checked) | 28 s | 24 s |
-| signoff lock, lef, rebuilt | 2 s or less each | 1 s or less each |
+| .ci/run, whole | 209 s | 227 s |
+| make test (venv, build, example, pytest, geometry checks, signoff) | 207 s | 224 s |
+| pytest, 499 passed and 3 listed misses (both backends draw all 51 cells and the example; two pattern-fault patches each rebuild a copy; the sizing and bench tests run ngspice, about 5 s of model loading a run) | 135 s | 135 s |
+| signoff drc, 51 cells | 13 s | 19 s |
+| signoff lvs | 7 s | 26 s |
+| signoff pex | 7 s | 26 s |
+| signoff spec (mirror and diffpair benches, 3 corners and 30 samples) | 9 s | 31 s |
+| signoff faults (two patched copies, each rebuilt and checked) | 22 s | 23 s |
+| signoff lock, lef, rebuilt | 2 s or less each | 2 s or less each |
 | `bigrid sizing --faults --lin` (not in CI) | | 54 s at commit 9699f8e |
 | `make study` (not in CI) | 107 s at commit ec6abac, two ngspice processes | |
