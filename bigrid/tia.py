@@ -23,7 +23,7 @@ PINS = [("VDD", "inout"), ("VSS", "inout"), ("IN", "in"), ("FB", "out"), ("OUTV"
 # Each device's type, L (um) and finger width (um), and the operating point that size() aims at.
 M1 = {"model": "nfet_01v8_lvt", "l": 0.18, "finger_w": 5.0, "gm_id": 22.0}
 M2 = {"model": "nfet_03v3_nvt", "l": 0.9, "finger_w": 5.0, "gm_id": 10.0}
-MD = {"model": "pfet_01v8", "l": 0.5, "finger_w": 5.0, "fingers": 5}
+MD = {"model": "pfet_01v8", "l": 0.5, "finger_w": 5.0, "fingers": 3}
 MP = {"model": "pfet_01v8_lvt", "l": 0.35, "finger_w": 1.0}
 MB = {"model": "nfet_01v8", "l": 20.0, "finger_w": 0.5, "series": 2}
 MOSCAP = {"p": "pfet_01v8_lvt", "n": "nfet_01v8_lvt", "l": 4.0, "finger_w": 5.0}
@@ -32,7 +32,7 @@ RESISTOR = {"model": "res_xhigh_po_0p35", "width": 0.35}
 V_X = 0.30            # cascode node, above V_DSsat of M1 at every corner
 V_OUTV = 0.83         # OUTV at I_f at tt: MD2 keeps 0.37 V, MP_f 0.26 V, and MP_f stays saturated at ff
 V_ID = 0.15           # ID pin at tt, above the reference sink's compliance
-RATIO = 8             # I_D mirror MD1:MD2
+RATIO = 16            # I_D mirror MD1:MD2; a small reference leaves the supply row to I_D
 MP0_UNITS = 4         # MP_0 in units of MP_f
 R_FILTER = 1.0e6      # both gate filters, ohm
 C_FILTER = 10e-12     # both gate filters, F; pole 16 kHz with R_FILTER
@@ -74,7 +74,7 @@ def poly_length(resistance, width=RESISTOR["width"]):
     return round(0.5 * (low + high) / 0.005) * 0.005
 
 
-def size(c_in=5e-12, i_d=150e-6, i_f=200e-9, kappa=0.05, c_out=200e-15, corner=CORNER):
+def size(c_in=5e-12, i_d=185e-6, i_f=200e-9, kappa=0.03, c_out=200e-15, corner=CORNER):
     """Every device, filter and bias of bigrid_tia from C_IN, I_D, I_f and kappa.
 
     I_f is the feedback current of the nominal R_f (300 kOhm), and kappa is the target at the
@@ -93,50 +93,50 @@ def size(c_in=5e-12, i_d=150e-6, i_f=200e-9, kappa=0.05, c_out=200e-15, corner=C
                           f"{supply * 1e6:.1f} uA, above the {I_D_SUPPLY_MAX * 1e6:.0f} uA supply row")
 
     # MP_f AND MP_0
-    mp = gmid.load(MP["model"], corner, MP["l"])
+    mp = gmid.load(MP["model"], corner, MP["l"], MP["finger_w"])
     point_f = gmid.at_id_w(mp, i_f / MP["finger_w"])
     v_f = V_OUTV - point_f["vgs"]
-    g_msf = (point_f["gm"] + point_f["gds"]) * MP["finger_w"] / gmid.WIDTH
+    g_msf = point_f["gm"] + point_f["gds"]
     slope = 1.0 / (point_f["gm_id"] * equations.thermal_voltage())    # n in eq. 4, taken where MP_f runs
 
     # M1
-    m1 = gmid.load(M1["model"], corner, M1["l"])
+    m1 = gmid.load(M1["model"], corner, M1["l"], M1["finger_w"])
     point_1 = gmid.at_gm_id(m1, M1["gm_id"])
     i_m1 = i_d - i_f * (1 + MP0_UNITS)      # I_0 taken as MP0_UNITS times I_f
     m1_fingers = _fingers(i_m1 / point_1["id_w"], M1["finger_w"])
     g_m1 = point_1["gm_id"] * i_m1
-    c_gg1 = point_1["cgg"] / gmid.WIDTH * M1["finger_w"] * m1_fingers
+    c_gg1 = point_1["cgg"] * m1_fingers
 
     # M2
-    m2 = gmid.load(M2["model"], corner, M2["l"])
+    m2 = gmid.load(M2["model"], corner, M2["l"], M2["finger_w"])
     point_2 = gmid.at_gm_id(m2, M2["gm_id"])
     m2_fingers = _fingers(i_d / point_2["id_w"], M2["finger_w"])
     v_cas = V_X + point_2["vgs"]
 
     # MD1 AND MD2
-    md = gmid.load(MD["model"], corner, MD["l"])
+    md = gmid.load(MD["model"], corner, MD["l"], MD["finger_w"])
     point_d = gmid.at_vgs(md, VDD - V_ID)
     unit_w = MD["finger_w"] * MD["fingers"]
     md_units = max(1, round(i_d / (point_d["id_w"] * unit_w * RATIO)))
-    scale_d = unit_w * md_units * RATIO / gmid.WIDTH
+    scale_d = MD["fingers"] * md_units * RATIO
     g_o_md2 = point_d["gds"] * scale_d
     c_gd2 = point_d["cgd"] * scale_d
     g_m_md2 = point_d["gm"] * scale_d
 
     # FILTERS
-    # Both capacitors take the area capacitance of the inverted PMOS one; the NMOS one sits at a
-    # similar gate overdrive, and the pole keeps a factor of three below its limit.
+    # Both capacitors take the capacitance of one inverted finger of the PMOS one; the NMOS one
+    # sits at a similar gate overdrive, and the pole keeps a factor of three below its limit.
     r_length = poly_length(R_FILTER)
-    cap = gmid.load(MOSCAP["p"], corner, 1.0)
-    area_cap = gmid.at_vgs(cap, VDD - V_ID)["cgg"] / (gmid.WIDTH * 1.0)
-    cap_fingers = _fingers(C_FILTER / (area_cap * MOSCAP["finger_w"] * MOSCAP["l"]), 1)
-    c_filter = area_cap * MOSCAP["finger_w"] * MOSCAP["l"] * cap_fingers
+    cap = gmid.load(MOSCAP["p"], corner, MOSCAP["l"], MOSCAP["finger_w"])
+    finger_cap = gmid.at_vgs(cap, VDD - V_ID)["cgg"]
+    cap_fingers = _fingers(C_FILTER / finger_cap, 1)
+    c_filter = finger_cap * cap_fingers
     pole = 1 / (2 * math.pi * poly_resistance(r_length) * c_filter)
     if pole > FILTER_POLE_MAX:
         raise SizingError(f"the gate filters' pole {pole / 1e3:.1f} kHz lies above {FILTER_POLE_MAX / 1e3:.0f} kHz")
 
     # MB1 AND MB2
-    mb = gmid.load(MB["model"], corner, 20.2)     # the table's longest L, next to the drawn 20 um
+    mb = gmid.load(MB["model"], corner, MB["l"], MB["finger_w"])
     point_b = gmid.at_id_w(mb, i_f / MB["finger_w"])
 
     # KAPPA AT THE LEAST DAMPED R_f
@@ -150,7 +150,7 @@ def size(c_in=5e-12, i_d=150e-6, i_f=200e-9, kappa=0.05, c_out=200e-15, corner=C
     v_0 = v_f + v0_minus_vf
 
     # The tables hold no junction capacitance, so this C_L is low; bigrid sizing uses the .op values.
-    c_l = c_out + c_gd2 + (1 + MP0_UNITS) * point_f["cgg"] * MP["finger_w"] / gmid.WIDTH
+    c_l = c_out + c_gd2 + (1 + MP0_UNITS) * point_f["cgg"]
     c_t = c_in + c_gg1
     predictions = {}
     for r_f in RF_POINTS:
@@ -314,9 +314,9 @@ def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(prog="python3 -m bigrid.tia", description="size bigrid_tia and write its views")
     parser.add_argument("--c-in", type=float, default=5e-12)
-    parser.add_argument("--i-d", type=float, default=150e-6)
+    parser.add_argument("--i-d", type=float, default=185e-6)
     parser.add_argument("--i-f", type=float, default=200e-9)
-    parser.add_argument("--kappa", type=float, default=0.05)
+    parser.add_argument("--kappa", type=float, default=0.03)
     parser.add_argument("--c-out", type=float, default=200e-15)
     args = parser.parse_args(argv)
     try:

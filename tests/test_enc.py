@@ -17,6 +17,9 @@ FOUR_KT = 4 * enc.BOLTZMANN * KELVIN
 TAU = enc.TAU
 Q = enc.ELECTRON
 GRID = np.geomspace(1e3, 1e9, 121)
+CORNER = 1 / (2 * np.pi * TAU)
+R_F = 300e3
+AT_CORNER = R_F / (1 + 1j * GRID / CORNER)
 
 
 # INDEPENDENT NUMERICS
@@ -154,6 +157,86 @@ def test_transfer_must_be_flat_at_the_start():
                 enc.enc_from_data(GRID, noise, transfer)
 
 
+# CHAIN AND INPUT-REFERRED
+
+def white_current(i_n2, transfer):
+    return math.sqrt(i_n2) * np.abs(transfer)
+
+
+def series_current(e_n2, c_total, transfer):
+    return math.sqrt(e_n2) * 2 * np.pi * GRID * c_total * np.abs(transfer)
+
+
+def test_input_peak_is_the_shapers_own():
+    for transfer in (np.full(GRID.size, R_F), AT_CORNER):
+        result = enc.enc_from_data(GRID, np.full(GRID.size, 1e-7), transfer)
+        assert result.peak_input_a == pytest.approx(Q * enc.peak_per_charge(2) / TAU, rel=0.005)
+
+
+def test_flat_transfer_gives_one_figure():
+    transfer = R_F / (1 + 1j * GRID / 2e9)
+    result = enc.enc_from_data(GRID, 1e-7 * np.sqrt(1 + 1e6 / GRID), transfer)
+    assert result.enc_input_e == pytest.approx(result.enc_chain_e, rel=0.01)
+
+
+def test_pole_at_the_corner():
+    # Z_T times W is 1/(1 + s tau)^4, CR-RC^3 on the charge with the same tau:
+    # the chain falls by 15 % on a series noise and rises by 10 % on a parallel one.
+    e_n2, c_total = 1e-18, 5e-12
+    series = enc.enc_from_data(GRID, series_current(e_n2, c_total, AT_CORNER), AT_CORNER)
+    assert series.enc_chain_e == pytest.approx(enc.enc_series(e_n2, c_total, TAU, 3), rel=0.02)
+    assert series.enc_input_e == pytest.approx(enc.enc_series(e_n2, c_total, TAU), rel=0.02)
+    assert series.enc_chain_e < 0.87 * series.enc_input_e
+
+    i_n2 = FOUR_KT / R_F
+    parallel = enc.enc_from_data(GRID, white_current(i_n2, AT_CORNER), AT_CORNER)
+    assert parallel.enc_chain_e == pytest.approx(enc.enc_parallel(i_n2, TAU, 3), rel=0.02)
+    assert parallel.enc_chain_e > 1.08 * parallel.enc_input_e
+
+
+@pytest.mark.parametrize("noise, kind", [(lambda: white_current(FOUR_KT / R_F, AT_CORNER), "chain"),
+                                         (lambda: series_current(1e-18, 5e-12, AT_CORNER), "input")])
+def test_row_takes_the_larger_figure(noise, kind):
+    result = enc.enc_from_data(GRID, noise(), AT_CORNER)
+    assert result.row_kind == kind
+    assert result.enc_e == max(result.enc_chain_e, result.enc_input_e)
+
+
+def figures(chain, referred):
+    return enc.Enc(enc_chain_e=chain, enc_input_e=referred, enc_direct_e=0, noise_v=0, peak_v=0,
+                   noise_input_a=0, peak_input_a=0, noise_direct_v=0, peak_direct_v=0)
+
+
+def test_row_picks_in_both_orders():
+    for chain, referred, kind in ((500.0, 499.0, "chain"), (499.0, 500.0, "input"), (500.0, 500.0, "input")):
+        result = figures(chain, referred)
+        assert (result.row_kind, result.enc_e) == (kind, 500.0)
+    with pytest.raises(ValueError, match="both ENC figures"):
+        figures(500.0, math.nan).enc_e
+
+
+@pytest.mark.parametrize("transfer", [np.full(GRID.size, R_F), AT_CORNER,
+                                      R_F / (1 + 1j * GRID / 40e6 - (GRID / 20e6) ** 2)])
+def test_white_current_gives_parallel_enc_on_any_transfer(transfer):
+    i_n2 = FOUR_KT / R_F
+    result = enc.enc_from_data(GRID, white_current(i_n2, transfer), transfer)
+    assert result.enc_input_e == pytest.approx(enc.enc_parallel(i_n2, TAU), rel=0.02)
+
+
+def test_devices_split_on_either_figure():
+    spectra = {"rf": white_current(FOUR_KT / R_F, AT_CORNER), "amp": series_current(4e-18, 5e-12, AT_CORNER)}
+    onoise = np.sqrt(spectra["rf"] ** 2 + spectra["amp"] ** 2)
+    total = enc.enc_from_data(GRID, onoise, AT_CORNER)
+    shares = {}
+    for kind, figure in (("chain", total.enc_chain_e), ("input", total.enc_input_e)):
+        split = enc.enc_by_device(GRID, spectra, AT_CORNER, onoise=onoise, kind=kind)
+        assert sum(device.enc_e ** 2 for device in split.values()) == pytest.approx(figure ** 2, rel=0.01)
+        shares[kind] = split["amp"].share
+    assert shares["chain"] < shares["input"] - 0.05
+    with pytest.raises(ValueError, match="kind"):
+        enc.enc_by_device(GRID, spectra, AT_CORNER, kind="row")
+
+
 # NGSPICE REFERENCE CASES
 
 def run_deck(path, folder, substitute=None):
@@ -211,7 +294,7 @@ def test_resistor_with_5pf(resistor_5pf):
     t = np.linspace(0, 2e-6, 400001)
     wave = Q / c / (TAU * (b - a)) ** 3 * (np.exp(-a * t) - np.exp(-b * t) * (1 + (b - a) * t + ((b - a) * t) ** 2 / 2))
     result = enc.enc_from_data(resistor_5pf.freq, resistor_5pf.onoise, resistor_5pf.transfer)
-    assert result.enc_e == pytest.approx(noise / wave.max(), rel=0.02)
+    assert result.enc_chain_e == pytest.approx(noise / wave.max(), rel=0.02)
 
 
 def test_series_noise_gives_series_enc(tmp_path):
@@ -230,7 +313,7 @@ def two_resistors(tmp_path_factory):
 def test_devices_add_up(two_resistors):
     data = two_resistors
     assert sorted(data.devices) == ["r1", "r2"]
-    total = enc.enc_from_data(data.freq, data.onoise, data.transfer).enc_e
+    total = enc.enc_from_data(data.freq, data.onoise, data.transfer).enc_chain_e
     split = enc.enc_by_device(data.freq, data.devices, data.transfer, onoise=data.onoise)
     assert sum(device.enc_e ** 2 for device in split.values()) == pytest.approx(total ** 2, rel=0.01)
     assert split["r1"].share == pytest.approx(0.75, rel=0.01)
@@ -278,11 +361,32 @@ def test_bad_input_fails(name, message):
 
 # COMMAND LINE
 
+def printed(capsys):
+    lines = capsys.readouterr().out.splitlines()
+    figures = [line.split(" = ") for line in lines if " = " in line]
+    devices = [line.split() for line in lines if line.startswith("device ")]
+    return [name for name, _ in figures], {name: float(value) for name, value in figures}, devices
+
+
 def test_command_line(resistor, capsys):
     assert enc.main([os.path.dirname(resistor.paths[0])]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["enc_e", "enc_direct_e"]
-    assert float(lines[0].split(" = ")[1]) == pytest.approx(enc.enc_parallel(FOUR_KT / 300e3, TAU), rel=0.02)
+    names, figures, _ = printed(capsys)
+    assert names == ["enc_chain_e", "enc_input_e", "enc_e", "enc_direct_e"]
+    expected = enc.enc_parallel(FOUR_KT / 300e3, TAU)
+    for name in ("enc_chain_e", "enc_input_e", "enc_e"):
+        assert figures[name] == pytest.approx(expected, rel=0.02)
+
+
+def test_command_line_splits_the_larger_figure(tmp_path, capsys):
+    # 83.3 fF on 300 kOhm puts the pole at the corner, so the chain is the larger
+    data = run_deck(os.path.join(CASES, "enc_two_resistors.sp"), tmp_path,
+                    ("r2 in 0 1.2meg\n", "r2 in 0 1.2meg\ncin in 0 83.333f\n"))
+    assert enc.main([str(tmp_path), "--devices"]) == 0
+    _, figures, devices = printed(capsys)
+    assert figures["enc_chain_e"] > 1.08 * figures["enc_input_e"]
+    assert figures["enc_e"] == figures["enc_chain_e"]
+    assert sum(float(device[3]) ** 2 for device in devices) == pytest.approx(figures["enc_e"] ** 2, rel=0.01)
+    assert sorted(device[1] for device in devices) == sorted(data.devices)
 
 
 def test_command_line_fails_on_bad_input():

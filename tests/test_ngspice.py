@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from bigrid.sizing import ngspice
@@ -52,3 +54,37 @@ def test_bad_wrdata_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(ngspice.SimulationError, match=message):
         ngspice.read_wrdata(str(path))
+
+
+# THE KIT'S COMPATIBILITY MODE
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def test_fingers_are_binned_on_their_own_width(tmp_path):
+    with open(os.path.join(CASES, "ngspice_four_fingers.sp")) as handle:
+        body = handle.read().split("\n", 1)[1]
+    deck = "* four fingers against one\n" + ngspice.lib_line("tt") + "\n" + body
+    found = ngspice.values(ngspice.run(deck, str(tmp_path), "fingers"), ["id_four", "id_one", "vth_four", "vth_one"])
+    assert found["vth_four"] == pytest.approx(found["vth_one"], abs=1e-6)
+    assert found["id_four"] / found["id_one"] == pytest.approx(4.0, rel=1e-3)
+    assert "No compatibility mode" not in (tmp_path / "fingers.out").read_text()
+
+
+def test_log_without_the_mode_is_refused():
+    with open(os.path.join(CASES, "ngspice_no_mode.log")) as handle:
+        log = handle.read()
+    with pytest.raises(ngspice.SimulationError, match="Compatibility modes selected: hs a"):
+        ngspice.check_mode(log, "ngspice_no_mode.log")
+
+
+def test_log_with_the_mode_passes():
+    with open(os.path.join(CASES, "ngspice_mode.log")) as handle:
+        log = handle.read()
+    ngspice.check_mode(log, "ngspice_mode.log")
+    assert ngspice.values(log, ["vb"])["vb"] == pytest.approx(0.5)
+
+
+def test_run_without_the_kit_mode_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "SPICEINIT", "set ng_nomodcheck\n")
+    with pytest.raises(ngspice.SimulationError, match="binned on their total W"):
+        ngspice.run(DIVIDER.format(line="echo vb = $&v(b)"), str(tmp_path), "divider")

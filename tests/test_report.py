@@ -166,10 +166,9 @@ def test_enc_of_m1_against_the_table_series_noise(tt):
     design, result = tt
     point = result["points"]["300k"]
     m1 = design["devices"]["M1"]
-    table = gmid.load("nfet_01v8_lvt", "tt", m1["l"])
+    table = gmid.load("nfet_01v8_lvt", "tt", m1["l"], m1["finger_w"])
     row = gmid.at_gm_id(table, point["regions"]["M1"]["gm_id"])
-    width = m1["finger_w"] * m1["fingers"] * m1["units"]
-    sid = row["sid_10M"] * width / gmid.WIDTH
+    sid = row["sid_10M"] * m1["fingers"] * m1["units"]
     g_m1 = point["parts"]["g_m1"]
     closed = enc.enc_series(sid / g_m1 ** 2, point["parts"]["c_t"], enc.TAU)
     assert result["enc_split"]["M1"] == pytest.approx(closed, rel=0.3)
@@ -248,3 +247,32 @@ def test_fault_table_prints_no_figure_for_a_failed_search(tt):
                                                  "mp0_four_times_width": {"tt": failed_point()}})
     assert text.count("no figure") == 5
     assert "| yes |" not in text
+
+
+# THE ROW'S ENC FIGURE
+def figures(chain, referred):
+    return enc.Enc(enc_chain_e=chain, enc_input_e=referred, enc_direct_e=700.0, noise_v=0, peak_v=0,
+                   noise_input_a=0, peak_input_a=0, noise_direct_v=0, peak_direct_v=0)
+
+
+@pytest.mark.parametrize("chain, referred, fails", [(610.0, 590.0, True), (590.0, 610.0, True), (590.0, 595.0, False)])
+def test_quarter_width_fault_judged_on_the_larger_figure(chain, referred, fails):
+    clean = {"tt": {"enc": figures(500.0, 520.0), "points": {}}}
+    faults = {"input_quarter_width": {"tt": {"enc": figures(chain, referred), "points": {}}},
+              "mp0_four_times_width": {"tt": {"points": {}}}}
+    line = next(line for line in report.format_faults(clean, faults).splitlines() if line.startswith("| M1 at W/4"))
+    assert f"| {chain:.0f} / {referred:.0f} / {max(chain, referred):.0f} |" in line
+    assert line.endswith("| yes |" if fails else "| no |")
+
+
+def test_report_prints_both_figures_and_the_larger(tt):
+    _, result = tt
+    total = result["enc"]
+    text = report.format_report({"tt": result})
+    assert f"| {total.enc_chain_e:.0f} |" in text and f"| {total.enc_input_e:.0f} |" in text
+    assert f"| row's figure, the larger ({total.row_kind}) | {max(total.enc_chain_e, total.enc_input_e):.0f} |" in text
+
+
+@pytest.mark.parametrize("value, words", [(540.0, "met"), (540.2, "missed by 0.2 e"), (539.9, "met")])
+def test_enc_aim_just_either_side(value, words):
+    assert report._aim(value) == words

@@ -14,7 +14,8 @@ def clean_result(enc_e=500.0):
     point = {"idd": 150e-6, "i_b": 200e-9, "worst": ("MPF", 0.18), "parts": {"g_m1": 3e-3},
              "regions": {"M1": {"gm_id": 22.0, "margin": 0.2}, "MD2": {"gm_id": 14.0, "margin": 0.25}}}
     return {"points": {"300k": point},
-            "enc": enc.Enc(enc_e, 700.0, 1e-4, 2e-7, 1e-4, 1e-7),
+            "enc": enc.Enc(enc_chain_e=enc_e, enc_input_e=enc_e, enc_direct_e=700.0, noise_v=1e-4, peak_v=2e-7,
+                           noise_input_a=1e-13, peak_input_a=2e-13, noise_direct_v=1e-4, peak_direct_v=1e-7),
             "enc_split": {"M1": 300.0, "MD2": 200.0, "MPF": 250.0, "MB2A": 150.0, "MB2B": 100.0}}
 
 
@@ -107,7 +108,8 @@ def test_a_corner_without_enc_fails():
 @pytest.mark.parametrize("value", [float("nan"), 0.0, -3.0, "512", None])
 def test_a_garbled_enc_fails(value):
     result = clean_result()
-    result["enc"] = enc.Enc(value, 0, 0, 0, 0, 0)
+    result["enc"] = enc.Enc(enc_chain_e=value, enc_input_e=value, enc_direct_e=0, noise_v=0, peak_v=0,
+                            noise_input_a=0, peak_input_a=0, noise_direct_v=0, peak_direct_v=0)
     with pytest.raises(StudyError, match="not a positive number"):
         study.enc_of(result, "ss")
 

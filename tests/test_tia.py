@@ -3,6 +3,7 @@ import os
 import pytest
 
 from bigrid import tia
+from bigrid.sizing import gmid
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 I_D_MAX = (tia.I_D_SUPPLY_MAX - 200e-9) / (1 + 1 / tia.RATIO)   # with I_f = 200 nA
@@ -127,3 +128,16 @@ def test_unknown_mos_model_refused():
     device = dict(tia.size()["devices"]["M1"], model="nfet_nokit")
     with pytest.raises(tia.SizingError, match="unknown device"):
         tia._check_kit_size("M1", device)
+
+
+def test_a_finger_width_without_its_table_refused(monkeypatch):
+    # the kit's mode bins a finger on its own width, so a table of another width would not do
+    monkeypatch.setitem(tia.MP, "finger_w", 2.0)
+    with pytest.raises(ValueError, match="not tabulated at a finger width of 2 um"):
+        tia.size()
+
+
+def test_every_drawn_finger_width_is_tabulated():
+    for device in tia.size()["devices"].values():
+        if "fingers" in device:
+            assert any(abs(width - device["finger_w"]) < 1e-9 for width in gmid.widths(device["model"]))

@@ -1,10 +1,12 @@
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent))
+from bigrid.sizing import ngspice  # noqa: E402
+
 OUT = Path("/tmp/review")
 LIB = re.compile(r"^(\.lib\s+\S+sky130\.lib\.spice\s+)tt\s*$", re.M)
 
@@ -19,14 +21,10 @@ def run(deck, corner, temperature=None):
     if temperature is not None:
         text = text.replace("\n.control", f"\n.temp {temperature}\n.control", 1)
         stem += f"_t{temperature}"
-    OUT.mkdir(exist_ok=True)
-    path = OUT / f"{stem}.sp"
-    path.write_text(text)
-    log = OUT / f"{stem}.log"
-    with open(log, "w") as handle:
-        subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT, cwd=OUT, check=False)
+    # the runner writes the kit's .spiceinit beside the deck and refuses a log without its mode
+    log = ngspice.run(text, str(OUT), stem)
     values = {}
-    for line in log.read_text().splitlines():
+    for line in log.splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
         if match:
             values[match.group(1)] = float(match.group(2))

@@ -37,6 +37,13 @@ NOISE_COLUMN = "onoise_spectrum"
 PLOT_PREFIX = re.compile(r"^(noise|ac)\d+\.")
 PAIRS = ((re.compile(r"^vr\((.+)\)$"), "vi({})"), (re.compile(r"^real\((.+)\)$"), "imag({})"))
 
+# The chain weights OUTV and takes the 1 e peak through the amplifier, whose
+# poles lengthen the shaping; the input figure refers the noise to IN through
+# |Z_T| and takes the shaper's own peak, so CR-RC^2 acts on the charge alone.
+CHAIN = "chain"
+INPUT = "input"
+KINDS = (CHAIN, INPUT)
+
 
 # CLOSED FORMS
 
@@ -90,12 +97,28 @@ def weight_direct(freq, tau=TAU):
 
 @dataclass(frozen=True)
 class Enc:
-    enc_e: float
+    enc_chain_e: float
+    enc_input_e: float
     enc_direct_e: float
     noise_v: float  # shaped rms on OUTV
     peak_v: float  # shaped peak of 1 e on OUTV
+    noise_input_a: float  # shaped rms of the input-referred current
+    peak_input_a: float  # shaped peak of 1 e at IN, no amplifier
     noise_direct_v: float
     peak_direct_v: float
+
+    @property
+    def row_kind(self):
+        """The larger figure, CHAIN or INPUT; a tie goes to INPUT."""
+        if not (math.isfinite(self.enc_chain_e) and math.isfinite(self.enc_input_e)):
+            raise ValueError(f"the row needs both ENC figures, chain {self.enc_chain_e:g} "
+                             f"and input {self.enc_input_e:g}")
+        return CHAIN if self.enc_chain_e > self.enc_input_e else INPUT
+
+    @property
+    def enc_e(self):
+        """The row's figure, the larger of the two."""
+        return self.enc_chain_e if self.row_kind == CHAIN else self.enc_input_e
 
 
 @dataclass(frozen=True)
@@ -147,16 +170,21 @@ def _noise_grid(freq):
 
 
 def _shaped_power(freq, density, weight2, fine):
-    """Integral of |W|^2 S over the grid, with S = density^2 (V^2/Hz)."""
+    """Integral of |W|^2 S over the grid, with S = density^2 (V^2/Hz or A^2/Hz)."""
     integrand = weight2 * _density_on(fine, freq, density) ** 2 * fine
     return float(np.trapezoid(integrand, np.log(fine)))
 
 
-def _shaped_peaks(freq, transfer, weights, tau):
-    """Peak over time of the response to a 1 e impulse at IN, one per weighting."""
+def _magnitude(transfer):
     magnitude = np.abs(transfer)
     if np.any(magnitude == 0):
         raise ValueError("the transfer is zero at some frequency")
+    return magnitude
+
+
+def _shaped_peaks(freq, transfer, weights, tau):
+    """Peak over time of the response to a 1 e impulse at IN, one per weighting."""
+    magnitude = _magnitude(transfer)
     phase = np.unwrap(np.angle(transfer))
     phase_dc = math.pi * round(phase[0] / math.pi)
     if abs(phase[0] - phase_dc) > DC_PHASE_LIMIT:
@@ -181,6 +209,12 @@ def _shaped_peaks(freq, transfer, weights, tau):
     return peaks
 
 
+def _input_peak(freq, tau):
+    # on the same bins as the chain's peak, so that both figures share one discretisation
+    peak, = _shaped_peaks(freq, np.ones(freq.size), (weight_charge,), tau)
+    return peak
+
+
 def enc_from_data(freq, onoise, transfer, tau=TAU):
     """ENC (e rms) from the output noise density (V/sqrt(Hz)) and the transfer IN to OUTV (ohm)."""
     freq = _check_grid(freq, tau)
@@ -190,18 +224,26 @@ def enc_from_data(freq, onoise, transfer, tau=TAU):
         raise ValueError("the noise density is negative")
 
     fine = _noise_grid(freq)
+    weight2 = np.abs(weight_charge(fine, tau)) ** 2
     peak, peak_direct = _shaped_peaks(freq, transfer, (weight_charge, weight_direct), tau)
-    noise = math.sqrt(_shaped_power(freq, onoise, np.abs(weight_charge(fine, tau)) ** 2, fine))
+    peak_input = _input_peak(freq, tau)
+    noise = math.sqrt(_shaped_power(freq, onoise, weight2, fine))
     noise_direct = math.sqrt(_shaped_power(freq, onoise, np.abs(weight_direct(fine, tau)) ** 2, fine))
-    return Enc(enc_e=noise / peak, enc_direct_e=noise_direct / peak_direct,
-               noise_v=noise, peak_v=peak, noise_direct_v=noise_direct, peak_direct_v=peak_direct)
+    noise_input = math.sqrt(_shaped_power(freq, onoise / _magnitude(transfer), weight2, fine))
+    return Enc(enc_chain_e=noise / peak, enc_input_e=noise_input / peak_input,
+               enc_direct_e=noise_direct / peak_direct, noise_v=noise, peak_v=peak,
+               noise_input_a=noise_input, peak_input_a=peak_input,
+               noise_direct_v=noise_direct, peak_direct_v=peak_direct)
 
 
-def enc_by_device(freq, spectra_by_name, transfer, tau=TAU, onoise=None, tolerance=0.01):
+def enc_by_device(freq, spectra_by_name, transfer, tau=TAU, onoise=None, tolerance=0.01, kind=CHAIN):
     """ENC of each device's output noise density and its share of the total power, largest first.
 
+    kind is CHAIN or INPUT, the figure that the split adds up to (Enc.row_kind names the larger).
     With onoise the shares are of its power, and the devices must add up to it within tolerance.
     """
+    if kind not in KINDS:
+        raise ValueError(f"unknown ENC kind {kind!r}, not {' or '.join(KINDS)}")
     freq = _check_grid(freq, tau)
     transfer = _check_trace(freq, transfer, "the transfer", complex_values=True)
     if not spectra_by_name:
@@ -209,17 +251,22 @@ def enc_by_device(freq, spectra_by_name, transfer, tau=TAU, onoise=None, toleran
 
     fine = _noise_grid(freq)
     weight2 = np.abs(weight_charge(fine, tau)) ** 2
-    peak, = _shaped_peaks(freq, transfer, (weight_charge,), tau)
+    if kind == CHAIN:
+        peak, = _shaped_peaks(freq, transfer, (weight_charge,), tau)
+        refer = np.ones(freq.size)
+    else:
+        peak = _input_peak(freq, tau)
+        refer = 1 / _magnitude(transfer)
     powers = {}
     for name, density in spectra_by_name.items():
         density = _check_trace(freq, density, f"the noise of {name}")
         if np.any(density < 0):
             raise ValueError(f"the noise density of {name} is negative")
-        powers[name] = _shaped_power(freq, density, weight2, fine)
+        powers[name] = _shaped_power(freq, density * refer, weight2, fine)
 
     total = sum(powers.values())
     if onoise is not None:
-        measured = _shaped_power(freq, _check_trace(freq, onoise, "the noise density"), weight2, fine)
+        measured = _shaped_power(freq, _check_trace(freq, onoise, "the noise density") * refer, weight2, fine)
         if abs(total / measured - 1) > tolerance:
             raise ValueError(f"the devices add up to {total / measured:.4f} of the total noise power, "
                              f"outside {tolerance:.0%}")
@@ -331,11 +378,12 @@ def read_run(source, output=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bigrid.sizing.enc",
-                                     description="ENC of a .noise and .ac run on the CR-RC^2 shaper")
+                                     description="ENC of a .noise and .ac run on the CR-RC^2 shaper; enc_e is "
+                                                 "the larger of the chain and input-referred figures")
     parser.add_argument("source", nargs="+", help="run folder (noise.dat, ac.dat) or wrdata files")
     parser.add_argument("--output", help="AC output when the files hold several, as named inside vr() or real()")
     parser.add_argument("--tau", type=float, default=TAU, help="shaper time constant in s")
-    parser.add_argument("--devices", action="store_true", help="also print the ENC of each device")
+    parser.add_argument("--devices", action="store_true", help="also print the ENC of each device, split on enc_e")
     arguments = parser.parse_args(argv)
 
     source = arguments.source[0] if len(arguments.source) == 1 else arguments.source
@@ -344,11 +392,14 @@ def main(argv=None):
         result = enc_from_data(run.freq, run.onoise, run.transfer, arguments.tau)
         devices = {}
         if arguments.devices:
-            devices = enc_by_device(run.freq, run.devices, run.transfer, arguments.tau, onoise=run.onoise)
+            devices = enc_by_device(run.freq, run.devices, run.transfer, arguments.tau, onoise=run.onoise,
+                                    kind=result.row_kind)
     except (SimulationError, ValueError) as error:
         print(f"enc: {error}", file=sys.stderr)
         return 1
 
+    print(f"enc_chain_e = {result.enc_chain_e:.2f}")
+    print(f"enc_input_e = {result.enc_input_e:.2f}")
     print(f"enc_e = {result.enc_e:.2f}")
     print(f"enc_direct_e = {result.enc_direct_e:.2f}")
     for name, device in devices.items():

@@ -10,16 +10,17 @@ import numpy as np
 from bigrid.sizing import ngspice
 
 # CHARACTERISATION CONDITIONS
-DEVICES = {                                    # polarity, L in um
-    "nfet_01v8_lvt": ("n", (0.15, 0.18, 0.25, 0.5)),
-    "nfet_03v3_nvt": ("n", (0.5, 0.9)),        # the kit bins stop at L = 0.908 um
-    "pfet_01v8_lvt": ("p", (0.35, 0.5, 1.0)),
-    "pfet_01v8": ("p", (0.35, 0.5, 1.0, 2.0)),
-    "nfet_01v8": ("n", (0.5, 1.0, 4.0, 8.0, 20.2)),  # 20.2 um is the last bin's lmax
+# Each device is swept at the finger width bigrid_tia draws it at, because the kit's compatibility
+# mode bins a finger on its own width: polarity, then L in um for each finger width in um.
+DEVICES = {
+    "nfet_01v8_lvt": ("n", {5.0: (0.15, 0.18, 0.25, 0.5)}),
+    "nfet_03v3_nvt": ("n", {5.0: (0.5, 0.9)}),          # the kit bins stop at L = 0.908 um
+    "pfet_01v8_lvt": ("p", {1.0: (0.35, 0.5, 1.0), 5.0: (4.0,)}),
+    "pfet_01v8": ("p", {5.0: (0.35, 0.5, 1.0, 2.0)}),
+    "nfet_01v8": ("n", {0.5: (0.5, 1.0, 4.0, 8.0, 20.0)}),
 }
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURE = 27.0
-WIDTH = 5.0                                    # um, one finger
 VDS = 0.6
 TOP = 1.2                                      # PMOS source and bulk rail
 VGS_FIRST = 0.1
@@ -61,11 +62,25 @@ def vgs_grid():
     return VGS_FIRST + (VGS_LAST - VGS_FIRST) * np.arange(VGS_STEPS + 1) / VGS_STEPS
 
 
+def widths(device):
+    return tuple(DEVICES[device][1])
+
+
+def lengths(device, width):
+    return DEVICES[device][1][width]
+
+
+def file_name(device, width, corner):
+    tag = f"{width:g}".replace(".", "p")
+    return f"{device}_w{tag}_{corner}.csv"
+
+
 # DECK
-def deck(device, corner):
-    polarity, lengths = DEVICES[device]
+def deck(device, width, corner):
+    polarity = DEVICES[device][0]
+    lengths_um = lengths(device, width)
     grid = vgs_grid()
-    lines = [f"* gm/ID sweep of sky130_fd_pr__{device}, corner {corner}",
+    lines = [f"* gm/ID sweep of sky130_fd_pr__{device}, W {width:g} um, corner {corner}",
              ngspice.lib_line(corner),
              f".temp {TEMPERATURE:g}"]
     if polarity == "n":
@@ -79,10 +94,10 @@ def deck(device, corner):
     lines.append(f"vgate g 0 dc {gate[0]:.9g} ac 1")
 
     # one sensed instance per L, the sense current copied to v(outK) by a 1 ohm CCVS
-    for number, length in enumerate(lengths, start=1):
+    for number, length in enumerate(lengths_um, start=1):
         lines += [f"vsense{number} d d{number} 0",
                   f"xm{number} d{number} g {source} {source} sky130_fd_pr__{device} "
-                  f"w={WIDTH:g} l={length:g} nf=1",
+                  f"w={width:g} l={length:g} nf=1",
                   f"hsense{number} out{number} 0 vsense{number} 1"]
 
     count = len(grid)
@@ -90,17 +105,17 @@ def deck(device, corner):
     control = [".control", "set num_threads=1", "setplot const",
                f"let gate = {ramp}" if polarity == "n" else f"let gate = {TOP:g} - ({ramp})"]
     zeros = f"let {{}} = 0 * vector({count})"
-    names = [f"q_{column}_{number}" for number in range(1, len(lengths) + 1)
+    names = [f"q_{column}_{number}" for number in range(1, len(lengths_um) + 1)
              for column in SIMULATED]
     control += [zeros.format(name) for name in names]
     control += ["let idx = 0", f"while idx < {count}",
                 "let now = gate[idx]", "alter vgate dc = $&now", "op"]
-    for number in range(1, len(lengths) + 1):
+    for number in range(1, len(lengths_um) + 1):
         instance = model(device, number)
         for column, expression in EXPRESSIONS.items():
             control.append(f"let const.q_{column}_{number}[$&idx] = "
                            + expression.format(m=instance))
-    for number in range(1, len(lengths) + 1):
+    for number in range(1, len(lengths_um) + 1):
         control += [f"noise v(out{number}) vgate lin 2 {NOISE_LOW:g} {NOISE_HIGH:g}",
                     "setplot previous",
                     f"let const.q_sid_10k_{number}[$&idx] = onoise_spectrum[0]^2",
@@ -116,15 +131,16 @@ def deck(device, corner):
     return "\n".join(lines + control) + "\n"
 
 
-def characterise(device, corner, folder):
+def characterise(device, width, corner, folder):
     """Run one sweep and return its rows as a list of dicts, one per (L, V_GS)."""
-    polarity, lengths = DEVICES[device]
-    name = f"{device}_{corner}"
+    polarity = DEVICES[device][0]
+    lengths_um = lengths(device, width)
+    name = file_name(device, width, corner)[:-len(".csv")]
     sweep = os.path.join(folder, "sweep.dat")
     if os.path.exists(sweep):
         os.remove(sweep)
-    ngspice.run(deck(device, corner), folder, name)
-    wanted = ["r_gate"] + [f"r_q_{column}_{number}" for number in range(1, len(lengths) + 1)
+    ngspice.run(deck(device, width, corner), folder, name)
+    wanted = ["r_gate"] + [f"r_q_{column}_{number}" for number in range(1, len(lengths_um) + 1)
                            for column in SIMULATED]
     data = ngspice.read_table(sweep, wanted)
     grid = vgs_grid()
@@ -135,7 +151,7 @@ def characterise(device, corner, folder):
     if worst > 1e-6:
         raise ngspice.SimulationError(f"{name}: the gate voltages of sweep.dat are off by {worst:g} V")
     rows = []
-    for number, length in enumerate(lengths, start=1):
+    for number, length in enumerate(lengths_um, start=1):
         for index, vgs in enumerate(grid):
             row = {"l_um": length, "vgs": vgs}
             for column in SIMULATED:
@@ -144,7 +160,7 @@ def characterise(device, corner, folder):
                     value = abs(value)
                 row[column] = value
             row["gm_id"] = row["gm"] / row["id"] if row["id"] > 0 else math.nan
-            row["id_w"] = row["id"] / WIDTH
+            row["id_w"] = row["id"] / width
             for column in LOGARITHMIC:
                 if not row[column] > 0:
                     raise ngspice.SimulationError(
@@ -154,10 +170,10 @@ def characterise(device, corner, folder):
     return rows
 
 
-def write_csv(path, device, corner, rows, out):
+def write_csv(path, device, width, corner, rows, out):
     heading = (f"# Generated by '{COMMAND} --out {out}' for sky130_fd_pr__{device}, "
-               f"corner {corner}, {TEMPERATURE:g} C, W {WIDTH:g} um nf 1, |V_DS| {VDS:g} V; "
-               f"do not edit")
+               f"corner {corner}, {TEMPERATURE:g} C, W {width:g} um nf 1, |V_DS| {VDS:g} V, "
+               f"ngspice in the kit's compatibility mode; do not edit")
     lines = [heading, ",".join(COLUMNS)]
     for row in rows:
         lines.append(",".join(f"{row[column]:.7g}" for column in COLUMNS))
@@ -170,38 +186,43 @@ def write_csv(path, device, corner, rows, out):
 def generate(out, jobs=2, work=None, log=print):
     work = work or os.path.join("/tmp", "gmid")
     os.makedirs(out, exist_ok=True)
-    runs = [(device, corner) for device in DEVICES for corner in CORNERS]
+    runs = [(device, width, corner) for device in DEVICES for width in widths(device) for corner in CORNERS]
 
     def one(run):
-        device, corner = run
+        device, width, corner = run
         started = time.monotonic()
-        rows = characterise(device, corner, os.path.join(work, f"{device}_{corner}"))
-        path = os.path.join(out, f"{device}_{corner}.csv")
-        write_csv(path, device, corner, rows, out)
+        name = file_name(device, width, corner)
+        rows = characterise(device, width, corner, os.path.join(work, name[:-len(".csv")]))
+        path = os.path.join(out, name)
+        write_csv(path, device, width, corner, rows, out)
         log(f"{path}: {len(rows)} rows, {os.path.getsize(path)} bytes, "
             f"{time.monotonic() - started:.1f} s")
 
     failures = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(one, run): run for run in runs}
-        for future, (device, corner) in futures.items():
+        for future, (device, width, corner) in futures.items():
             try:
                 future.result()
             except ngspice.SimulationError as error:
-                failures.append(f"{device} {corner}: {error}")
+                failures.append(f"{device} W {width:g} um {corner}: {error}")
     if failures:
         raise ngspice.SimulationError("; ".join(failures))
 
 
 # LOADER
 class Table:
-    """The rows of one device, corner and L, as numpy arrays by column name."""
+    """The rows of one device, finger width, corner and L, as numpy arrays by column name.
 
-    def __init__(self, device, corner, l_um, columns):
+    id, gm, gds, gmb, the capacitances and the noise densities are of one finger W_UM wide.
+    """
+
+    def __init__(self, device, corner, l_um, columns, w_um):
         self.device = device
         self.corner = corner
         self.l_um = l_um
         self.columns = columns
+        self.w_um = w_um
 
     def __getitem__(self, column):
         return self.columns[column]
@@ -259,17 +280,26 @@ def read(path):
     return tables
 
 
-def load(device, corner, l, folder=None):
-    """The table of DEVICE at CORNER and L (um) from FOLDER (the committed tables by default)."""
+def load(device, corner, l, w, folder=None):
+    """The table of DEVICE at CORNER, L and finger width W (um) from FOLDER (the committed tables by default)."""
     if device not in DEVICES:
         raise ValueError(f"unknown device {device!r}; tabulated are {', '.join(DEVICES)}")
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r} is not tabulated; use one of {', '.join(CORNERS)}")
-    path = os.path.join(folder or TABLES, f"{device}_{corner}.csv")
+    width = next((known for known in widths(device) if math.isclose(known, w, rel_tol=0, abs_tol=1e-6)), None)
+    if width is None:
+        have = ", ".join(f"{known:g}" for known in widths(device))
+        raise ValueError(f"{device} is not tabulated at a finger width of {w:g} um; have {have} um")
+    path = os.path.join(folder or TABLES, file_name(device, width, corner))
     tables = read(path)
     for length, columns in tables.items():
         if math.isclose(length, l, rel_tol=0, abs_tol=1e-6):
-            return Table(device, corner, length, columns)
+            # a table swept at another width shows itself in ID/W
+            ratio = columns["id_w"] * width / columns["id"]
+            if np.any(np.abs(ratio - 1) > 1e-4):
+                raise ValueError(f"{path}: ID/W is not ID over {width:g} um at L {length:g} um, so the table "
+                                 f"was swept at another finger width")
+            return Table(device, corner, length, columns, width)
     have = ", ".join(f"{length:g}" for length in sorted(tables))
     raise ValueError(f"{path}: L {l:g} um is not tabulated; have {have} um")
 
@@ -353,7 +383,8 @@ def main(argv=None):
     except ngspice.SimulationError as error:
         print(f"gmid: {error}", file=sys.stderr)
         return 1
-    print(f"gmid: {len(DEVICES) * len(CORNERS)} tables in {time.monotonic() - started:.1f} s")
+    count = sum(len(widths(device)) for device in DEVICES) * len(CORNERS)
+    print(f"gmid: {count} tables in {time.monotonic() - started:.1f} s")
     return 0
 
 

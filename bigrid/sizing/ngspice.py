@@ -9,6 +9,12 @@ import numpy as np
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+# The kit's compatibility mode, as its spinit sets it: without it ngspice bins a device of nf
+# fingers on its total W instead of W/nf.
+SPICEINIT = ("set ngbehavior=hsa\n"
+             "set ng_nomodcheck\n"
+             "set num_threads=1\n")
+MODE_LINE = "Compatibility modes selected: hs a"
 ERROR = re.compile(r"^[ \t]*(Error|ERROR)\b|could not find a valid modelname|singular matrix|"
                    r"Timestep too small|doAnalyses: (?!OK)|simulation\(s\) aborted|^[ \t]*meas\b.*\bfailed!", re.M)
 
@@ -32,12 +38,21 @@ def lib_line(corner):
     return f".lib {kit_library()} {corner}"
 
 
+def check_mode(log, where):
+    """Refuse a log that does not say the kit's compatibility mode was in force."""
+    if MODE_LINE not in log:
+        raise SimulationError(f"{where}: the log lacks '{MODE_LINE}', so multi-finger devices were "
+                              f"binned on their total W; run ngspice with the kit's .spiceinit in its folder")
+
+
 def run(deck, folder, name, timeout=600):
-    """Write DECK as FOLDER/NAME.sp, run ngspice in FOLDER and return its log."""
+    """Write DECK as FOLDER/NAME.sp beside the kit's .spiceinit, run ngspice in FOLDER and return its log."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         # stdout and stderr apart: interleaved, an error note can split a value line
@@ -57,6 +72,7 @@ def run(deck, folder, name, timeout=600):
     if done.returncode != 0 or bad:
         where = bad.group(0) if bad else f"exit {done.returncode}"
         raise SimulationError(f"{path}: ngspice failed ({where.strip()}); log in {name}.out and {name}.err")
+    check_mode(log, f"{path}")
     return log
 
 

@@ -335,7 +335,7 @@ def analyse(folder, values, design, c_in, c_out, targets=RF_TARGETS):
     if os.path.exists(noise_path):
         run = enc.read_run([noise_path, os.path.join(folder, "ac_300k.dat")], output="outv")
         total = enc.enc_from_data(run.freq, run.onoise, run.transfer)
-        split = enc.enc_by_device(run.freq, run.devices, run.transfer, onoise=run.onoise)
+        split = enc.enc_by_device(run.freq, run.devices, run.transfer, onoise=run.onoise, kind=total.row_kind)
         result["enc"] = total
         result["enc_split"] = _by_device(split)
     return result
@@ -421,7 +421,7 @@ REASONS = {
 
 def weak_slope(corner):
     """Slope factor n of MP_f in deep weak inversion, from the peak gm/ID of its table."""
-    table = gmid.load(tia.MP["model"], corner, tia.MP["l"])
+    table = gmid.load(tia.MP["model"], corner, tia.MP["l"], tia.MP["finger_w"])
     return 1.0 / (float(np.max(table["gm_id"])) * equations.thermal_voltage())
 
 
@@ -492,10 +492,14 @@ def format_report(results, title="bigrid_tia sizing"):
             out.append("")
         if "enc" in result:
             total = result["enc"]
-            out += [f"ENC at 300 kOhm: {total.enc_e:.0f} e rms (CR-RC^2 of 25 ns on the charge signal); "
-                    f"{total.enc_direct_e:.0f} e rms with CR-RC^2 on OUTV directly, for information. "
+            out += ["| ENC at 300 kOhm | e rms |", "|---|---|",
+                    f"| chain (noise and 1 e pulse through the amplifier and CR-RC^2 of 25 ns) | {total.enc_chain_e:.0f} |",
+                    f"| input-referred (OUTV noise over abs(Z_T), CR-RC^2 of 25 ns on the charge) | {total.enc_input_e:.0f} |",
+                    f"| row's figure, the larger ({total.row_kind}) | {total.enc_e:.0f} |",
+                    f"| aim on the schematic, {ENC_AIM:.0f} e | {_aim(total.enc_e)} |",
+                    f"| CR-RC^2 on OUTV directly, for information | {total.enc_direct_e:.0f} |", "",
                     f"Rise time {result.get('rise_ns', float('nan')):.2f} ns, peak {result.get('peak_mv', float('nan')):.2f} mV for 1 fC.", "",
-                    "| device | ENC (e rms) | share of the noise power |", "|---|---|---|"]
+                    f"| device ({total.row_kind} figure) | ENC (e rms) | share of the noise power |", "|---|---|---|"]
             power = total.enc_e ** 2
             for name, value in result["enc_split"].items():
                 if value >= 1.0:
@@ -519,12 +523,21 @@ def fault_runs(design, work, corners=CORNERS, jobs=2, netlist=tia.NETLIST):
 
 
 LIMITS = {"enc": 600.0, "pm_deg": 60.0, "rise_ns": 30.0}
+ENC_AIM = 540.0           # e rms on the schematic, leaving room for the wiring and sink capacitance at IN
 
 
 def failures(results):
     """Every point whose I_B search ended off target, as 'corner R_f: reason'."""
     return [f"{corner} {tag}: {point['failed']}" for corner, result in results.items()
             for tag, point in result["points"].items() if "failed" in point]
+
+
+def _aim(enc_e):
+    return "met" if enc_e <= ENC_AIM else f"missed by {enc_e - ENC_AIM:.1f} e"
+
+
+def _enc_figures(total):
+    return f"{total.enc_chain_e:.0f} / {total.enc_input_e:.0f} / {total.enc_e:.0f}"
 
 
 def format_faults(clean, faults):
@@ -540,11 +553,12 @@ def format_faults(clean, faults):
     for corner in clean:
         base = clean[corner]
         quarter = faults["input_quarter_width"][corner]
+        figure = "ENC at 300 kOhm, chain / input-referred / larger (e)"
         if "enc" in base and "enc" in quarter:
-            row("M1 at W/4", corner, "ENC at 300 kOhm (e)", f"{base['enc'].enc_e:.0f}",
-                f"{quarter['enc'].enc_e:.0f}", 600, quarter["enc"].enc_e > LIMITS["enc"])
+            row("M1 at W/4", corner, figure, _enc_figures(base["enc"]), _enc_figures(quarter["enc"]), 600,
+                quarter["enc"].enc_e > LIMITS["enc"])
         else:
-            row("M1 at W/4", corner, "ENC at 300 kOhm (e)", None, None, 600, False)
+            row("M1 at W/4", corner, figure, None, None, 600, False)
         wide = faults["mp0_four_times_width"][corner]
         for tag in ("150k", "300k", "450k"):
             clean_point, wide_point = base["points"].get(tag, {}), wide["points"].get(tag, {})

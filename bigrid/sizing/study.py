@@ -21,7 +21,7 @@ ENC_LIMIT = 600.0         # e rms, the enc row at R_f = 300 kOhm
 M1_FINGER_W = 5.0         # um, kept through the width sweep
 M1_WIDTHS = (40.0, 80.0, 170.0, 300.0, 450.0, 600.0)   # um
 M1_LENGTHS = (0.15, 0.18, 0.25, 0.5)                  # um
-I_D_VALUES = (100e-6, 120e-6, 135e-6, 150e-6, 170e-6)
+I_D_VALUES = (100e-6, 120e-6, 150e-6, 170e-6, 185e-6)
 C_IN_VALUES = (0.0, 2e-12, 4e-12, 6e-12, 8e-12, 10e-12)
 SLOPE_FLOOR = 2e-12       # F, the slope fit takes C_IN from here up
 PAPER_SLOPE = 30.0        # e rms/pF, the paper's measured slope
@@ -101,7 +101,10 @@ def enc_of(result, label):
     total = result.get("enc")
     if total is None:
         raise StudyError(f"{label}: no ENC in the result")
-    value = getattr(total, "enc_e", None)
+    try:
+        value = total.enc_e                 # the row's figure, the larger of chain and input-referred
+    except (AttributeError, TypeError, ValueError):
+        value = None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise StudyError(f"{label}: the ENC {value!r} is not a positive number")
     return float(value)
@@ -121,7 +124,7 @@ def group_split(split, groups, label):
 
 
 def source_split(folder, design, device="M1"):
-    """ENC of one device's channel thermal noise, its 1/f noise and its other sources together.
+    """ENC of one device's channel thermal noise, its 1/f noise and its other sources together, on the row's figure.
 
     read_run keeps only each device's total, so the sources are read from noise.dat here and must
     add up to that total.
@@ -141,8 +144,9 @@ def source_split(folder, design, device="M1"):
     spectra = {"thermal": sources["id"], "1/f": sources["1overf"],
                "other": np.sqrt(np.sum(rest, axis=0)) if rest else np.zeros_like(run.freq)}
     try:
+        kind = enc.enc_from_data(run.freq, run.onoise, run.transfer).row_kind
         split = enc.enc_by_device(run.freq, spectra, run.transfer, onoise=columns[total_name],
-                                  tolerance=SPLIT_TOLERANCE)
+                                  tolerance=SPLIT_TOLERANCE, kind=kind)
     except ValueError as error:
         raise StudyError(f"{noise_path}: {device}'s sources: {error}") from None
     return {name: item.enc_e for name, item in split.items()}
@@ -172,7 +176,8 @@ def summary(point):
         enc_e = enc_of(result, point["label"])
         op = result["points"]["300k"]
         out = {
-            "enc": enc_e, "split": group_split(result.get("enc_split"), SPLIT_GROUPS, point["label"]),
+            "enc": enc_e, "enc_chain": result["enc"].enc_chain_e, "enc_input": result["enc"].enc_input_e,
+            "split": group_split(result.get("enc_split"), SPLIT_GROUPS, point["label"]),
             "idd": op["idd"], "i_b": op["i_b"], "worst": op["worst"], "rise_ns": result.get("rise_ns"),
             "gm_id_m1": op["regions"]["M1"]["gm_id"], "g_m1": op["parts"]["g_m1"],
             "cgg_m1": op_value(point, "M1", "cgg"), "id_m1": op_value(point, "M1", "id"),
@@ -376,7 +381,8 @@ def budget(point):
     if abs(m1 ** 2 / groups.pop("M1") ** 2 - 1) > SPLIT_TOLERANCE:
         raise StudyError(f"{label}: M1's sources add up to {m1:.1f} e, not to its total in the split")
     rows = {"M1 thermal": sources["thermal"], "M1 1/f": sources["1/f"], "M1 other": sources["other"], **groups}
-    return {"enc": total, "rows": rows, "shares": shares(rows), "worst": result["points"]["300k"]["worst"]}
+    return {"enc": total, "enc_chain": result["enc"].enc_chain_e, "enc_input": result["enc"].enc_input_e,
+            "rows": rows, "shares": shares(rows), "worst": result["points"]["300k"]["worst"]}
 
 
 def study_fault(points):
@@ -562,17 +568,22 @@ def table_budget(budgets):
     return out
 
 
+def _pair(row):
+    return f"{three(row['enc_chain'])} / {three(row['enc_input'])}"
+
+
 def table_fault(rows):
-    out = ["| corner | clean ENC (e) | M1 at W/4 (e) | change | W/4 over 600 e | W/4 M1 g_m/I_D (1/V) |",
-           "|---|---|---|---|---|---|"]
+    out = ["| corner | clean, chain / input-referred (e) | M1 at W/4, chain / input-referred (e) | "
+           "clean ENC (e) | M1 at W/4 (e) | change | W/4 over 600 e | W/4 M1 g_m/I_D (1/V) |",
+           "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         clean, faulted = row["clean"], row["faulted"]
         if "failed" in clean or "failed" in faulted:
             reason = clean.get("failed") or faulted.get("failed")
-            out.append(f"| {row['corner']} | failed | | | | {reason} |")
+            out.append(f"| {row['corner']} | failed | | | | | | {reason} |")
             continue
         change = 100 * (faulted["enc"] / clean["enc"] - 1)
-        out.append(f"| {row['corner']} | {three(clean['enc'])} | {three(faulted['enc'])} | "
+        out.append(f"| {row['corner']} | {_pair(clean)} | {_pair(faulted)} | {three(clean['enc'])} | {three(faulted['enc'])} | "
                    f"{'+' if change >= 0 else ''}{three(change)} % | {'yes' if faulted['enc'] > ENC_LIMIT else 'no'} | "
                    f"{three(faulted['gm_id_m1'])} |")
     return out
@@ -608,12 +619,16 @@ def document(run_line, m1, rows_w, rows_l, rows_id, cin, budgets, sources, fault
         "",
         "# Noise study of bigrid_tia",
         "",
-        "Every figure below is the ENC (e rms) of the committed bigrid_tia netlist at R_f = 300 kOhm, with "
-        "CR-RC^2 of 25 ns on the charge signal, from the sizing bench with full=False (I_B search, .op, .ac, "
-        ".noise, .tran). The corner is tt and C_IN is 5 pF unless a table says otherwise. A size that "
-        "ngspice or the I_B search refused is listed as failed with its reason.",
+        "Every figure below is the ENC (e rms) of the committed bigrid_tia netlist at R_f = 300 kOhm, from the "
+        "sizing bench with full=False (I_B search, .op, .ac, .noise, .tran), in the kit's compatibility mode. "
+        "Each is the larger of two figures with CR-RC^2 of 25 ns: the chain (noise and 1 e pulse both through "
+        "the amplifier and the shaper) and the input-referred one (OUTV noise over abs(Z_T), shaped on the "
+        "charge signal). The split by device is taken on the larger. The corner is tt and C_IN is 5 pF unless "
+        "a table says otherwise. A size that ngspice or the I_B search refused is listed as failed with its "
+        "reason.",
         "",
-        f"The committed design gives {three(tt['enc'])} e at tt against the 600 e limit.",
+        f"The committed design gives {three(tt['enc'])} e at tt against the 600 e limit "
+        f"(chain {three(tt['enc_chain'])} e, input-referred {three(tt['enc_input'])} e).",
         "",
         "## M1 width and length",
         "",
@@ -627,7 +642,7 @@ def document(run_line, m1, rows_w, rows_l, rows_id, cin, budgets, sources, fault
         "## Drain current",
         "",
         "Each I_D is a new design from size(), with its own schematic, netlist and bias. I(VDD) is the "
-        "bench's supply current at R_f = 300 kOhm, which holds I_D, the 1:8 reference and I_B.",
+        f"bench's supply current at R_f = 300 kOhm, which holds I_D, the 1:{tia.RATIO} reference and I_B.",
         "",
     ]
     lines += table_id(rows_id) + ["", "![ENC against I_D](sizing_enc_id.png)", ""]

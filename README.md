@@ -157,7 +157,7 @@ build/lef/CELL.lef from the GDS.
 | mirror_n_1to1_nf1, mirror_p_1to1_cc_nf3, array_cc_*_nf1, array_cc_*_nf3, diffpair_*_nf1, diffpair_*_nf3 | a mirror, a common-centroid array and a pair at one and at three fingers a unit, each drawn with no break |
 | array_id_a4b4c4_nfet_01v8_w1_l0p5_nf1, array_id_a3b3c3_pfet_01v8_lvt_w1_l0p35_nf3 | three devices with a common gate, interdigitated as DABCCBAABCCBAD with four breaks and as DABCCABBCAD with three |
 | array_id_a4b4c4_nfet_01v8_w1_l0p15_nf1, array_id_a4b4c4_nfet_03v3_nvt_w1_l0p5_nf1 | the same A4 B4 C4 order with its four breaks of two finger pitches (L below 0.24 um) and on thick oxide (0.30 um between the diffusion ends), so that drc reads both break widths |
-| array_2row_pfet_01v8_w5_l0p5, array_4row_pfet_01v8_lvt_w5_l4 | one device in several rows, the size of bigrid_tia's large devices: 40 fingers of 5/0.5 um in two rows (as MD2, within the reach with no tap row), and 84 fingers of 5/4 um in four rows with one tap row (the filter capacitor has 82 fingers, and 82 = 2 x 41 fills no more than two equal rows); ports DA, G, S, B |
+| array_2row_pfet_01v8_w5_l0p5, array_4row_pfet_01v8_lvt_w5_l4 | one device in several rows, the size of bigrid_tia's large devices: 40 fingers of 5/0.5 um in two rows (MD2 as it was sized before the kit's compatibility mode; it now has 48, still within the reach with no tap row), and 84 fingers of 5/4 um in four rows with one tap row (as each filter capacitor); ports DA, G, S, B |
 | diffpair_DEVICE_wW_lL | A (gate INP, drain OUTN) and B (gate INN, drain OUTP) in 2-D common centroid between two rows of the tail T (gate VB), as DTTTTD/DABBAD/DBAABD/DTTTTD; ports INP INN OUTP OUTN VB and VSS or VDD. diffpair_nfet_03v3_nvt_w6p95_l2p82 and diffpair_pfet_01v8_lvt_w6p59_l3p265 are the two pairs that failed LU.2 and LU.3 with no tap row, and each now holds one |
 | example_mirror_and_row | the example below: mirror_n_1to4 loaded by row_pfet_01v8_w2_l1; ports IN OUT G S B VSS |
 
@@ -304,7 +304,7 @@ fault predictions are written up in doc/sizing.md.
 | OUTI | current output, held at VSS by the benches |
 | VCAS, VF, V0 | bias voltages (benches/bias.inc) |
 | IB | I_B, sourced into MB1; sets R_f |
-| ID | I_D reference, sunk from MD1 (I_D / 8) |
+| ID | I_D reference, sunk from MD1 (I_D / 16) |
 
 ## Open items
 
