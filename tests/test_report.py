@@ -276,3 +276,11 @@ def test_report_prints_both_figures_and_the_larger(tt):
 @pytest.mark.parametrize("value, words", [(540.0, "met"), (540.2, "missed by 0.2 e"), (539.9, "met")])
 def test_enc_aim_just_either_side(value, words):
     assert report._aim(value) == words
+
+
+def test_sizing_command_refuses_a_missing_sizes_file(tmp_path, capsys):
+    from bigrid import cli
+    code = cli.main(["sizing", "--corners", "tt", "--params", str(tmp_path / "none.toml"),
+                     "--work", str(tmp_path / "work"), "--out", str(tmp_path / "report.md")])
+    assert code == 1 and "no sizes file" in capsys.readouterr().out
+    assert not (tmp_path / "report.md").exists()

@@ -391,12 +391,12 @@ def device_size(netlist_text, device):
     return sizes
 
 
-def run_variant(design, work, name, netlist_text, corners=CORNERS, full=True, jobs=2):
+def run_variant(design, work, name, netlist_text, corners=CORNERS, full=True, jobs=2, bias=tia.BIAS):
     os.makedirs(work, exist_ok=True)
     path = os.path.join(work, f"{name}.spice")
     with open(path, "w") as handle:
         handle.write(netlist_text)
-    return run_all(design, os.path.join(work, name), corners, jobs, netlist=path, full=full)
+    return run_all(design, os.path.join(work, name), corners, jobs, netlist=path, bias=bias, full=full)
 
 
 # REPORT
@@ -508,7 +508,7 @@ def format_report(results, title="bigrid_tia sizing"):
     return "\n".join(out)
 
 
-def fault_runs(design, work, corners=CORNERS, jobs=2, netlist=tia.NETLIST):
+def fault_runs(design, work, corners=CORNERS, jobs=2, netlist=tia.NETLIST, bias=tia.BIAS):
     """The two spec faults of the plan on copies of the netlist: M1 at W/4, and MP_0 at four times W."""
     with open(netlist) as handle:
         text = handle.read()
@@ -517,8 +517,10 @@ def fault_runs(design, work, corners=CORNERS, jobs=2, netlist=tia.NETLIST):
     quarter = variant(text, "M1", w=m1["W"] / 4)
     wide = variant(text, "MP0", w=mp0["W"] * 4, nf=mp0["nf"] * 4)
     return {
-        "input_quarter_width": run_variant(design, work, "input_quarter_width", quarter, corners, full=False, jobs=jobs),
-        "mp0_four_times_width": run_variant(design, work, "mp0_four_times_width", wide, corners, full=True, jobs=jobs),
+        "input_quarter_width": run_variant(design, work, "input_quarter_width", quarter, corners, full=False,
+                                           jobs=jobs, bias=bias),
+        "mp0_four_times_width": run_variant(design, work, "mp0_four_times_width", wide, corners, full=True,
+                                            jobs=jobs, bias=bias),
     }
 
 
