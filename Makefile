@@ -10,7 +10,7 @@ BIGRID  := $(RUN) -m bigrid.cli
 PARAMS  := cells/prims.toml
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all venv build views check-geometry signoff pytest test pending clean sizing tia tables study
+.PHONY: all venv build views check-geometry signoff pytest test pending clean sizing tia tables study attempts
 
 all: build check-geometry sizing signoff pending
 
@@ -58,6 +58,10 @@ tables: venv
 # the long noise study for doc/sizing.md (not run in CI)
 study: venv
 	$(PY) -m bigrid.sizing.study --out doc
+
+# the sizing attempts for doc/sizing.md, into doc/sizing_attempts.md (not run in CI)
+attempts: venv
+	$(PY) -m bigrid.sizing.attempts
 
 signoff: build
 	signoff run signoff/prims.toml

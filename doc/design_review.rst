@@ -20,11 +20,15 @@ the pattern comparison at commit fae39fe, which built its cases in a scratch
 copy and ran 62 of them through ``signoff run --only drc,lvs`` and
 ``bigrid check``. Where that test is not built yet, the
 row names the part of the work that will build it, and signoff/pending holds
-the open item. The figures in rows D3, D6, D10, D12 and D15 to D17 come from
-``make sizing`` (``bigrid sizing --faults``) at commit 0a0576e, on the sized
-schematic and not on an extracted layout. The figures in rows R1 to R3 come from the decks in
+the open item. The figures in rows D3, D10, D12 and D15 to D17 come from
+``make sizing`` (``bigrid sizing --faults``) at commit 0a0576e, and those in
+rows D6, D21, D22 and D28 from ``make sizing`` at commit 598100a, in the
+kit's compatibility mode. All are on the sized schematic and not on an
+extracted layout. The figures in rows R1 to R3 come from the decks in
 benches/review at commit 3e39ad8, run with the commands that "Second review
-of the bigrid_tia plan, five cases" gives beside each deck.
+of the bigrid_tia plan, five cases" gives beside each deck. That note's last
+section gives cases 1 and 2 run again in the kit's compatibility mode at
+commit 7052c5e, where both verdicts stand.
 
 .. list-table::
    :header-rows: 1
@@ -101,9 +105,11 @@ of the bigrid_tia plan, five cases" gives beside each deck.
      - The sizing report prints the faulted ENC beside the clean one. A fault
        that the clean design does not fail is a listed miss.
      - ``bigrid sizing --faults`` runs the netlist with M1 at W/4 at tt, ss
-       and ff. The ENC rises by 5 to 7 % and stays under 600 e, so the fault
-       is a listed miss (pending row tia:fault:input_quarter_width). The
-       fault entry is not planted yet.
+       and ff and judges it on the larger of the two ENC figures (D28). That
+       figure rises by 6 to 9 % to 561 to 571 e and stays under 600 e, so
+       the fault is a listed miss (pending row
+       tia:fault:input_quarter_width). On the sizes of commit 2ca23c8 it
+       reached 607 e at tt. The fault entry is not planted yet.
    * - D7
      - A CI budget set on 8 cores overruns 60 minutes on 2.
      - high
@@ -492,20 +498,33 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        and a second simulation with the mode gives 84.1 deg and 5.77 ns where
        the sizing report gives 81.0 deg and 6.28 ns.
      - high
-     - Every own run uses the kit's mode, and the runner fails a log that lacks
-       it. Not built yet.
-     - The issue "The kit's compatibility mode in every own simulation, and the
-       sizing again" will build the runner's refusal, its 4-finger against
-       1-finger case and the sizing run again.
+     - The runner (bigrid.sizing.ngspice) writes the kit's settings into a
+       .spiceinit in every run folder and fails a run whose log lacks
+       "Compatibility modes selected: hs a". The gm/ID tables are swept at
+       each device's drawn finger width. bigrid_tia is sized again (doc/sizing.md,
+       What moved). The project's runner on the netlist of commit 2ca23c8
+       gives 84.2 deg and 5.79 ns, against 84.1 deg and 5.77 ns from the
+       second simulation.
+     - tests/test_ngspice.py (a 4-finger pfet_01v8_lvt against its unit:
+       equal V_T, current ratio 4 within 0.1 %; a log without the mode line
+       refused; a run without the kit's .spiceinit refused),
+       tests/test_gmid.py (a table point against a direct .op at its finger
+       width), and ``make sizing`` at 598100a, where no run folder holds
+       "No compatibility mode".
    * - D22
      - The ENC of the chain (noise and the 1 e pulse both through Z_T and the
        shaper) is 514 e at tt, the OUTV noise referred to IN and shaped as an
        ideal preamplifier's is 557 e; M1 at W/4 gives 546 e and 607 e.
      - medium
-     - Both figures are printed, and D28 chooses the one the row is judged on.
-       Not built yet.
-     - The issue "The kit's compatibility mode in every own simulation, and the
-       sizing again" will print both, each against a second simulation at tt.
+     - The ENC script, the sizing report and the noise study print both
+       figures at each corner, for the clean design and M1 at W/4, and D28
+       chooses the one the row is judged on. On the netlist of commit
+       2ca23c8 the project's runner gives 514 and 558 e, and 546 and 607 e
+       with M1 at W/4, against 514 and 557 e and 546 and 607 e from the
+       second simulation. The resized design gives 495 and 525 e at tt.
+     - tests/test_enc.py (flat Z_T gives one figure within 1 %, a white input
+       current gives the closed-form parallel ENC on any Z_T), and the
+       comparison in doc/sizing.md, Second methods.
    * - D23
      - A four-row pair of nfet_03v3_nvt (W 6.95 um, L 2.82 um) and one of
        pfet_01v8_lvt (W 6.59 um, L 3.265 um) passed every geometry check and
@@ -616,11 +635,16 @@ of the bigrid_tia plan, five cases" gives beside each deck.
        50 ns, and a slower amplifier passes the row on the chain with no
        change in its noise.
      - high
-     - The noise bench prints both figures under enc_e, so the row is judged
-       on the larger, and the D6 fault analysis is redone on it. Not built yet.
-     - The issue "The kit's compatibility mode in every own simulation, and the
-       sizing again" will build the two figures, with a flat-Z_T case equal
-       and a slow-pole case apart.
+     - The ENC script prints both figures and enc_e as the larger
+       (bigrid.sizing.enc, Enc.enc_e), and the sizing report, the noise
+       study, the sizing's aim of 540 e and the D6 fault analysis take the
+       larger. The noise bench is not written yet (pending row
+       tia:bench:noise), and it must print both under enc_e.
+     - tests/test_enc.py (a pole at the shaper's corner puts the chain 15 %
+       below the input-referred figure on series noise and 10 % above it on
+       parallel noise; the larger is taken in both orders), and
+       tests/test_report.py (the W/4 fault judged on the larger in both
+       orders).
    * - D29
      - A tap row joined to the ring makes the tap one polygon with two holes,
        which the ring check failed, and a row standing clear keeps one hole

@@ -24,10 +24,11 @@ Other targets, each run as needed:
 |---|---|
 | `make check-geometry` | `bigrid check build/gds/*.gds`: the grid, centroid, dummies and ring checks on every built cell |
 | `make views` | copies the primitives' netlists and LEFs from build/ over the committed ones in cells/ and lef/, after a change to a generator; signoff's rebuilt group then holds the two equal |
-| `make sizing` | `bigrid sizing --faults`: the sized netlist of bigrid_tia at tt, ss and ff beside the two-pole equations, device regions, the ENC device by device and the two spec faults predicted |
+| `make sizing` | `bigrid sizing --faults --lin`: the sized netlist of bigrid_tia at tt, ss and ff beside the two-pole equations, device regions, both ENC figures (chain and input-referred, the row on the larger) device by device, the two spec faults predicted and the linearity train |
 | `make tia` | sizes bigrid_tia again (`python3 -m bigrid.tia`): cells/bigrid_tia.toml, benches/bias.inc, xschem/bigrid_tia.sch and the netlist cells/bigrid_tia.spice that xschem writes from it |
-| `make tables` | the gm/ID tables in bigrid/sizing/tables from ngspice sweeps of the kit's models |
+| `make tables` | the gm/ID tables in bigrid/sizing/tables from ngspice sweeps of the kit's models, each device at the finger width bigrid_tia draws it at |
 | `make study` | the long noise study of doc/sizing.md (ENC against M1's W and L, I_D and C_IN), not run in CI |
+| `make attempts` | the sizing attempts of doc/sizing.md (`python3 -m bigrid.sizing.attempts`, into doc/sizing_attempts.md), not run in CI |
 
 ## Tools the project needs
 
@@ -40,7 +41,10 @@ Other targets, each run as needed:
   matplotlib (laygo2 imports both; the noise study plots with it), NumPy and
   klayout from PyPI.
 - ngspice (45 here) for the gm/ID tables, the sizing runs and the ENC
-  reference decks, one thread a run.
+  reference decks, one thread a run, always in the kit's compatibility mode:
+  the runner writes the kit's settings (`set ngbehavior=hsa`) into a
+  .spiceinit in each run folder and fails a run whose log lacks
+  "Compatibility modes selected: hs a", as signoff's own runs print.
 - xschem, which netlists xschem/bigrid_tia.sch with the kit's xschemrc.
 - The SKY130 kit under `$PDK_ROOT` (sky130A): signoff reads it, ngspice loads
   its combined model library and xschem its device symbols.

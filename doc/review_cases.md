@@ -288,3 +288,25 @@ that the signoff run of the primitive cells had written. MD2,
 M2, MP_0 and the bias filters were not in any case-1 or case-2 deck. Case 3
 used a linear macromodel, not kit devices. The runs at −40 °C covered ss in
 case 1 only.
+
+## Cases 1 and 2 again, in the kit's compatibility mode
+
+The runs above were made without the kit's compatibility mode, so the
+multi-finger devices of the decks were binned on their total W (review item
+D21). run_review.py now runs each deck through the project's runner, which
+applies the mode and refuses a log without it. We ran the same three
+commands again at commit 7052c5e, with the decks unchanged.
+
+| figure | before | in the mode |
+|---|---|---|
+| V(ID), ideal sink, pfet_01v8 at L = 0.5, 1 and 2 um, tt | 0.156, 0.150, 0.150 V | 0.159, 0.155, 0.153 V |
+| the same at ss | 0.139, 0.137, 0.138 V | 0.142, 0.142, 0.142 V |
+| the same at ss, −40 °C | 0.025, 0.027, 0.026 V | 0.028, 0.032, 0.030 V |
+| V(ID) with the nfet_01v8 sinks at ss, −40 °C | 0.043 to 0.051 V | 0.046 to 0.053 V |
+| sink current at ss, −40 °C, for 30 uA | 18.8 to 21.5 uA | 19.5 to 22.1 uA |
+| V_SD of MP_f at fs, variants A, B, C, 100 nA | 0.041, 0.052, 0.046 V | 0.039, 0.050, 0.044 V |
+| the same at 300 nA | 0.086, 0.095, 0.096 V | 0.083, 0.092, 0.093 V |
+
+Both verdicts stand. At ss and −40 °C the ID pin still falls to about 30 mV
+with an ideal sink, and the real sinks lose 26 to 35 % of their current. At
+fs MP_f still keeps only 0.04 to 0.09 V of V_SD for I_f of 100 to 300 nA.
