@@ -71,16 +71,16 @@ def test_fingers_are_binned_on_their_own_width(tmp_path):
 
 
 def test_log_without_the_mode_is_refused():
-    with open(os.path.join(CASES, "ngspice_no_mode.log")) as handle:
+    with open(os.path.join(CASES, "ngspice_no_mode.out")) as handle:
         log = handle.read()
     with pytest.raises(ngspice.SimulationError, match="Compatibility modes selected: hs a"):
-        ngspice.check_mode(log, "ngspice_no_mode.log")
+        ngspice.check_mode(log, "ngspice_no_mode.out")
 
 
 def test_log_with_the_mode_passes():
-    with open(os.path.join(CASES, "ngspice_mode.log")) as handle:
+    with open(os.path.join(CASES, "ngspice_mode.out")) as handle:
         log = handle.read()
-    ngspice.check_mode(log, "ngspice_mode.log")
+    ngspice.check_mode(log, "ngspice_mode.out")
     assert ngspice.values(log, ["vb"])["vb"] == pytest.approx(0.5)
 
 
