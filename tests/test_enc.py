@@ -118,6 +118,7 @@ def test_white_parallel_noise_on_a_flat_transfer():
     r = 300e3
     result = enc.enc_from_data(GRID, np.full(GRID.size, math.sqrt(FOUR_KT * r)), np.full(GRID.size, r))
     assert result.enc_e == pytest.approx(enc.enc_parallel(FOUR_KT / r, TAU), rel=0.005)
+    assert result.row_kind == "input"    # equal to rounding on an exactly flat transfer
 
 
 def test_grid_must_cover_the_shaper():
@@ -208,7 +209,8 @@ def figures(chain, referred):
 
 
 def test_row_picks_in_both_orders():
-    for chain, referred, kind in ((500.0, 499.0, "chain"), (499.0, 500.0, "input"), (500.0, 500.0, "input")):
+    for chain, referred, kind in ((500.0, 499.0, "chain"), (499.0, 500.0, "input"), (500.0, 500.0, "input"),
+                                  (500.0 * (1 + 1e-12), 500.0, "input")):
         result = figures(chain, referred)
         assert (result.row_kind, result.enc_e) == (kind, 500.0)
     with pytest.raises(ValueError, match="both ENC figures"):

@@ -59,13 +59,16 @@ def test_good_case_loads(tmp_path):
     assert len(table) == 3 and table.w_um == 5.0
 
 
-def test_table_of_another_width_fails(tmp_path, monkeypatch):
-    folder = case_folder(tmp_path, "gmid_good.csv")
-    os.rename(os.path.join(folder, gmid.file_name("nfet_01v8_lvt", 5.0, "tt")),
-              os.path.join(folder, gmid.file_name("nfet_01v8_lvt", 1.0, "tt")))
+@pytest.mark.parametrize("case, message", [
+    ("gmid_good.csv", r":1: swept at another finger width, W 5 um, not 1 um"),
+    ("gmid_width_mismatch.csv", r"ID/W is not ID over 1 um .* swept at another finger width"),
+    ("gmid_no_width.csv", r":1: the comment line does not state the swept width"),
+])
+def test_table_of_another_width_fails(tmp_path, monkeypatch, case, message):
+    shutil.copy(os.path.join(CASES, case), tmp_path / gmid.file_name("nfet_01v8_lvt", 1.0, "tt"))
     monkeypatch.setitem(gmid.DEVICES, "nfet_01v8_lvt", ("n", {1.0: (0.15,)}))
-    with pytest.raises(ValueError, match="swept at another finger width"):
-        gmid.load("nfet_01v8_lvt", "tt", 0.15, 1.0, folder)
+    with pytest.raises(ValueError, match=message):
+        gmid.load("nfet_01v8_lvt", "tt", 0.15, 1.0, str(tmp_path))
 
 
 @pytest.mark.parametrize("case, message", [

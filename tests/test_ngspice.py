@@ -70,11 +70,12 @@ def test_fingers_are_binned_on_their_own_width(tmp_path):
     assert "No compatibility mode" not in (tmp_path / "fingers.out").read_text()
 
 
-def test_log_without_the_mode_is_refused():
-    with open(os.path.join(CASES, "ngspice_no_mode.out")) as handle:
+@pytest.mark.parametrize("case", ["ngspice_no_mode.out", "ngspice_echoed_mode.out"])
+def test_log_without_the_mode_is_refused(case):
+    with open(os.path.join(CASES, case)) as handle:
         log = handle.read()
     with pytest.raises(ngspice.SimulationError, match="Compatibility modes selected: hs a"):
-        ngspice.check_mode(log, "ngspice_no_mode.out")
+        ngspice.check_mode(log, case)
 
 
 def test_log_with_the_mode_passes():

@@ -284,3 +284,9 @@ def test_sizing_command_refuses_a_missing_sizes_file(tmp_path, capsys):
                      "--work", str(tmp_path / "work"), "--out", str(tmp_path / "report.md")])
     assert code == 1 and "no sizes file" in capsys.readouterr().out
     assert not (tmp_path / "report.md").exists()
+
+
+def test_weak_slope_reads_the_table_of_the_drawn_mp_f():
+    longer = {"model": "pfet_01v8_lvt", "l": 1.0, "finger_w": 1.0}
+    assert report.weak_slope("tt", longer) != pytest.approx(report.weak_slope("tt"), rel=0.05)
+    assert report.weak_slope("tt", dict(tia.MP)) == report.weak_slope("tt")

@@ -113,13 +113,14 @@ def summarise(results, lin):
 
 
 def table(attempts):
-    out = ["| # | attempt | I_D / ratio / kappa | ENC tt, ss, ff: chain / input-referred (e) | larger, worst corner (e) | "
+    out = ["| # | attempt | I_D / ratio / MD unit / kappa | ENC tt, ss, ff: chain / input-referred (e) | "
+           "larger, worst corner (e) | "
            "I(VDD) most (uA) | ID pin least (V) | least saturation margin | PM least (deg) | rise most (ns) | "
            "INL most (%) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for number, attempt in enumerate(attempts, start=1):
         settings = {**BEFORE, **ATTEMPTS[number - 1][1]}
         head = (f"| {number} | {attempt['label']} | {settings['i_d'] * 1e6:.0f} uA / 1:{settings['RATIO']} / "
-                f"{settings['kappa']:g} |")
+                f"{settings['MD.fingers']} fingers / {settings['kappa']:g} |")
         if "refused" in attempt:
             out.append(f"{head} refused: {attempt['refused']} | | | | | | | |")
             continue

@@ -40,6 +40,7 @@ PAIRS = ((re.compile(r"^vr\((.+)\)$"), "vi({})"), (re.compile(r"^real\((.+)\)$")
 # The chain weights OUTV and takes the 1 e peak through the amplifier, whose
 # poles lengthen the shaping; the input figure refers the noise to IN through
 # |Z_T| and takes the shaper's own peak, so CR-RC^2 acts on the charge alone.
+TIE = 1e-9  # relative; a flat Z_T gives the two figures equal to rounding
 CHAIN = "chain"
 INPUT = "input"
 KINDS = (CHAIN, INPUT)
@@ -109,11 +110,11 @@ class Enc:
 
     @property
     def row_kind(self):
-        """The larger figure, CHAIN or INPUT; a tie goes to INPUT."""
+        """The larger figure, CHAIN or INPUT; a tie within rounding goes to INPUT."""
         if not (math.isfinite(self.enc_chain_e) and math.isfinite(self.enc_input_e)):
             raise ValueError(f"the row needs both ENC figures, chain {self.enc_chain_e:g} "
                              f"and input {self.enc_input_e:g}")
-        return CHAIN if self.enc_chain_e > self.enc_input_e else INPUT
+        return CHAIN if self.enc_chain_e > self.enc_input_e * (1 + TIE) else INPUT
 
     @property
     def enc_e(self):

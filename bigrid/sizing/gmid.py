@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -280,6 +281,16 @@ def read(path):
     return tables
 
 
+def swept_width(path):
+    """The finger width that a table's comment line states ('W 5 um nf 1')."""
+    with open(path) as handle:
+        heading = handle.readline()
+    match = re.search(r"\bW ([0-9.]+) um nf 1\b", heading)
+    if not match:
+        raise ValueError(f"{path}:1: the comment line does not state the swept width as 'W <um> um nf 1'")
+    return float(match.group(1))
+
+
 def load(device, corner, l, w, folder=None):
     """The table of DEVICE at CORNER, L and finger width W (um) from FOLDER (the committed tables by default)."""
     if device not in DEVICES:
@@ -292,9 +303,11 @@ def load(device, corner, l, w, folder=None):
         raise ValueError(f"{device} is not tabulated at a finger width of {w:g} um; have {have} um")
     path = os.path.join(folder or TABLES, file_name(device, width, corner))
     tables = read(path)
+    stated = swept_width(path)
+    if not math.isclose(stated, width, rel_tol=0, abs_tol=1e-6):
+        raise ValueError(f"{path}:1: swept at another finger width, W {stated:g} um, not {width:g} um")
     for length, columns in tables.items():
         if math.isclose(length, l, rel_tol=0, abs_tol=1e-6):
-            # a table swept at another width shows itself in ID/W
             ratio = columns["id_w"] * width / columns["id"]
             if np.any(np.abs(ratio - 1) > 1e-4):
                 raise ValueError(f"{path}: ID/W is not ID over {width:g} um at L {length:g} um, so the table "

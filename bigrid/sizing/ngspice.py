@@ -15,6 +15,7 @@ SPICEINIT = ("set ngbehavior=hsa\n"
              "set ng_nomodcheck\n"
              "set num_threads=1\n")
 MODE_LINE = "Compatibility modes selected: hs a"
+NO_MODE = "No compatibility mode selected"
 ERROR = re.compile(r"^[ \t]*(Error|ERROR)\b|could not find a valid modelname|singular matrix|"
                    r"Timestep too small|doAnalyses: (?!OK)|simulation\(s\) aborted|^[ \t]*meas\b.*\bfailed!", re.M)
 
@@ -39,8 +40,12 @@ def lib_line(corner):
 
 
 def check_mode(log, where):
-    """Refuse a log that does not say the kit's compatibility mode was in force."""
-    if MODE_LINE not in log:
+    """Refuse a log that does not note the kit's compatibility mode, or notes that no mode was selected.
+
+    The second case catches a deck that echoes the mode line itself.
+    """
+    notes = [line.strip() for line in log.splitlines() if line.strip().startswith("Note:")]
+    if NO_MODE in log or f"Note: {MODE_LINE}" not in notes:
         raise SimulationError(f"{where}: the log lacks '{MODE_LINE}', so multi-finger devices were "
                               f"binned on their total W; run ngspice with the kit's .spiceinit in its folder")
 

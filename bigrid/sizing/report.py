@@ -307,7 +307,8 @@ def loop_phase_margin(freq, loop):
 
 def analyse(folder, values, design, c_in, c_out, targets=RF_TARGETS):
     """Predicted against simulated figures at each R_f, device regions, ENC and its split."""
-    result = {"points": {}}
+    mpf = design["devices"]["MPF"]
+    result = {"points": {}, "mpf": {"model": mpf["model"], "l": mpf["l"], "finger_w": mpf["finger_w"]}}
     for target in targets:
         tag = f"{target / 1e3:.0f}k"
         error = values.get(f"search_err_{tag}")
@@ -419,16 +420,17 @@ REASONS = {
 }
 
 
-def weak_slope(corner):
+def weak_slope(corner, mpf=None):
     """Slope factor n of MP_f in deep weak inversion, from the peak gm/ID of its table."""
-    table = gmid.load(tia.MP["model"], corner, tia.MP["l"], tia.MP["finger_w"])
+    mpf = mpf or tia.MP
+    table = gmid.load(mpf["model"], corner, mpf["l"], mpf["finger_w"])
     return 1.0 / (float(np.max(table["gm_id"])) * equations.thermal_voltage())
 
 
 def rows_of(corner, result):
     """(quantity, point, predicted, simulated) for one corner."""
     rows = []
-    slope = weak_slope(corner) if corner in gmid.CORNERS else None
+    slope = weak_slope(corner, result.get("mpf")) if corner in gmid.CORNERS else None
     for tag, point in result["points"].items():
         if "failed" in point:
             rows.append(("search", tag, None, None))

@@ -31,7 +31,7 @@ which is a crossing the plan runs before the corners close.
 
 | deck | command, from benches/review |
 |---|---|
-| benches/review/case1_md1_width.sp | `ngspice -b case1_md1_width.sp` |
+| benches/review/case1_md1_width.sp | `ngspice -b case1_md1_width.sp` (at 3e39ad8; now `python3 run_review.py case1_md1_width.sp tt`, see the last section) |
 | benches/review/case1_md1_headroom.sp | `python3 run_review.py case1_md1_headroom.sp tt,ss,ff` |
 | the same deck at −40 °C | `python3 run_review.py case1_md1_headroom.sp ss -40` |
 
@@ -295,10 +295,13 @@ The runs above were made without the kit's compatibility mode, so the
 multi-finger devices of the decks were binned on their total W (review item
 D21). run_review.py now runs each deck through the project's runner, which
 applies the mode and refuses a log without it. We ran the same three
-commands again at commit 7052c5e, with the decks unchanged.
+commands again at commit 7052c5e, and the width sweep through
+`python3 run_review.py case1_md1_width.sp tt` at commit a13a2ad, with the
+decks unchanged.
 
 | figure | before | in the mode |
 |---|---|---|
+| W of the pfet_01v8 diode for V(ID) = 0.150 V at 30 uA, L = 0.5, 1 and 2 um, tt | about 37, 131, 366 | about 36, 120, 343 |
 | V(ID), ideal sink, pfet_01v8 at L = 0.5, 1 and 2 um, tt | 0.156, 0.150, 0.150 V | 0.159, 0.155, 0.153 V |
 | the same at ss | 0.139, 0.137, 0.138 V | 0.142, 0.142, 0.142 V |
 | the same at ss, −40 °C | 0.025, 0.027, 0.026 V | 0.028, 0.032, 0.030 V |
@@ -307,6 +310,7 @@ commands again at commit 7052c5e, with the decks unchanged.
 | V_SD of MP_f at fs, variants A, B, C, 100 nA | 0.041, 0.052, 0.046 V | 0.039, 0.050, 0.044 V |
 | the same at 300 nA | 0.086, 0.095, 0.096 V | 0.083, 0.092, 0.093 V |
 
-Both verdicts stand. At ss and −40 °C the ID pin still falls to about 30 mV
+The headroom decks keep the widths chosen before (40, 130 and 360), so
+their tt rows now sit 3 to 9 mV above 0.150 V. Both verdicts stand. At ss and −40 °C the ID pin still falls to about 30 mV
 with an ideal sink, and the real sinks lose 26 to 35 % of their current. At
 fs MP_f still keeps only 0.04 to 0.09 V of V_SD for I_f of 100 to 300 nA.

@@ -166,15 +166,16 @@ and ff (review item D16 expected 450 kOhm with g_o = 0). The rise time of the
 ## Noise
 
 The ENC script gives two figures at R_f = 300 kOhm, both with CR-RC² of 25 ns
-(review items D22 and D28). The chain figure sends the noise and the 1 e
-pulse both through the amplifier and the shaper. The input-referred figure
-divides the OUTV noise by |Z_T|², weights it as an input current with
-CR-RC² on the charge, and divides by the shaper's own 1 e peak, as the row's
-words and the paper's section 4 do. They differ because the amplifier's own
-poles (near 3 and 49 MHz here) fall inside the shaper's band, so the chain
-shapes the pulse longer than CR-RC² of 25 ns and, like a slower shaper, passes
-less of M1's and MD2's series noise for the same signal. The row is judged on the larger, which is the
-input-referred one at every corner here.
+(review items D22 and D28). The chain figure sends the noise and the 1 e pulse
+both through the amplifier and the shaper. The input-referred figure divides
+the OUTV noise density by |Z_T| (its power by |Z_T|²), weights it as an input
+current with CR-RC² on the charge, and divides by the shaper's own 1 e peak,
+as the row's words and the paper's section 4 do. They differ because the
+amplifier's own poles (near 3 and 49 MHz here) fall inside the shaper's band,
+so the chain shapes the pulse longer than CR-RC² of 25 ns and, like a slower
+shaper, passes less of M1's and MD2's series noise for the same signal. The
+row is judged on the larger, which is the input-referred one at every corner
+here.
 
 | corner | chain (e) | input-referred (e) | row's figure (e) | CR-RC² on OUTV, for information (e) |
 |---|---|---|---|---|
@@ -210,8 +211,10 @@ All at tt and 300 kOhm on the larger figure (`make study`, commit 598100a).
 The full tables are in doc/sizing_study.md.
 
 - **M1's size.** The ENC is flat from 170 to 300 um (525 to 527 e) and rises
-  to 580 e at 40 um and 541 e at 600 um. L = 0.15 or 0.25 um would save 7 e
-  and L = 0.5 um costs 37 e. The committed 210/0.18 um sits at the minimum.
+  to 580 e at 40 um and 541 e at 600 um, so the committed 210 um sits at the
+  minimum in W. In L, 0.15 or 0.25 um would save 7 e and 0.5 um costs 37 e.
+  At 0.25 um and I_D = 185 uA the MB2 stack leaves saturation at 150 kOhm
+  (Sizing attempts, attempt 10), and 0.15 um is not tried there.
 
   ![ENC against M1's size](sizing_enc_m1.png)
 
