@@ -27,12 +27,16 @@ Figures come from these runs, each named beside its table:
 | sizes | `make tia` (`python3 -m bigrid.tia`) | 598100a |
 | sizing report (doc/sizing_report.md) | `make sizing` (`bigrid sizing --faults --lin`) | 598100a |
 | noise study (doc/sizing_study.md and the plots) | `make study` (`python3 -m bigrid.sizing.study --out doc`) | 598100a |
-| sizing attempts (doc/sizing_attempts.md) | `python3 -m bigrid.sizing.attempts` | 7052c5e |
+| sizing attempts (doc/sizing_attempts.md) | `make attempts` (`python3 -m bigrid.sizing.attempts`) | 9b5659c |
 | the sizes of commit 2ca23c8 in the mode | `bigrid sizing --corners tt --faults --params P --netlist N --bias B`, with P, N and B that commit's cells/bigrid_tia.toml, cells/bigrid_tia.spice and benches/bias.inc (`git show 2ca23c8:FILE`) | 7052c5e |
 
-The code that sizes and simulates is the same at 598100a and 7052c5e. 6645d53
-added the attempts command, the `--params`, `--netlist` and `--bias` options
-of `bigrid sizing`, and the fault runs' use of the bias beside their netlist.
+The sizing and its benches are the same at 598100a, 7052c5e and 9b5659c.
+6645d53 added the attempts command, the `--params`, `--netlist` and `--bias`
+options of `bigrid sizing`, and the fault runs' use of the bias beside their
+netlist. 9b5659c made the runner's mode check and the table loader stricter,
+and made the weak-inversion slope read the drawn MP_f's table, which is
+tia.MP's for the committed design. The attempts run at 7052c5e gave the same
+figures as the one at 9b5659c.
 
 ## What moved
 
@@ -238,8 +242,8 @@ The full tables are in doc/sizing_study.md.
 size() aims the larger ENC figure at 540 e or less at every corner, within
 the 200 uA supply row and with every other row kept, so that the extraction
 has room to add capacitance at IN. Each attempt is a design from size() run
-through the sizing report's benches at tt, ss and ff (`python3 -m
-bigrid.sizing.attempts`, commit 7052c5e). The full table, with the supply
+through the sizing report's benches at tt, ss and ff (`make attempts`,
+commit 9b5659c). The full table, with the supply
 current, the ID pin, the saturation margins, the phase margin, the rise time
 and the INL of each, is in doc/sizing_attempts.md.
 
