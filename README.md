@@ -322,23 +322,26 @@ The design review table is doc/design_review.rst.
 ## Measured times
 
 A clean clone with an empty HOME and a copy of the shared folder beside it,
-`bash .ci/run` at commit aadf8fe: once under `taskset -c 0,1` and once on the
+`bash .ci/run` at commit e33540c: once under `taskset -c 0,1` and once on the
 8-core development machine, one after the other. Both drew with the laygo2
 backend (probe passed). The pytest and group times are those printed inside
 each run; signoff runs its groups side by side, so they overlap. pytest runs in
 one process, so the two columns differ there only by the machine's load. The
-sizing and study runs were timed at earlier commits with the same sizing code.
+sizing, study and attempts runs were timed on the development machine at the
+commits named, with two ngspice processes each.
 
 | what | 8 cores | 2 cores |
 |---|---|---|
-| .ci/run, whole | 209 s | 227 s |
-| make test (venv, build, example, pytest, geometry checks, signoff) | 207 s | 224 s |
-| pytest, 499 passed and 3 listed misses (both backends draw all 51 cells and the example; two pattern-fault patches each rebuild a copy; the sizing and bench tests run ngspice, about 5 s of model loading a run) | 135 s | 135 s |
-| signoff drc, 51 cells | 13 s | 19 s |
-| signoff lvs | 7 s | 26 s |
-| signoff pex | 7 s | 26 s |
-| signoff spec (mirror and diffpair benches, 3 corners and 30 samples) | 9 s | 31 s |
-| signoff faults (two patched copies, each rebuilt and checked) | 22 s | 23 s |
+| .ci/run, whole | 184 s | 220 s |
+| make test (venv, build, example, pytest, geometry checks, signoff) | 183 s | 218 s |
+| pytest, 538 passed and 3 listed misses (both backends draw all 52 cells and the example; two pattern-fault patches each rebuild a copy; the sizing and bench tests run ngspice, about 5 s of model loading a run) | 120 s | 137 s |
+| signoff drc, 53 cells (52 and the example) | 10 s | 15 s |
+| signoff lvs | 6 s | 23 s |
+| signoff pex | 6 s | 23 s |
+| signoff spec (mirror and diffpair benches, 3 corners and 30 samples) | 7 s | 25 s |
+| signoff faults (two patched copies, each rebuilt and checked) | 20 s | 21 s |
 | signoff lock, lef, rebuilt | 2 s or less each | 2 s or less each |
-| `bigrid sizing --faults --lin` (not in CI) | | 54 s at commit 9699f8e |
-| `make study` (not in CI) | 107 s at commit ec6abac, two ngspice processes | |
+| `make sizing` (not in CI) | 58 s at commit 598100a | |
+| `make study` (not in CI) | 119 s at commit 598100a | |
+| `make attempts` (not in CI) | 270 s at commit 9b5659c | |
+| `make tables` (not in CI) | 53 s, with the tables committed at 598100a | |
