@@ -16,6 +16,12 @@ KEYS = {
     "array": {"name", "device", "w", "l", "fingers", "units", "gates", "pattern", "dummies"},
     "diffpair": {"name", "device", "w", "l", "fingers", "pair", "tail", "pattern", "dummies"},
 }
+OPTIONAL = {"array": {"bulk", "nets"}}
+
+
+def unknown_keys(kind, entry):
+    """The keys of an entry that its kind does not take."""
+    return set(entry) - KEYS[kind] - OPTIONAL.get(kind, set())
 
 
 def read_params(path):
@@ -36,7 +42,7 @@ def read_params(path):
             raise ValueError(f"{path}: {kind} must be an array of tables ([[{kind}]])")
         for entry in entries:
             missing = KEYS[kind] - set(entry)
-            extra = set(entry) - KEYS[kind]
+            extra = unknown_keys(kind, entry)
             label = entry.get("name", "?")
             if missing:
                 raise ValueError(f"{path}: {kind} {label}: missing {sorted(missing)}")
@@ -99,7 +105,12 @@ def build_mirror(backend, p):
 
 
 def build_array(backend, p):
-    """Devices A, B, ... with drains DA, DB, ... on a common source S; gates G (common) or GA, GB, ..."""
+    """Devices A, B, ... with drains DA, DB, ... on a common source S; gates G (common) or GA, GB, ...
+
+    nets gives a device its own drain, gate or source net (a series stack shares the upper
+    device's source and the lower one's drain), and bulk names the net of the ring, the tap rows
+    and the dummies' gates: B, its own port, unless given (bulk = "S" puts it on the common source).
+    """
     name = p["name"]
     units = p["units"]
     if (not isinstance(units, dict) or not units
@@ -119,9 +130,41 @@ def build_array(backend, p):
     letters = sorted(units)
     gate = {k: "G" if p["gates"] == "common" else f"G{k}" for k in letters}
     nets = {k: {"d": f"D{k}", "g": gate[k], "s": "S"} for k in letters}
-    ports = [f"D{k}" for k in letters] + list(dict.fromkeys(gate[k] for k in letters)) + ["S", "B"]
+    given = p.get("nets", {})
+    if not isinstance(given, dict) or set(given) - set(letters):
+        raise ValueError(f"{name}: nets = {given!r}, give a table for each device that takes its own "
+                         f"nets, among {', '.join(letters)}, such as {{A = {{s = \"NB1\"}}}}")
+    for letter, table in given.items():
+        if not isinstance(table, dict) or not table or set(table) - {"d", "g", "s"}:
+            raise ValueError(f"{name}: nets of {letter} = {table!r}, give one or more of d, g and s")
+        for key, net in table.items():
+            _net_name(net, f"net {key} of {letter}", name)
+        nets[letter].update(table)
+    bulk = _net_name(p.get("bulk", "B"), "bulk", name)
+    _check_stacks(nets, bulk, name)
+    ports = list(dict.fromkeys([nets[k][key] for key in "dgs" for k in letters] + [bulk]))
+    sources = {nets[k]["s"] for k in letters}
     return array(backend, name, p["device"], nm(p["w"], "w", name), nm(p["l"], "l", name),
-                 fingers, rows, nets, "B", ports)
+                 fingers, rows, nets, bulk, ports, source_to_bulk=bulk if bulk in sources else None)
+
+
+def _net_name(net, what, name):
+    if not isinstance(net, str) or not net.isidentifier() or not net.isascii():
+        raise ValueError(f"{name}: {what} = {net!r} is not a net name (letters, digits and _)")
+    return net
+
+
+def _check_stacks(nets, bulk, name):
+    """A net that is one device's source and another's drain is the middle of a series stack,
+    and joins exactly those two: no other device's terminal and not the bulk."""
+    for net in sorted({n["s"] for n in nets.values()} & {n["d"] for n in nets.values()}):
+        on = [f"{key} of {letter}" for letter, found in sorted(nets.items()) for key in "dgs"
+              if found[key] == net]
+        if len(on) > 2 or net == bulk:
+            also = " and the bulk" if net == bulk else ""
+            raise ValueError(f"{name}: net {net} is the middle of a series stack (a source and a drain) "
+                             f"and joins {', '.join(on)}{also}; a stack's middle net joins the upper "
+                             "device's source and the lower device's drain and nothing else")
 
 
 def build_diffpair(backend, p):

@@ -45,7 +45,7 @@ def _template(backend, kind):
             raise ValueError(f"bigrid {kind}: params must be a dict with a cell name and the keys "
                              f"{sorted(cells.KEYS[kind])}")
         missing = cells.KEYS[kind] - set(params)
-        extra = set(params) - cells.KEYS[kind]
+        extra = cells.unknown_keys(kind, params)
         if missing or extra:
             raise ValueError(f"bigrid {kind} {params['name']}: missing {sorted(missing)}, "
                              f"unknown {sorted(extra)}")

@@ -3,7 +3,8 @@ Design review table
 
 This table follows each finding of the plan's design review ("Design review of
 the plan", items D1 to D12, of its second round, items D13 to D18 and D20 so
-far, and of its third round, items D21 to D30)
+far, of its third round, items D21 to D30, and of its fourth round, items D31 to
+D34)
 and of the second review of the plan (items R1 to R5) to the test or run that
 covers it. Rows L1 to L9 come from a reading review of the template layer at
 commit 6951853, which also ran a sweep of 35 generated cells through
@@ -629,10 +630,13 @@ commit 7052c5e, where both verdicts stand.
      - tests/test_orientation.py: DABBAD, DABD/DBAD and DABABBAD at nf = 1 and
        3 pass the four geometry checks, DABBAD with no break and DABABBAD with
        one. DABD at nf = 1 is half a pitch off. DABABBAD at nf = 3 sits exactly
-       one pitch off at L = 0.5 um and is refused at 0.15 um (1.17 pitches),
-       DABD at nf = 3 is refused (1.5 pitches, tests/test_prims.py), the break
-       width is 2 pitches at L = 0.235 um and 1 at 0.24 um, and ABAABBA takes
-       three breaks over one to stay within a pitch, in both orders.
+       one pitch off with one break at L = 0.5 um, and at 0.15 um takes a
+       second break (one leaves 1.17 pitches), DABD at nf = 3 is refused (1.5
+       pitches, tests/test_prims.py), the break width is 2 pitches at L =
+       0.235 um and 1 at 0.24 um, and DBBBAAAABBD at nf = 3 takes three
+       breaks to stay within a pitch. (Until the break dummies could tie
+       their gates to their own strips, D31, ABAABBA took three breaks over
+       one, and DABABBAD at 0.15 um was refused.)
    * - D28
      - With poles at 5 and 27 MHz the chain's 1 e response peaks at 86 ns, not
        50 ns, and a slower amplifier passes the row on the chain with no
@@ -678,6 +682,73 @@ commit 7052c5e, where both verdicts stand.
        three gate nets in a row are refused.
        array_id_a3b3c3_pfet_01v8_lvt_w1_l0p35_nf3 (three breaks) passes drc,
        lvs, pex and lef.
+   * - D31
+     - A lone reference unit at odd fingers is refused: MD1 with MD2 as A1 B16
+       at nf = 3 and MP_f with MP_0 as A1 B4 at nf = 1 are 1.5 pitches off
+       with one break, and mirrors 1:2 to 1:8 at nf = 1 and 3 fail the same
+       way. The centred layout with a break each side needs a dummy beside
+       the lone unit's source and, with separate gates, one beside a B
+       unit's drain, and neither dummy could take its pads, since their
+       strips cross their bars.
+     - high
+     - A dummy beside a break whose strips cross its bar takes a contact
+       under each strip, so its gate, source and drain are one net and it is
+       off at V_GS = 0. With the source on the bulk alone (the review's fix)
+       the dummy beside B's drain stays unpadded and A1 B4 stays refused, so
+       the tie is not limited to the bulk. The choice over the rows keeps
+       gates on the bulk where the centroids allow, and the dummies check
+       accepts a break dummy on its own shorted net. The pad refusal is
+       gone, since no break dummy is left without a way to its gate.
+     - tests/test_tia_arrays.py: every new cell's centroids within one pitch,
+       the lone unit of the A1 B4, A1 B16 and 1:2 and 1:4 mirror cells within
+       a quarter pitch with a break each side, the dummy beside B's drain on
+       DB, ABAB at nf = 1 drawing with a break beside B's drain, A1 B1 at
+       nf = 3 refused. tests/cases/geometry_dummies.toml, untied_break_dummy
+       (contacts deleted, the check fails). ``signoff run signoff/prims.toml``
+       passes drc, lvs, pex and lef on array_id_a1b4_pfet_01v8_lvt_w1_l0p35_nf1_bulk_s,
+       array_id_a1b16_pfet_01v8_w5_l0p5_nf3_bulk_s, mirror_n_1to2_nf1 and
+       mirror_n_1to4_nf3.
+   * - D32
+     - A pair of six at odd fingers gets ABABBA as its first row, which breaks
+       beside B's drain, and a pair of 2 at nf = 1 and L of 0.6 um or less, or
+       a 2 x 2 common centroid with separate gates at L = 0.15 um, is refused
+       for want of met3 lines between the strip columns.
+     - medium
+     - Equal odd counts take neighbour pairs (ABBAAB) in ``interdigitated``
+       and so in each row of ``common_centroid``. A narrow array adds the
+       fewest columns a side that give each net spanning rows its met3 line,
+       and records them in the sidecar's ``met3`` entry.
+     - tests/test_tia_arrays.py: the pair of six draws with no break, one net
+       more than the columns held widens by one column a side and passes the
+       four geometry checks (ring closed, met3 on its grid), as many nets as
+       lines adds none, the two narrow cells are widened symmetrically.
+       tests/test_prims.py gives ABBAAB and ABBAABBAAB. The three cells pass
+       drc, lvs, pex and lef in ``signoff run signoff/prims.toml``.
+   * - D33
+     - MD1 with MD2, and MB1 with MB2, drawn as mirrors join gates that the
+       schematic keeps apart behind RFD and RFB, and MB1 and MB2 are each two
+       devices in series.
+     - high
+     - MD1 and MD2 are the A1 B16 array with separate gates and the source on
+       the bulk. An array's devices may take their own nets, so MB1A on MB1B
+       and MB2A on MB2B are series stacks sharing their middle strip. The
+       comparison of each sub-block with its part of cells/bigrid_tia.spice
+       comes with the sub-blocks (signoff/pending, tia:cell:bigrid_tia).
+     - tests/test_tia_arrays.py: the stack's netlist puts NB1 on A's source and
+       B's drain and on no other terminal, a middle net on a third terminal
+       or the bulk is refused, garbled nets are refused, a stack with two
+       gates at nf = 1 is refused and at nf = 2 draws.
+       array_stack_nfet_01v8_w0p5_l20_ib and _gb pass drc, lvs, pex and lef.
+   * - D34
+     - The MP_f and MP_0 array has no key for a bulk on its source.
+     - high
+     - The array's ``bulk`` key names the net of the ring, the tap rows and
+       the end dummies' gates, and ``bulk = "S"`` puts it on the common
+       source with no B port.
+     - tests/test_tia_arrays.py, a case each way: with ``bulk = "S"`` the ports
+       are DA DB GA GB S and the ring, bulks and end dummies are on S;
+       without it the B port stays, the array still draws centred and the
+       dummy beside A's source has its gate on S. A garbled bulk is refused.
    * - L19
      - After the layering split (commit 319b0cf), ``bigrid.tech.templates()``
        and ``bigrid.tech.grids()`` with no argument failed with Python's
@@ -731,18 +802,19 @@ commit 7052c5e, where both verdicts stand.
 
    * - L24
      - The named orders are expanded before the nets and the finger count are
-       known. With separate gates A3 B3 at nf = 1 gives DABABBAD, which needs a
-       break beside B's drain and is refused, while ABBAAB draws with no break.
-       A2 B3 C4 with a common gate at nf = 1, L = 0.15 um gives DCBACBCABCD,
+       known. With separate gates A3 B3 at nf = 1 gave DABABBAD, which needs a
+       break beside B's drain and was refused, while ABBAAB draws with no break.
+       A2 B3 C4 with a common gate at nf = 1, L = 0.15 um gave DCBACBCABCD,
        1.33 pitches off with 4 breaks, while BBCCAACCB draws with none. The
        review's own search found 98 such combinations among small counts.
      - medium
-     - None in this change. The refusal now tells the user to write a pattern
-       or use an even finger count, and signoff/pending holds the row
-       bigrid:prims:named_orders_at_odd_fingers.
-     - tests/test_orientation.py: both cases are strict expected failures, and
-       their written patterns draw with no break and pass the four geometry
-       checks.
+     - Equal odd counts take neighbour pairs (D32), so A3 B3 gives ABBAAB with
+       no break. With the break dummies tied to their own strips (D31) the
+       A2 B3 C4 order draws centred, still with four breaks where the written
+       pattern takes none, which the README states.
+     - tests/test_orientation.py, test_named_order_at_one_finger_with_separate_gates
+       and test_named_order_of_three_devices_at_one_finger, each passing the
+       four geometry checks.
    * - L25
      - Past 4096 combinations over the rows, the row-by-row choice filled the
        later rows with their first candidate, which often could not take its
@@ -773,24 +845,29 @@ commit 7052c5e, where both verdicts stand.
      - Up to four breaks beyond the fewest, 64 sets for each number of breaks,
        and the README states the bounds.
      - tests/test_orientation.py,
-       test_a_mirror_takes_three_breaks_more_than_the_fewest.
+       test_a_mirror_takes_three_breaks_more_than_the_fewest, now on
+       DBBBAAAABBD at nf = 3, because since D31 ABBBBAABAB stays within a
+       pitch with two breaks.
    * - L28
      - The README said a dummy beside any unit of a row's second gate net
-       cannot take its pads. The limit holds only beside that unit's drain,
+       cannot take its pads. The limit held only beside that unit's drain,
        and the refusal test was named for a source strip.
      - low
-     - The README and the test name are corrected.
-     - tests/test_orientation.py, test_break_beside_a_second_gate_drain_is_refused
-       and test_break_beside_a_second_gate_source_draws (A1 B3 with separate
-       gates at nf = 1 draws with a break beside B's source).
+     - The README and the test name were corrected. Since D31 such a dummy
+       ties its gate to its own strips.
+     - tests/test_tia_arrays.py, test_a_break_beside_a_second_gate_drain_draws,
+       and tests/test_orientation.py, test_break_beside_a_second_gate_source_draws
+       (A1 B3 with separate gates at nf = 1 draws with a break beside B's
+       source).
    * - L29
      - The pad refusal named "unit 6", a place counted from 0 with the end
        dummies, with no row, letter or remedy.
      - low
-     - The message names the row from the top, the place with its letter, and
-       the two remedies.
-     - tests/test_orientation.py, test_break_beside_a_second_gate_drain_is_refused,
-       matches the row, place and letter.
+     - The message named the row from the top, the place with its letter, and
+       the two remedies. Since D31 no break dummy is refused, and the message
+       is gone. The refusal of a gate bar with no pad (a series stack's middle
+       strip) names the row, place and letter the same way.
+     - tests/test_tia_arrays.py, test_a_row_whose_gate_bar_keeps_no_pad_is_refused.
    * - L30
      - The sidecar's ``breaks`` list ran from the bottom row up while its row
        numbers read from the top.

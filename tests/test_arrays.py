@@ -66,8 +66,7 @@ def test_count_that_no_common_centroid_holds(units):
     ({"pattern": "DABD/DABD", "fingers": 4}, "device A .* 2 finger pitches in x"),
     ({"pattern": "DABD/DABD"}, None),
     ({"pattern": "DBBAAD/DAABBD", "units": {"A": 4, "B": 4}}, None),
-    ({"pattern": "DAABBD/DBBAAD", "units": {"A": 4, "B": 4}, "fingers": 1},
-     "5 nets span rows .* the array holds 4; more fingers or units a row, or a longer L"),
+    ({"pattern": "DAABBD/DBBAAD", "units": {"A": 4, "B": 4}, "fingers": 1}, None),
 ])
 def test_bad_array(changes, message):
     params = array_params(**changes)
@@ -81,7 +80,7 @@ def test_bad_array(changes, message):
 @pytest.mark.parametrize("changes, message", [
     ({"tail": 6}, "its tail takes 4 units"),
     ({"tail": 5}, "its tail takes 4 units"),
-    ({"fingers": 1}, "6 nets span rows .* the array holds 4"),
+    ({"fingers": 1}, None),
     ({"fingers": 1, "pair": 4, "tail": 8}, None),
     ({"pattern": "interdigitated"}, "take common_centroid or a written pattern"),
     ({"pair": 3, "tail": 6}, "no common-centroid pattern holds"),
@@ -171,7 +170,7 @@ def test_mirrors_of_both_polarities_at_every_ratio():
             polarity = tech.device(entry["device"]).polarity
             a, b = entry["ratio"]
             ratios.setdefault(polarity, set()).add(b // a)
-    assert ratios == {"n": {1, 4, 8}, "p": {1, 4, 8}}
+    assert ratios == {"n": {1, 2, 4, 8}, "p": {1, 4, 8}}
 
 
 def test_arrays_in_one_and_two_dimensions():

@@ -243,6 +243,19 @@ def delete_ring_vias(copy, case):
     copy.record["vias"] = [v for v in copy.record["vias"] if tuple(v["xy"]) not in places[:case["count"]]]
 
 
+def untie_dummy(copy, case):
+    """The contacts that tie a break dummy's gate bar to its own strips are deleted."""
+    ring = copy.record["rings"][0]["net"]
+    dummy = next(d for d in copy.record["dummies"] if d["end"] == "break" and d["g"] == d["d"] != ring)
+    (x0, y0, x1, y1), = dummy["gates"]
+    half = copy.record["pitch_nm"] // 2
+    if dummy["gate_side"] == "top":
+        on_bar = lambda b: b.bottom >= y1 and b.top <= y1 + 1000
+    else:
+        on_bar = lambda b: b.top <= y0 and b.bottom >= y0 - 1000
+    assert copy.erase("mcon", lambda b: not (x0 - half <= b.left and b.right <= x1 + half and on_bar(b))) == 2
+
+
 def edit_grid_record(copy, case):
     copy.record["grids"][case["grid"]][case["key"]][case["index"]] += case["delta"]
 
@@ -254,7 +267,7 @@ def drop_key(copy, case):
 EDITS = {f.__name__: f for f in (shift_instance, shift_wire, swap_drains, delete_dummy, licon_gap,
                                  licon_corner, cut_tap, tap_bar, cut_tap_row_tie, delete_tap_row,
                                  tap_row_licon_gap, delete_layer, delete_ring_vias, edit_grid_record,
-                                 drop_key)}
+                                 drop_key, untie_dummy)}
 
 
 def prepare(built, scratch, case):

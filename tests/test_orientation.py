@@ -58,20 +58,21 @@ def test_dabd_at_one_finger_is_half_a_pitch_off():
     assert offsets == {"A": (-0.5, 0.0), "B": (0.5, 0.0)}
 
 
-def test_dababbad_past_the_limit_when_the_break_is_two_pitches():
-    # at L = 0.5 um a break spans 1 pitch and B sits exactly one pitch off; at 0.15 um, 2 pitches
-    cells.build_mirror(BACKEND, mirror("case", "DABABBAD", [3, 3], 3, l=0.5))
-    with pytest.raises(ValueError, match="device B of DABABBAD with 3 fingers a unit drawn with 1 "
-                                         "diffusion break has its centroid 1.17 finger pitches"):
-        cells.build_mirror(BACKEND, mirror("case", "DABABBAD", [3, 3], 3, l=0.15))
+def test_dababbad_takes_a_second_break_when_the_break_is_two_pitches():
+    # at L = 0.5 um a break spans 1 pitch and one break keeps B exactly one pitch off; at 0.15 um,
+    # 2 pitches, one break leaves B 1.17 pitches off and a second keeps both within 0.83
+    cell = cells.build_mirror(BACKEND, mirror("case", "DABABBAD", [3, 3], 3, l=0.5))
+    assert len(cell.record["breaks"]) == 1
+    cell = cells.build_mirror(BACKEND, mirror("case", "DABABBAD", [3, 3], 3, l=0.15))
+    assert len(cell.record["breaks"]) == 2
 
 
-@pytest.mark.parametrize("text", ["DABAABBAD", "DABBAABAD"])
-def test_more_breaks_are_taken_to_keep_the_centroid(text):
-    # the fewest breaks (one) leave a device 1.83 pitches off; three keep both within one pitch
-    layouts, shifts = pattern.arrange([text], MIRROR, 1, 1)
+@pytest.mark.parametrize("text, fingers, gap, breaks", [("DABABBAD", 3, 2, 2), ("DBBBAAAABBD", 3, 1, 3)])
+def test_more_breaks_are_taken_to_keep_the_centroid(text, fingers, gap, breaks):
+    # the fewest breaks leave a device more than one pitch off (1.17 and 1.5 pitches)
+    layouts, shifts = pattern.arrange([text], MIRROR, fingers, gap)
     offsets = pattern.placed_offsets([layouts[0].places(shifts[0])])
-    assert len(layouts[0].breaks) == 3
+    assert len(layouts[0].breaks) == breaks
     assert max(abs(dx) for dx, _ in offsets.values()) <= 1
 
 
@@ -99,16 +100,6 @@ def test_break_of_two_pitches_in_the_record():
     assert {b["pitches"] for b in cell.record["breaks"]} == {4}
 
 
-def test_break_beside_a_second_gate_drain_is_refused():
-    # with separate gates B's bar lies on the source side, so a dummy beside B's drain cannot
-    # take pads; ABAB at one finger breaks beside B's drain however its units are turned
-    params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 1,
-              "units": {"A": 2, "B": 2}, "gates": "separate", "pattern": "ABAB", "dummies": 1}
-    with pytest.raises(ValueError, match=r"row 0 of the pattern \(DABABD\): the diffusion break beside "
-                                         r"place \d \(B, counted from 0 with the end dummies\)"):
-        cells.build_array(BACKEND, params)
-
-
 def test_break_beside_a_second_gate_source_draws(tmp_path):
     # beside B's source the dummy's strips leave toward B's bar, so its pads fit
     params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 1,
@@ -131,9 +122,10 @@ def test_many_rows_are_chosen_row_by_row(tmp_path, params):
 
 
 def test_a_mirror_takes_three_breaks_more_than_the_fewest(tmp_path):
-    # one break leaves B 1.17 pitches off; four keep every device within 0.67
-    cell, failures = drawn(tmp_path, "mirror", mirror("case", "ABBBBAABAB", [4, 6], 1))
-    assert failures == [] and len(cell.record["breaks"]) == 4
+    # with no break, or with one or two, a device sits 1.5 pitches off or more; three keep every
+    # device within one pitch
+    cell, failures = drawn(tmp_path, "mirror", mirror("case", "DBBBAAAABBD", [4, 5], 3))
+    assert failures == [] and len(cell.record["breaks"]) == 3
 
 
 def test_breaks_are_recorded_from_the_top_row():
@@ -194,21 +186,19 @@ def test_three_devices_with_a_common_gate_are_centred(tmp_path, counts, fingers)
     assert failures == []
 
 
-# LISTED MISSES: the named orders are expanded before the nets and finger count are known, so
-# an order that needs a break it cannot draw, or one that breaks off centre, is refused although
-# a written pattern of the same counts draws with no break
-@pytest.mark.xfail(strict=True, reason="listed miss: interdigitated gives DABABBAD, which needs a break "
-                                       "beside B's drain; the written ABBAAB draws with none")
-def test_named_order_at_one_finger_with_separate_gates():
+# THE NAMED ORDERS AT ONE FINGER: equal odd counts take neighbour pairs, which share every strip,
+# and a dummy whose strips cross its bar ties its gate to them, so neither is refused
+def test_named_order_at_one_finger_with_separate_gates(tmp_path):
     params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 1,
               "units": {"A": 3, "B": 3}, "gates": "separate", "pattern": "interdigitated", "dummies": 1}
-    cells.build_array(BACKEND, params)
+    cell, failures = drawn(tmp_path, "array", params)
+    assert failures == [] and cell.record["pattern"] == "DABBAABD" and cell.record["breaks"] == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: interdigitated gives DCBACBCABCD, 1.33 pitches off "
-                                       "with 4 breaks at L = 0.15 um; the written BBCCAACCB draws with none")
-def test_named_order_of_three_devices_at_one_finger():
-    cells.build_array(BACKEND, three("case", [2, 3, 4], 1, l=0.15))
+def test_named_order_of_three_devices_at_one_finger(tmp_path):
+    # four breaks, where the written BBCCAACCB below draws with none
+    cell, failures = drawn(tmp_path, "array", three("case", [2, 3, 4], 1, l=0.15))
+    assert failures == [] and cell.record["pattern"] == "DCBACBCABCD" and len(cell.record["breaks"]) == 4
 
 
 @pytest.mark.parametrize("params", [

@@ -13,7 +13,7 @@ from conftest import ROOT
 # it refuses to draw is listed with the reason it gives
 FAULTS = {
     "rows_stacked_reversed": {"refused": {}, "missed": []},
-    "upper_rows_unflipped": {"refused": {"diffpair_nfet_01v8_w1_l0p5_nf1": "7 nets span rows"}, "missed": []},
+    "upper_rows_unflipped": {"refused": {}, "missed": []},
 }
 
 DRIVER = """

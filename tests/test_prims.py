@@ -115,7 +115,8 @@ def test_interdigitated_equal_counts_are_mirror_symmetric():
     ({"A": 2, "B": 6}, "BBABBABB"),
     ({"A": 6, "B": 2}, "AABAABAA"),
     ({"A": 3, "B": 5}, "BABABBAB"),
-    ({"A": 3, "B": 3}, "ABABBA"),
+    ({"A": 3, "B": 3}, "ABBAAB"),
+    ({"A": 5, "B": 5}, "ABBAABBAAB"),
 ])
 def test_interdigitated_centres_unequal_counts(units, text):
     assert pattern.interdigitated(units) == text

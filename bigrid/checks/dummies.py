@@ -1,4 +1,5 @@
-"""dummies: every row of transistors starts and ends with an off, shorted dummy, judged from the traced GDS."""
+"""dummies: every row of transistors starts and ends with an off, shorted dummy on the ring's net, and every
+dummy of the sidecar is off and shorted, judged from the traced GDS."""
 
 import klayout.db as kdb
 
@@ -67,11 +68,13 @@ def check(cell):
     trace = cell.devices
     rings = rings_of(cell, trace)
 
-    def judge(t, ring):
-        """Why a finger is not an off, shorted dummy, or None."""
+    def judge(t, ring, tied=False):
+        """Why a finger is not an off, shorted dummy, or None. With tied, a gate on the finger's
+        own shorted diffusion also holds it off (V_GS = 0), as a dummy beside a break may have."""
         reasons = []
         nets = rings[ring][2] if ring is not None else set()
-        if ring is not None and t.g not in nets:
+        on_itself = tied and t.g is not None and t.g == t.s == t.d
+        if ring is not None and t.g not in nets and not on_itself:
             rail = " or ".join(trace.describe(n) for n in sorted(nets)) or "no traced net"
             reasons.append(f"its gate is on {trace.describe(t.g)}, not the ring's {rail}")
         if t.s is None or t.s != t.d:
@@ -107,7 +110,8 @@ def check(cell):
                     break
                 ring = next((index for index, (_, hole, _) in enumerate(rings)
                              if hole.contains(t.box.p1) and hole.contains(t.box.p2)), None)
-                reason = judge(t, ring) if ring is not None else "it lies in no guard ring's hole"
+                reason = judge(t, ring, entry.get("end") == "break") if ring is not None else \
+                    "it lies in no guard ring's hole"
                 if reason:
                     failures.add(f"dummy {name} is not off and shorted ({reason})", t.x, t.y)
                     break

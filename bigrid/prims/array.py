@@ -29,8 +29,9 @@ class _Row:
     Rows in the lower half send their drains up and their sources down; rows in the upper half
     are flipped, so that the outer rows' sources face the ring. The first gate net of a row
     (by unit letter) has its bar on the drain side, a second on the source side. A dummy's bar
-    lies on the side away from its unit's; a dummy beside a diffusion break takes pads there,
-    strapped to a bulk track.
+    lies on the side away from its unit's. A dummy beside a diffusion break takes pads there,
+    strapped to a bulk track, where its strips leave that side; where they cross its bar, it
+    takes a contact under each strip instead, and its gate is on its strips' net.
     """
 
     def __init__(self, layout, shift, level, count, nets, bulk):
@@ -51,9 +52,10 @@ class _Row:
         unit_side = {p.position: self.side[nets[p.letter]["g"]] for p in layout.pieces if p.kind == "unit"}
         placed = sorted(unit_side)
         self.piece_side = []
+        self.tied = set()           # indices of the break dummies whose gate is on their strips' net
         going = {"top": [], "bottom": []}
         pads = []
-        for piece in layout.pieces:
+        for index, piece in enumerate(layout.pieces):
             if piece.kind == "unit":
                 side = unit_side[piece.position]
             elif piece.kind == "dummy":
@@ -64,20 +66,21 @@ class _Row:
                 else:
                     neighbour = placed[-1]
                 side = "bottom" if unit_side[neighbour] == "top" else "top"
-                if piece.end == "break":
-                    if piece.strips[0][1] != _pad_role(side, self.up):
-                        letter = self.text[neighbour]
-                        raise ValueError(f"row {count - 1 - level} of the pattern ({self.text}): the "
-                                         f"diffusion break beside place {neighbour} ({letter}, counted from 0 "
-                                         f"with the end dummies) would put its dummy's gate bar on the side "
-                                         f"that the dummy's {piece.strips[0][0]} strips leave, so its gate "
-                                         "has no pad to reach the bulk, and no other way to turn the units "
-                                         "avoids such a break; an even finger count needs no break, or "
-                                         "write a pattern")
+                if piece.end == "break" and piece.strips[0][1] != _pad_role(side, self.up):
+                    # the strips cross the bar: the gate joins them and the dummy is off at V_GS = 0
+                    self.tied.add(index)
+                elif piece.end == "break":
                     pads.append(side)
             else:
                 side = None
             self.piece_side.append(side)
+        if layout.bare:
+            place = layout.bare[0]
+            raise ValueError(f"row {count - 1 - level} of the pattern ({self.text}): the gate bar of the "
+                             f"unit at place {place} ({self.text[place]}, counted from 0 with the end "
+                             "dummies) and of its neighbours on the same gate has no strip that leaves "
+                             "its side for a pad, because a series stack's middle strip is drawn as a "
+                             "drain; give the stack one gate net or an even finger count")
         for net, role in (strip for strip in self.terminals if strip):
             going["top" if role == self.up else "bottom"].append(net)
         for side in pads:
@@ -122,14 +125,14 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
                 params = {"w": w, "l": l, "nf": piece.fingers, "role": piece.roles[0], "gate": side,
                           "up": plan.up}
                 if piece.end == "break":
-                    params["pads"] = True
+                    params["tie" if index in plan.tied else "pads"] = True
                     label += f"K{index}"
                 else:
                     label += f"{piece.position}D"
             else:
                 template = library[f"mos_{device}"]
-                params = {"w": w, "l": l, "nf": piece.fingers, "roles": piece.roles, "gate": side,
-                          "up": plan.up}
+                params = {"w": w, "l": l, "nf": piece.fingers, "roles": plan.layout.drawn_roles(piece),
+                          "gate": side, "up": plan.up}
                 label += f"{piece.position}{piece.letter}"
             line.append((piece, template.generate(name=label, params=params)))
         made.append(line)
@@ -138,9 +141,14 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     # COLUMNS AND LINES
     ring_column, ring_line = units.ring_lines(dev.polarity, (grids.pitch, units.TRACK), dev.thick_oxide)
     gap = units.end_columns(device, grids.pitch)
-    first_column = ring_column + gap
-    last_column = first_column + max(plan.shift + len(plan.terminals) for plan in plans) - 1
-    right_column = last_column + gap
+    width = max(plan.shift + len(plan.terminals) for plan in plans)
+    to_ring = _to_ring(plans, source_to_bulk)
+    spanning = _spanning(_stack(plans, height, ring_line, frozenset())[1], to_ring, bulk, ring_line)
+    added = _widening(block, metal, ring_column + gap, width, len(spanning))
+    first_column = ring_column + gap + added
+    last_column = first_column + width - 1
+    right_column = last_column + added + gap
+    ends = (first_column - added, last_column + added)     # of the tracks, the bulk straps and met3
 
     # TAP ROWS, the fewest that bring every diffusion within the latch-up reach and keep every
     # device's centroid on the centre; with one in every gap the rows are evenly spaced again
@@ -170,21 +178,19 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
                        role="unit")
 
     # S/D STRAPS
-    to_ring = set()
     landed, landed_top = set(), set()     # columns whose source strap has a via on a ring side
     for plan, line_units in zip(plans, made):
         strip_pins = {}
         for piece, unit in line_units:
-            for j, (_, role) in enumerate(piece.strips):
+            for j, role in enumerate(plan.layout.drawn_roles(piece)):
                 strip_pins[piece.column + j] = unit.pins[f"{role.upper()}{j}"]
         for k, (net, role) in ((k, strip) for k, strip in enumerate(plan.terminals) if strip):
             pin = strip_pins[k]
             side = "top" if role == plan.up else "bottom"
             start = cell.mn_of(metal, pin, "top_right" if side == "top" else "bottom_left")
             path = [start, [start[0], track[(plan.level, side, net)]]]
-            if net == source_to_bulk and (plan.level, side) in ((0, "bottom"), (len(plans) - 1, "top")):
+            if (plan.level, side, net) in to_ring:
                 path.append([start[0], ring_line if side == "bottom" else top_line])
-                to_ring.add((plan.level, side, net))
                 (landed if side == "bottom" else landed_top).add(int(start[0]))
             _strap(cell, metal, path, net)
 
@@ -207,26 +213,19 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
 
     # TRACKS AND THE BULK STRAP
     for (_, _, net), line in track.items():
-        cell.route(metal, [[first_column, line], [last_column, line]], net)
-    cell.route(metal, [[first_column, ring_line], [last_column, ring_line]], bulk,
-               via_tag=[first_column not in landed, last_column not in landed])
+        cell.route(metal, [[ends[0], line], [ends[1], line]], net)
+    cell.route(metal, [[ends[0], ring_line], [ends[1], ring_line]], bulk,
+               via_tag=[ends[0] not in landed, ends[1] not in landed])
     if (len(plans) - 1, "top", bulk) in to_ring:
         # the top row's source straps land on the upper side: a strap there keeps their via pads
         # on one met2 wire rather than a finger pitch apart
-        cell.route(metal, [[first_column, top_line], [last_column, top_line]], bulk,
-                   via_tag=[first_column not in landed_top, last_column not in landed_top])
+        cell.route(metal, [[ends[0], top_line], [ends[1], top_line]], bulk,
+                   via_tag=[ends[0] not in landed_top, ends[1] not in landed_top])
 
     # NETS ON SEVERAL ROWS, JOINED ON MET3
-    lines = {}
-    for key, line in track.items():
-        if key not in to_ring:
-            lines.setdefault(key[2], []).append(line)
-    if bulk in lines:
-        # the bulk strap on the ring's lower side joins the ring's own bulk to the rows' tracks
-        lines[bulk].append(ring_line)
-    joined = {net: sorted(set(found)) for net, found in lines.items() if len(set(found)) > 1}
+    joined = _spanning(track, to_ring, bulk, ring_line)
     if joined:
-        _join(cell, block, metal, (first_column, last_column), joined, name)
+        _join(cell, block, metal, ends, joined, name)
 
     # DUMMY GATES TO THE RING
     for plan, line_units in zip(plans, made):
@@ -266,6 +265,7 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     used = [grids.placement, li1, metal] + ([block] if joined else [])
     cell.record["latchup"] = {"reach_nm": units.LATCHUP_REACH, "farthest_nm": max(far),
                               "tap_rows_above_rows": sorted(g + 1 for g in taps)}
+    cell.record["met3"] = {"nets": sorted(joined), "columns_added_each_side": added}
     cell.record.update({"device": device, "w_nm": w, "l_nm": l, "pitch_nm": grids.pitch,
                         "pattern": "/".join(rows), "rows": len(rows),
                         "grids": {g.name: grid_record(g) for g in used}})
@@ -342,12 +342,51 @@ def _centred(pattern, unit_lines):
     return all(Fraction(sum(found), len(found)) == centre for found in places.values())
 
 
+def _to_ring(plans, net):
+    """The tracks (level, side, net) of the outer rows' source straps on net, which run on to
+    the ring's side rather than end on a track."""
+    outer = ((0, "bottom"), (len(plans) - 1, "top"))
+    found = set()
+    for plan in plans:
+        for strip, role in (strip for strip in plan.terminals if strip):
+            side = "top" if role == plan.up else "bottom"
+            if strip == net and (plan.level, side) in outer:
+                found.add((plan.level, side, strip))
+    return found
+
+
+def _spanning(track, to_ring, bulk, ring_line):
+    """The lines of each net on tracks of more than one line, which a met3 line joins."""
+    lines = {}
+    for key, line in track.items():
+        if key not in to_ring:
+            lines.setdefault(key[2], []).append(line)
+    if bulk in lines:
+        # the bulk strap on the ring's lower side joins the ring's own bulk to the rows' tracks
+        lines[bulk].append(ring_line)
+    return {net: sorted(set(found)) for net, found in lines.items() if len(set(found)) > 1}
+
+
+def _met3_lines(block, metal, columns):
+    """The block grid's met3 lines from the first to the last of these columns."""
+    lowest = int((block.xy >= metal[columns[0], 0])[0])
+    highest = int((block.xy <= metal[columns[1], 0])[0])
+    return list(range(lowest, highest + 1))
+
+
+def _widening(block, metal, start, width, needed):
+    """Columns added on each side of the strips, the fewest that give every net spanning rows
+    its own met3 line between the ends of the tracks."""
+    added = 0
+    while len(_met3_lines(block, metal, (start, start + width - 1 + 2 * added))) < needed:
+        added += 1
+    return added
+
+
 def _join(cell, block, metal, columns, joined, name):
     """One met3 line for each net, on its own column of the block grid, with a via2 on each of
     the net's tracks."""
-    lowest = int((block.xy >= metal[columns[0], 0])[0])
-    highest = int((block.xy <= metal[columns[1], 0])[0])
-    free = list(range(lowest, highest + 1))
+    free = _met3_lines(block, metal, columns)
     if len(free) < len(joined):
         raise ValueError(f"{name}: {len(joined)} nets span rows ({', '.join(sorted(joined))}) and "
                          f"each needs its own met3 line, but the array holds {len(free)}; more "
@@ -380,7 +419,7 @@ def _record_units(cell, line_units, plan, nets, bulk, count):
                  "gates": gates, "instance": unit.name, "row": count - 1 - plan.level, "gate_side": side}
         if piece.kind == "dummy":
             outer = piece.strips[0][0]
-            entry.update({"end": piece.end, "g": bulk, "s": outer, "d": outer})
+            entry.update({"end": piece.end, "g": outer if index in plan.tied else bulk, "s": outer, "d": outer})
             if piece.end == "break":
                 entry.update({"position": None, "beside": piece.beside})
             cell.record["dummies"].append(entry)
@@ -399,13 +438,13 @@ def _gates(unit):
 def _device_list(plan, nets, bulk, dev, w, l, counts):
     """One entry a finger: name, d, g, s, b, model, w and l in nm."""
     devices = []
-    for piece in plan.layout.pieces:
+    for index, piece in enumerate(plan.layout.pieces):
         if piece.kind == "gap":
             continue
         for finger in range(piece.fingers):
             (left, left_role), (right, _) = piece.strips[finger], piece.strips[finger + 1]
             if piece.kind == "dummy":
-                d, g, s = left, bulk, right
+                d, g, s = left, left if index in plan.tied else bulk, right
             else:
                 d, s = (left, right) if left_role == "d" else (right, left)
                 g = nets[piece.letter]["g"]

@@ -61,14 +61,19 @@ def parse(pattern, units=None, dummies=None):
 
 def interdigitated(units):
     """One row. Two devices are spread mirror-symmetrically about the centre (ABBA, ABBAABBA,
-    BBABB, BBABBABB); when both counts are odd, A and B take the two middle places and the
-    rest is mirrored. Three or more devices with at most one odd count take a mirrored order
-    (ABCCBA and its repeats for equal counts), and with more odd counts a searched centred one."""
+    BBABB, BBABBABB). Equal odd counts have no mirrored order and take neighbour pairs (ABBAAB),
+    which share every strip at odd finger counts; other odd counts put A and B in the two middle
+    places and mirror the rest. Three or more devices with at most one odd count take a mirrored
+    order (ABCCBA and its repeats for equal counts), and with more odd counts a searched centred one."""
     letters = sorted(units, key=lambda k: (units[k], k))
     if len(letters) == 1:
         return letters[0] * units[letters[0]]
     if len(letters) == 2:
         few, many = letters
+        if units[few] % 2 and units[few] == units[many]:
+            first, second = sorted(letters)
+            pairs = [first + second, second + first]
+            return "".join(pairs[k % 2] for k in range(units[first]))
         if units[few] % 2 and units[many] % 2:
             outer = _mirrored(few, many, units[few] - 1, units[many] - 1)
             middle = len(outer) // 2
@@ -234,10 +239,18 @@ class Layout:
         last = max(p.column + p.fingers for p in pieces)
         self.terminals = [None] * (last + 1)      # (net, role) of the strip on each column, or None
         for piece in pieces:
-            for k, strip in enumerate(piece.strips):
-                self.terminals[piece.column + k] = strip
+            for k, (net, role) in enumerate(piece.strips):
+                held = self.terminals[piece.column + k]
+                self.terminals[piece.column + k] = (net, "d" if held and held[1] != role else role)
         self.breaks = [p.beside for p in pieces if p.kind == "gap"]
-        self.padded = True        # whether every dummy beside a break can take its gate pads
+        self.bare = []            # first places of the runs of units whose shared bar has no pad
+        self.padded = True        # whether every unit's gate bar has a pad
+        self.ties = 0             # dummies beside a break whose gate is tied to their own strips
+
+    def drawn_roles(self, piece):
+        """The roles its strips are drawn with: a strip shared by one unit's source and the next
+        unit's drain (the middle of a series stack) is drawn as a drain by both."""
+        return "".join(self.terminals[piece.column + k][1] for k in range(len(piece.strips)))
 
     @property
     def width(self):
@@ -332,14 +345,34 @@ def _layout(text, nets, fingers, gap, orientation):
                             left + len(main) + k, "right"))
         column += fingers
     layout = Layout(text, pieces)
-    # a dummy beside a break takes its gate pads on the side away from its unit's bar, so its
-    # strips must leave toward that bar: the drain side for a row's first gate net, else the source
     first_gate = nets[min(main)]["g"]
+
+    # a dummy beside a break has its bar on the side away from its unit's, where its pads reach a
+    # bulk track if its strips leave that side: the drain side for a row's first gate net, else
+    # the source side. Strips that cross the bar tie the dummy's gate to their own net instead.
     for piece in pieces:
         if piece.end == "break":
             unit = next(p for p in pieces if p.kind == "unit" and p.position == piece.beside)
             wanted = "d" if nets[unit.letter]["g"] == first_gate else "s"
-            layout.padded = layout.padded and piece.strips[0][1] == wanted
+            layout.ties += piece.strips[0][1] != wanted
+
+    # neighbours of one gate net with no break between share one bar, whose pads sit on the
+    # strips that leave its side: the sources for a row's first gate net, else the drains. A
+    # stack's middle strip is drawn as a drain, so a run of one unit can be left with none.
+    runs, previous = [], None
+    for piece in pieces:
+        if piece.kind == "unit":
+            if previous is not None and previous.kind == "unit" and \
+                    nets[previous.letter]["g"] == nets[piece.letter]["g"]:
+                runs[-1].append(piece)
+            else:
+                runs.append([piece])
+        previous = piece
+    for run in runs:
+        wanted = "s" if nets[run[0].letter]["g"] == first_gate else "d"
+        if not any(wanted in layout.drawn_roles(piece) for piece in run):
+            layout.bare.append(run[0].position)
+    layout.padded = not layout.bare
     return layout
 
 
@@ -349,9 +382,10 @@ def arrange(rows, nets, fingers, gap):
     Every unit starts on its source or its drain so that it shares a strip with its neighbours
     wherever it can; a row breaks its diffusion only where no orientation shares. The choice
     over all rows takes the fewest breaks that keep every device's centroid within one finger
-    pitch of the array centre, then the centroids nearest it; where no choice keeps them
-    within, the fewest breaks and the nearest centroids, for the prediction to refuse. A row
-    narrower than the widest is centred, shifted by whole columns.
+    pitch of the array centre, then the centroids nearest it, then the fewest dummies whose gate
+    is tied to their own strips; where no choice keeps them within, the fewest breaks and the
+    nearest centroids, for the prediction to refuse. A choice that leaves a unit's gate bar with
+    no pad goes last. A row narrower than the widest is centred, shifted by whole columns.
     """
     choices = []
     for text in rows:
@@ -367,7 +401,7 @@ def arrange(rows, nets, fingers, gap):
         worst = max(abs(dx) for dx, _ in offsets.values())
         return (not all(layout.padded for layout in layouts), worst > 1 + 1e-9,
                 sum(len(layout.breaks) for layout in layouts), worst,
-                sum(dx * dx for dx, _ in offsets.values()))
+                sum(dx * dx for dx, _ in offsets.values()), sum(layout.ties for layout in layouts))
 
     combinations = 1
     for found in choices:

@@ -207,10 +207,12 @@ def _farthest(low, high, taps):
 
 
 @functools.lru_cache(maxsize=None)
-def _mos(device, w, l, nf, roles, gate, up="d", pads=True):
+def _mos(device, w, l, nf, roles, gate, up="d", pads=True, tie=False):
     """nf fingers; roles gives s or d for each strip, and the strips of role up take their stub
     to the track line above the unit, the others to the line below. The gate bar runs above or
-    below the diffusion, with a met1 pad on each strip whose stub leaves the bar's side."""
+    below the diffusion, with a met1 pad on each strip whose stub leaves the bar's side. With
+    tie, each strip whose stub crosses the bar takes a contact onto it instead, so the gate
+    joins the strips' net."""
     dev = tech.device(device)
     check_size(dev, w, l)
     if nf < 1:
@@ -285,17 +287,23 @@ def _mos(device, w, l, nf, roles, gate, up="d", pads=True):
     # GATE PADS ON THE STRIPS THAT LEAVE THE BAR'S SIDE
     pad_role = ("s" if up == "d" else "d") if gate == "top" else up
     for k, role in enumerate(roles):
-        if not pads or role != pad_role:
-            continue
         x = k * pitch
-        plan.rect("mcon", x - half, bar, x + half, bar + lic)
-        if gate == "top":
-            box = (x - strip, bar - rule("m1_enc_mcon_end"), x + strip, pad_top)
-        else:
-            box = (x - strip, line_down(bar - rule("m1_enc_mcon_end")), x + strip,
-                   bar + lic + rule("m1_enc_mcon_end"))
-        plan.rect("met1", *box)
-        plan.pin(f"G{k}", "met1", box)
+        if role == pad_role and pads:
+            plan.rect("mcon", x - half, bar, x + half, bar + lic)
+            if gate == "top":
+                box = (x - strip, bar - rule("m1_enc_mcon_end"), x + strip, pad_top)
+            else:
+                box = (x - strip, line_down(bar - rule("m1_enc_mcon_end")), x + strip,
+                       bar + lic + rule("m1_enc_mcon_end"))
+            plan.rect("met1", *box)
+            plan.pin(f"G{k}", "met1", box)
+        elif role != pad_role and tie:
+            # the strip's own met1 runs on across the bar, so the contact needs no pin of its own
+            plan.rect("mcon", x - half, bar, x + half, bar + lic)
+            if gate == "top":
+                plan.rect("met1", x - strip, low, x + strip, pad_top)
+            else:
+                plan.rect("met1", x - strip, line_down(bar - rule("m1_enc_mcon_end")), x + strip, high)
 
     plan.info = {"gates": gates, "pitch": pitch, "diffusion": [-diff_end, d0, width + diff_end, d0 + w]}
     return plan
@@ -331,21 +339,23 @@ def dummy_planner(device):
     """A dummy: every strip takes the net of the unit it touches, so one role for all, and its
     gates join on a bar below the diffusion unless asked above it. An end dummy's bar reaches the
     ring on li1 and has no pads; a dummy beside a diffusion break asks for pads, which its bar
-    takes on every strip whose stub leaves the bar's side."""
+    takes on every strip whose stub leaves the bar's side. A dummy whose strips are on its gate's
+    net asks for tie instead, and its bar takes a contact under every strip that crosses it."""
     def planner(params):
         p = dict(params or {})
-        unknown = set(p) - {"w", "l", "nf", "role", "gate", "up", "pads"}
+        unknown = set(p) - {"w", "l", "nf", "role", "gate", "up", "pads", "tie"}
         if unknown:
             raise TemplateError(f"dummy_{device}: unknown parameters {sorted(unknown)}")
         w, l, nf = whole_nm(p, ("w", "l", "nf"), f"dummy_{device}")
         role = p.get("role")
         if role not in ("s", "d"):
             raise TemplateError(f"dummy_{device}: role {role!r}, use s or d (the outer strip's role)")
-        pads = p.get("pads", False)
-        if not isinstance(pads, bool):
-            raise TemplateError(f"dummy_{device}: pads = {pads!r}, use true or false")
+        pads, tie = p.get("pads", False), p.get("tie", False)
+        for key, value in (("pads", pads), ("tie", tie)):
+            if not isinstance(value, bool):
+                raise TemplateError(f"dummy_{device}: {key} = {value!r}, use true or false")
         return _mos(device, w, l, nf, role * (nf + 1), str(p.get("gate", "bottom")),
-                    str(p.get("up", "d")), pads=pads)
+                    str(p.get("up", "d")), pads=pads, tie=tie)
     return planner
 
 

@@ -115,21 +115,27 @@ The two strips either side of a break stay on their columns, one finger pitch
 apart at L of 0.24 um or more and two below (difftap.3 between the two
 diffusion ends, 0.30 um for nfet_03v3_nvt), and each side ends on a one-finger
 dummy that takes the net of the strip it touches. The dummy's bar lies on the
-side away from its unit's bar, with a met1 pad on each strip, strapped to a
-bulk track of that side. A break therefore costs 2 + 1 finger pitches of row
+side away from its unit's bar. Where the dummy's strips leave that side, its bar
+takes a met1 pad on each strip, strapped to a bulk track of that side. Where
+they cross it (beside the source of a unit on a row's first gate net, or beside
+the drain of a unit on its second), the bar takes a contact under each strip
+instead, so the dummy's gate, source and drain are one net and it stays off at
+V_GS = 0. The choice over the rows prefers the pads where the centroids allow.
+A break therefore costs 2 + 1 finger pitches of row
 width at L of 0.24 um or more (2.34 um at L = 0.5 um) and 2 + 2 below, two dummy
-fingers of capacitance on the drain it touches, and, in an array whose bulk is
-not its source, one bulk track line (0.42 um) on the side of the dummies'
-bars. A dummy beside the drain of a unit whose gate is a row's second gate net
-cannot take its pads, because that unit's bar is on its source side and the
-drain strips leave toward the dummy's bar. A row that can draw only with such
-a break is refused with an error naming the row and the place. The named
-orders (`interdigitated`, `common_centroid`) are expanded before the nets and
-the finger count are known, so at odd finger counts an order can be refused
-where a written pattern of the same counts draws with no break (A3 B3 with
-separate gates at nf = 1 draws as ABBAAB, and interdigitated gives DABABBAD,
-which is refused). tests/test_orientation.py lists two such cases as strict
-expected failures. The centroid
+fingers of capacitance on the nets it touches, and, where a dummy takes pads in
+an array whose bulk is not its source, one bulk track line (0.42 um) on the
+side of the dummies' bars. A lone unit among N at odd finger counts therefore
+draws centred with a break each side (DBBABBD for A1 B4 at nf = 1, with the
+source on the bulk or not). Two devices of equal odd counts take neighbour
+pairs (ABBAAB, ABBAABBAAB), which share every strip at odd finger counts, both
+in `interdigitated` and in each row of `common_centroid` (a pair of six draws
+as DABBAABD/DBAABBAD between its tail rows with no break). The named orders
+(`interdigitated`, `common_centroid`) are expanded before the nets and the
+finger count are known, so an order can take breaks where a written pattern of
+the same counts takes none: A2 B3 C4 with a common gate at nf = 1, L = 0.15 um
+draws as DCBACBCABCD with four breaks, where BBCCAACCB draws with none.
+The centroid
 prediction that refuses a pattern places the units with their breaks, and the
 sidecar's `breaks` entry lists each break's row, the pattern place it follows
 and its width in pitches. Every pin is a met2 line on the placement grid, the
@@ -140,6 +146,24 @@ around PMOS, half the implant spacing around NMOS, half the hvi spacing around
 thick-oxide devices), so templates placed edge to edge, as laygo2 places a
 list, keep their outer layers apart. The cell written for sign-off and its LEF
 have no such margin.
+
+An array's devices may take nets of their own (the `nets` key): a device
+whose source is the next one's drain forms a series stack with it, and the two
+share that middle strip, which both draw as a drain. A stack's middle net joins
+the upper device's source and the lower device's drain and nothing else, and a
+middle net on a third terminal or on the bulk is refused. The `bulk` key names
+the net of the ring, the tap rows and the end dummies' gates. It is B, a port
+of its own, unless given, and `bulk = "S"` puts it on the common source, with
+no B port, as MP_f with MP_0 in their own n-well on OUTV and MD1 with MD2 on
+VDD need.
+
+Nets that span rows each take a met3 line of `routing_23` (0.7 um apart)
+between the ends of the rows' tracks. Where the strip columns give fewer lines
+than such nets, the array adds the fewest columns that give enough, the same
+number on each side inside the ring, and runs the tracks, the bulk straps and
+the met3 lines over them. Each added column costs one finger pitch of width on
+each side (0.78 um at L = 0.5 um), and the sidecar's `met3` entry lists the
+nets and the columns added on each side.
 
 A cell's parameters live in cells/prims.toml. `bigrid build` draws each cell
 and writes build/gds/CELL.gds, its sidecar build/gds/CELL.json (backend, each
@@ -158,6 +182,11 @@ build/lef/CELL.lef from the GDS.
 | mirror_n_1to1_cc, mirror_n_1to8_cc | NMOS mirrors in 2-D common centroid (DABD/DBAD, and 1:8 as two rows of DBBBBABBBBD, at L = 0.15 um) |
 | mirror_p_1to1, mirror_p_1to4, mirror_p_1to8 | PMOS mirrors (pfet_01v8, pfet_01v8_lvt) in an n+ ring, sources and well on VDD; ports IN OUT VDD |
 | array_cc_*, array_id_*, array_1d_* | devices A, B (and C) with drains DA, DB, gates GA, GB (or one gate G) and a common source S: common centroid in two rows, interdigitated in one, and the written 1-D pattern DAABBAABBD; ports D*, G*, S, B |
+| array_id_a1b4_pfet_01v8_lvt_w1_l0p35_nf1_bulk_s, array_id_a1b16_pfet_01v8_w5_l0p5_nf3_bulk_s | bigrid_tia's MP_f with MP_0 (A1 B4, 1 finger of 1 / 0.35 um) and MD1 with MD2 (A1 B16, 3 fingers of 5 / 0.5 um), separate gates, the source on the bulk, each lone unit centred with a break each side; ports DA, DB, GA, GB, S |
+| array_stack_nfet_01v8_w0p5_l20_ib, array_stack_nfet_01v8_w0p5_l20_gb | the series stacks of bigrid_tia's I_B sink, nfet_01v8 0.5 / 20 um at 1 finger: MB1A on MB1B (gate IB, ports IB NB1 VSS) and MB2A on MB2B (gate GB, ports IN NB2 GB VSS), each sharing its middle strip, bulk VSS |
+| mirror_n_1to2_nf1, mirror_n_1to4_nf3 | NMOS mirrors of one reference unit at 1 and 3 fingers, the reference centred with a break each side |
+| diffpair_nfet_01v8_w1_l0p5_pair6_nf1 | a pair of six at 1 finger, rows of neighbour pairs, no break |
+| diffpair_nfet_01v8_w1_l0p5_pair2_nf1, array_cc_nfet_01v8_w1_l0p15_nf1 | a pair of 2 with its tail of 4 at 1 finger, widened by one column a side, and a 2 x 2 common centroid with separate gates at L = 0.15 um, widened by two |
 | mirror_n_1to1_nf1, mirror_p_1to1_cc_nf3, array_cc_*_nf1, array_cc_*_nf3, diffpair_*_nf1, diffpair_*_nf3 | a mirror, a common-centroid array and a pair at one and at three fingers a unit, each drawn with no break |
 | array_id_a4b4c4_nfet_01v8_w1_l0p5_nf1, array_id_a3b3c3_pfet_01v8_lvt_w1_l0p35_nf3 | three devices with a common gate, interdigitated as DABCCBAABCCBAD with four breaks and as DABCCABBCAD with three |
 | array_id_a4b4c4_nfet_01v8_w1_l0p15_nf1, array_id_a4b4c4_nfet_03v3_nvt_w1_l0p5_nf1 | the same A4 B4 C4 order with its four breaks of two finger pitches (L below 0.24 um) and on thick oxide (0.30 um between the diffusion ends), so that drc reads both break widths |
@@ -197,22 +226,23 @@ check that cannot run (a missing or garbled GDS or sidecar) fails.
 |---|---|
 | grid | every instance origin lies on its placement grid, every recorded wire and via is drawn on its track, and each recorded net lies on one traced net of its own |
 | centroid | each finger's gate, source and drain nets, traced with klayout's LayoutToNetlist, agree with the sidecar's unit, each device's area-weighted gate centroid lies within one finger pitch of the array centre in x and in y, the traced units read top row first and left to right spell the sidecar's pattern without its dummies, and the met1 on every drain strip runs up in the lower half of the rows and down in the upper half |
-| dummies | every row of transistors begins and ends with a finger whose gate is on the ring's net and whose source equals its drain |
+| dummies | every row of transistors begins and ends with a finger whose gate is on the ring's net and whose source equals its drain, and every dummy of the sidecar is off and shorted, a dummy beside a break with its gate on the ring's net or on its own diffusion's |
 | ring | the tap of each ring is one polygon with one hole a band between its tap rows, each hole as the sidecar records it, every gate lies in a hole, licons lie along all four sides of every hole at most 2 um apart, the implant matches the well, and every licon on a tap inside the ring reaches the ring's supply label through li1, metal and vias alone |
 
 Two faults, planted by patches in a copy, must fail `make check-geometry`:
 tests/faults/cc_unit_swapped.patch swaps the outermost A unit with the
 farthest B unit in the array generator, and
 tests/faults/ring_segment_deleted.patch leaves one side out of the ring
-template. signoff's faults group runs both. Two more patches,
-tests/faults/rows_stacked_reversed.patch (the rows stacked in the reverse of
-the pattern's order) and tests/faults/upper_rows_unflipped.patch (the upper
-rows left unflipped), are run by tests/test_pattern_faults.py cell by cell:
-every array, mirror and pair that the patched generator draws otherwise than
-a clean copy must fail the centroid check. They are not signoff faults,
-because the unflipped rows leave diffpair_nfet_01v8_w1_l0p5_nf1 with more nets
-than met3 lines, so `make build` stops, and signoff counts a failed build as
-no catch.
+template. Two more patches, tests/faults/rows_stacked_reversed.patch (the
+rows stacked in the reverse of the pattern's order) and
+tests/faults/upper_rows_unflipped.patch (the upper rows left unflipped), must
+fail `make check-geometry` with "centroid". signoff's faults group runs all
+four. tests/test_pattern_faults.py also runs the two pattern faults cell by
+cell: every array, mirror and pair that the patched generator draws otherwise
+than a clean copy must fail the centroid check. (Before the arrays widened for
+their met3 lines, the unflipped rows left diffpair_nfet_01v8_w1_l0p5_nf1 with
+more nets than lines, `make build` stopped, and so the two were not signoff
+faults.)
 
 ### Benches
 
