@@ -108,8 +108,10 @@ def build_array(backend, p):
     """Devices A, B, ... with drains DA, DB, ... on a common source S; gates G (common) or GA, GB, ...
 
     nets gives a device its own drain, gate or source net (a series stack shares the upper
-    device's source and the lower one's drain), and bulk names the net of the ring, the tap rows
-    and the dummies' gates: B, its own port, unless given (bulk = "S" puts it on the common source).
+    device's source and the lower one's drain), and bulk names the net of the ring, the tap rows,
+    the end dummies' gates and the break dummies' pads: B, its own port, unless given (bulk = "S"
+    puts it on the common source). The bulk may be a source net or a net of its own, never a gate
+    or a drain, which would turn the dummies on.
     """
     name = p["name"]
     units = p["units"]
@@ -141,7 +143,15 @@ def build_array(backend, p):
             _net_name(net, f"net {key} of {letter}", name)
         nets[letter].update(table)
     bulk = _net_name(p.get("bulk", "B"), "bulk", name)
-    _check_stacks(nets, bulk, name)
+    for letter in letters:
+        if nets[letter]["d"] == nets[letter]["s"]:
+            raise ValueError(f"{name}: device {letter} has its drain and its source on {nets[letter]['d']}")
+        for key in "dg":
+            if nets[letter][key] == bulk:
+                raise ValueError(f"{name}: bulk {bulk} is the {'drain' if key == 'd' else 'gate'} of {letter}; "
+                                 "the bulk takes the end dummies' gates, so it must be a source net or a "
+                                 "net of its own")
+    _check_stacks(nets, name)
     ports = list(dict.fromkeys([nets[k][key] for key in "dgs" for k in letters] + [bulk]))
     sources = {nets[k]["s"] for k in letters}
     return array(backend, name, p["device"], nm(p["w"], "w", name), nm(p["l"], "l", name),
@@ -154,16 +164,16 @@ def _net_name(net, what, name):
     return net
 
 
-def _check_stacks(nets, bulk, name):
+def _check_stacks(nets, name):
     """A net that is one device's source and another's drain is the middle of a series stack,
-    and joins exactly those two: no other device's terminal and not the bulk."""
+    and joins exactly those two and no other device's terminal. It is never the bulk, which is
+    no drain."""
     for net in sorted({n["s"] for n in nets.values()} & {n["d"] for n in nets.values()}):
         on = [f"{key} of {letter}" for letter, found in sorted(nets.items()) for key in "dgs"
               if found[key] == net]
-        if len(on) > 2 or net == bulk:
-            also = " and the bulk" if net == bulk else ""
+        if len(on) > 2:
             raise ValueError(f"{name}: net {net} is the middle of a series stack (a source and a drain) "
-                             f"and joins {', '.join(on)}{also}; a stack's middle net joins the upper "
+                             f"and joins {', '.join(on)}; a stack's middle net joins the upper "
                              "device's source and the lower device's drain and nothing else")
 
 

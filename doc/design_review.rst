@@ -19,7 +19,11 @@ L23 come from a reading review of the tap rows and the layering at commit
 L24 to L31 come from a reading review of the unit orientation, the breaks and
 the pattern comparison at commit fae39fe, which built its cases in a scratch
 copy and ran 62 of them through ``signoff run --only drc,lvs`` and
-``bigrid check``. Rows S1 to S8 come from a reading review of the kit's
+``bigrid check``. Rows L32 to L35 come from a reading review of the array
+repair for bigrid_tia's devices at commit 655a6b8, which ran two random sweeps
+of 150 parameter sets each (seeds 1 and 2), a sweep of widened arrays and a
+targeted sweep of 288 cells through ``bigrid check`` and ``signoff run
+--only drc,lvs`` in a scratch copy. Rows S1 to S8 come from a reading review of the kit's
 compatibility mode, the tables at the drawn finger width, the two ENC figures
 and the sizing attempts at commit 1e28169, which ran its cases in scratch
 copies through the project's runner. Where that test is not built yet, the
@@ -736,7 +740,7 @@ commit 7052c5e, where both verdicts stand.
        comes with the sub-blocks (signoff/pending, tia:cell:bigrid_tia).
      - tests/test_tia_arrays.py: the stack's netlist puts NB1 on A's source and
        B's drain and on no other terminal, a middle net on a third terminal
-       or the bulk is refused, garbled nets are refused, a stack with two
+       is refused, garbled nets are refused, a stack with two
        gates at nf = 1 is refused and at nf = 2 draws.
        array_stack_nfet_01v8_w0p5_l20_ib and _gb pass drc, lvs, pex and lef.
    * - D34
@@ -884,6 +888,39 @@ commit 7052c5e, where both verdicts stand.
        centring.
      - Not covered by a test of its own. tests/test_orientation.py checks that
        A3 B3 C3 gives ABCCABBCA.
+   * - L32
+     - The device list counted a letter's fingers in a name that shadowed the
+       piece's index, so from its second finger on an end dummy could take
+       the gate net of a tied break dummy in its row. A1 B4 at nf = 3 with
+       separate gates listed ``XMD8 DB DB DB B`` where the drawing has its
+       gate on B, and lvs failed. The geometry checks read the drawing and
+       the sidecar, not the netlist, so they passed. A random sweep hit 12
+       of 157 drawn cells, and no cell of cells/prims.toml.
+     - high
+     - The finger count has a name of its own.
+     - tests/test_tia_arrays.py,
+       test_every_dummy_finger_of_the_netlist_matches_the_sidecar (A1 B4 and
+       DABABD/DBABAD at nf = 3).
+   * - L33
+     - ``bulk`` took a gate or a drain net, so ``bulk = "G"`` put the end
+       dummies' gates on G (turned on) and the ring on a signal net, and the
+       geometry checks passed it.
+     - medium
+     - A bulk on any device's gate or drain is refused.
+     - tests/test_tia_arrays.py, test_a_bulk_on_a_gate_or_a_drain_is_refused.
+   * - L34
+     - A device given one net for its drain and its source was drawn shorted.
+     - low
+     - Refused with the device and the net named.
+     - tests/test_tia_arrays.py, test_a_stack_whose_middle_net_is_shared_is_refused
+       (its last case).
+   * - L35
+     - Two docstrings claimed more than the code: the array's bulk as the net
+       of every dummy's gate, and neighbour pairs sharing every strip
+       whatever the devices' sources.
+     - low
+     - Both are reworded.
+     - Read, not tested.
    * - S1
      - The two mode-line cases of the runner were written as .log files, which
        .gitignore hides, so a clean clone failed two tests of ``make test``.

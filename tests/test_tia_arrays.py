@@ -105,6 +105,18 @@ def test_a_break_beside_a_second_gate_drain_draws(tmp_path):
     assert any(d["g"] == d["d"] == "DB" for d in cell.record["dummies"] if d["end"] == "break")
 
 
+@pytest.mark.parametrize("units, text", [({"A": 1, "B": 4}, "interdigitated"), ({"A": 4, "B": 4}, "DABABD/DBABAD")])
+def test_every_dummy_finger_of_the_netlist_matches_the_sidecar(units, text):
+    # three fingers a dummy, so a dummy's later fingers are counted past the piece's own index
+    params = {"name": "case", "device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 3, "units": units,
+              "gates": "separate", "pattern": text, "dummies": 1}
+    cell = cells.build_array(BACKEND, params)
+    recorded = [(d["g"], d["s"], d["d"]) for d in cell.record["dummies"] for _ in range(d["fingers"])]
+    listed = [(d["g"], d["s"], d["d"]) for d in cell.devices if d["dummy"]]
+    assert listed == recorded
+    assert any(g == s != "B" for g, s, _ in recorded)
+
+
 def test_a_gate_on_the_bulk_is_kept_where_the_centroid_allows():
     # every mirror dummy's strips beside a break are IN, OUT or the rail, and its gate stays on the rail
     kind, params = entry("mirror_n_1to4_nf3")
@@ -155,6 +167,14 @@ def test_a_garbled_bulk_is_refused(bulk, message):
         cells.build_array(BACKEND, params)
 
 
+@pytest.mark.parametrize("bulk, where", [("GA", "gate of A"), ("DB", "drain of B")])
+def test_a_bulk_on_a_gate_or_a_drain_is_refused(bulk, where):
+    kind, params = entry("array_id_a1b4_pfet_01v8_lvt_w1_l0p35_nf1_bulk_s")
+    params["bulk"] = bulk
+    with pytest.raises(ValueError, match=f"bulk {bulk} is the {where}; the bulk takes the end dummies' gates"):
+        cells.build_array(BACKEND, params)
+
+
 # SERIES STACKS
 def test_a_stack_joins_its_middle_net_on_two_devices_only():
     kind, params = entry("array_stack_nfet_01v8_w0p5_l20_ib")
@@ -179,7 +199,8 @@ def test_a_stack_draws_clean(tmp_path):
      "net NB1 is the middle of a series stack .* joins s of A, d of B, s of C"),
     ({"A": {"d": "IB", "s": "NB1"}, "B": {"d": "NB1", "s": "VSS"}, "C": {"d": "NB1", "s": "VSS"}},
      "net NB1 is the middle of a series stack .* joins s of A, d of B, d of C"),
-    ({"A": {"d": "IB", "s": "VSS"}, "B": {"d": "VSS", "s": "X"}}, "net VSS .* and the bulk"),
+    ({"A": {"d": "IB", "s": "VSS"}, "B": {"d": "VSS", "s": "X"}}, "bulk VSS is the drain of B"),
+    ({"A": {"d": "X", "s": "X"}, "B": {"d": "Y", "s": "VSS"}}, "device A has its drain and its source on X"),
 ])
 def test_a_stack_whose_middle_net_is_shared_is_refused(nets, message):
     units = {letter: 1 for letter in nets}

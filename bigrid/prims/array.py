@@ -448,8 +448,8 @@ def _device_list(plan, nets, bulk, dev, w, l, counts):
             else:
                 d, s = (left, right) if left_role == "d" else (right, left)
                 g = nets[piece.letter]["g"]
-            index = counts.get(piece.letter, 0)
-            counts[piece.letter] = index + 1
-            devices.append({"name": f"M{piece.letter}{index}", "d": d, "g": g, "s": s, "b": bulk,
+            number = counts.get(piece.letter, 0)
+            counts[piece.letter] = number + 1
+            devices.append({"name": f"M{piece.letter}{number}", "d": d, "g": g, "s": s, "b": bulk,
                             "model": dev.model, "w": w, "l": l, "dummy": piece.kind == "dummy"})
     return devices

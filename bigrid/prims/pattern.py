@@ -62,7 +62,8 @@ def parse(pattern, units=None, dummies=None):
 def interdigitated(units):
     """One row. Two devices are spread mirror-symmetrically about the centre (ABBA, ABBAABBA,
     BBABB, BBABBABB). Equal odd counts have no mirrored order and take neighbour pairs (ABBAAB),
-    which share every strip at odd finger counts; other odd counts put A and B in the two middle
+    which share every strip at odd finger counts where the two devices share a source; other odd
+    counts put A and B in the two middle
     places and mirror the rest. Three or more devices with at most one odd count take a mirrored
     order (ABCCBA and its repeats for equal counts), and with more odd counts a searched centred one."""
     letters = sorted(units, key=lambda k: (units[k], k))

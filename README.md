@@ -151,11 +151,12 @@ An array's devices may take nets of their own (the `nets` key): a device
 whose source is the next one's drain forms a series stack with it, and the two
 share that middle strip, which both draw as a drain. A stack's middle net joins
 the upper device's source and the lower device's drain and nothing else, and a
-middle net on a third terminal or on the bulk is refused. The `bulk` key names
-the net of the ring, the tap rows and the end dummies' gates. It is B, a port
-of its own, unless given, and `bulk = "S"` puts it on the common source, with
-no B port, as MP_f with MP_0 in their own n-well on OUTV and MD1 with MD2 on
-VDD need.
+middle net on a third terminal is refused, and so is a device whose drain is
+its source. The `bulk` key names the net of the ring, the tap rows, the end
+dummies' gates and the break dummies' pads. It is B, a port of its own, unless
+given, and `bulk = "S"` puts it on the common source, with no B port, as MP_f
+with MP_0 in their own n-well on OUTV and MD1 with MD2 on VDD need. A bulk on
+a gate or a drain net is refused, since it would turn the end dummies on.
 
 Nets that span rows each take a met3 line of `routing_23` (0.7 um apart)
 between the ends of the rows' tracks. Where the strip columns give fewer lines
