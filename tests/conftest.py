@@ -3,7 +3,9 @@ import os
 
 import pytest
 
-from bigrid.cli import build_all
+from bigrid import cells, checks
+from bigrid.backend import own_backend
+from bigrid.cli import build_all, write_views
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = os.path.join(ROOT, "cells", "prims.toml")
@@ -32,3 +34,13 @@ def built(tmp_path_factory):
                       "--lef", str(folder / "lef" / f"{EXAMPLE}.lef")])
         out[backend] = (str(folder), names + [EXAMPLE])
     return out
+
+
+def drawn(tmp_path, kind, params):
+    """The cell built on the fallback backend and written, with the failure lines of the four
+    geometry checks."""
+    cell = cells.build(own_backend(), kind, params)
+    for folder in ("gds", "spice", "lef"):
+        (tmp_path / folder).mkdir(exist_ok=True)
+    write_views(cell, str(tmp_path), kind, params, "test")
+    return cell, checks.run(str(tmp_path / "gds" / f"{params['name']}.gds"))

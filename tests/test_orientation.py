@@ -1,22 +1,14 @@
 import pytest
 
-from bigrid import cells, checks
+from bigrid import cells
 from bigrid.backend import own_backend
-from bigrid.cli import write_views
 from bigrid.prims import pattern
 from bigrid.tech import units
 
+from conftest import drawn
+
 BACKEND = own_backend()
 MIRROR = {"A": {"d": "IN", "g": "IN", "s": "VSS"}, "B": {"d": "OUT", "g": "IN", "s": "VSS"}}
-
-
-def drawn(tmp_path, kind, params):
-    """The cell built and written, with the failure lines of the four geometry checks."""
-    cell = cells.build(BACKEND, kind, params)
-    for folder in ("gds", "spice", "lef"):
-        (tmp_path / folder).mkdir(exist_ok=True)
-    write_views(cell, str(tmp_path), kind, params, "test")
-    return cell, checks.run(str(tmp_path / "gds" / f"{params['name']}.gds"))
 
 
 def mirror(name, pattern_text, ratio, fingers, l=0.5, device="nfet_01v8"):

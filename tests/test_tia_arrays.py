@@ -3,12 +3,11 @@ import os
 
 import pytest
 
-from bigrid import cells, checks
+from bigrid import cells
 from bigrid.backend import own_backend
-from bigrid.cli import write_views
 from bigrid.prims import array, pattern
 
-from conftest import PARAMS
+from conftest import PARAMS, drawn
 
 BACKEND = own_backend()
 
@@ -28,15 +27,6 @@ NEW_CELLS = [
 
 def entry(name):
     return next((kind, dict(params)) for kind, params in cells.read_params(PARAMS) if params["name"] == name)
-
-
-def drawn(tmp_path, kind, params):
-    """The cell built and written, with the failure lines of the four geometry checks."""
-    cell = cells.build(BACKEND, kind, params)
-    for folder in ("gds", "spice", "lef"):
-        (tmp_path / folder).mkdir(exist_ok=True)
-    write_views(cell, str(tmp_path), kind, params, "test")
-    return cell, checks.run(str(tmp_path / "gds" / f"{params['name']}.gds"))
 
 
 def offsets(record):
