@@ -353,7 +353,7 @@ The design review table is doc/design_review.rst.
 ## Measured times
 
 A clean clone with an empty HOME and a copy of the shared folder beside it,
-`bash .ci/run` at commit e33540c: once under `taskset -c 0,1` and once on the
+`bash .ci/run` at commit 2c0ab71: once under `taskset -c 0,1` and once on the
 8-core development machine, one after the other. Both drew with the laygo2
 backend (probe passed). The pytest and group times are those printed inside
 each run; signoff runs its groups side by side, so they overlap. pytest runs in
@@ -363,14 +363,14 @@ commits named, with two ngspice processes each.
 
 | what | 8 cores | 2 cores |
 |---|---|---|
-| .ci/run, whole | 184 s | 220 s |
-| make test (venv, build, example, pytest, geometry checks, signoff) | 183 s | 218 s |
-| pytest, 538 passed and 3 listed misses (both backends draw all 52 cells and the example; two pattern-fault patches each rebuild a copy; the sizing and bench tests run ngspice, about 5 s of model loading a run) | 120 s | 137 s |
-| signoff drc, 53 cells (52 and the example) | 10 s | 15 s |
-| signoff lvs | 6 s | 23 s |
-| signoff pex | 6 s | 23 s |
-| signoff spec (mirror and diffpair benches, 3 corners and 30 samples) | 7 s | 25 s |
-| signoff faults (two patched copies, each rebuilt and checked) | 20 s | 21 s |
+| .ci/run, whole | 205 s | 228 s |
+| make test (venv, build, example, pytest, geometry checks, signoff) | 202 s | 225 s |
+| pytest, 587 passed and 1 listed miss (both backends draw all 61 cells and the example; two pattern-fault patches each rebuild a copy; the sizing and bench tests run ngspice, about 5 s of model loading a run) | 131 s | 122 s |
+| signoff drc, 62 cells (61 and the example) | 12 s | 17 s |
+| signoff lvs | 7 s | 28 s |
+| signoff pex | 7 s | 28 s |
+| signoff spec (mirror and diffpair benches, 3 corners and 30 samples) | 8 s | 28 s |
+| signoff faults (four patched copies, each rebuilt and checked) | 26 s | 43 s |
 | signoff lock, lef, rebuilt | 2 s or less each | 2 s or less each |
 | `make sizing` (not in CI) | 58 s at commit 598100a | |
 | `make study` (not in CI) | 119 s at commit 598100a | |
