@@ -389,8 +389,8 @@ def _join(cell, block, metal, columns, joined, name):
     free = _met3_lines(block, metal, columns)
     if len(free) < len(joined):
         raise ValueError(f"{name}: {len(joined)} nets span rows ({', '.join(sorted(joined))}) and "
-                         f"each needs its own met3 line, but the array holds {len(free)}; more "
-                         "fingers or units a row, or a longer L, widen it")
+                         f"each needs its own met3 line, but the array, widened for them, holds "
+                         f"{len(free)}")
     spacing = len(free) // len(joined)
     for index, net in enumerate(sorted(joined)):
         column = free[index * spacing + spacing // 2]
