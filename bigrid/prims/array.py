@@ -17,12 +17,6 @@ def _ordered(nets):
     return order
 
 
-def _pad_role(side, up):
-    """The role of the strips that take a gate pad on a bar on this side: those whose stub
-    leaves it."""
-    return ("s" if up == "d" else "d") if side == "top" else up
-
-
 class _Row:
     """One row of units: its pieces, the side of each gate net's bar and the nets of its tracks.
 
@@ -52,7 +46,6 @@ class _Row:
         unit_side = {p.position: self.side[nets[p.letter]["g"]] for p in layout.pieces if p.kind == "unit"}
         placed = sorted(unit_side)
         self.piece_side = []
-        self.tied = set()           # indices of the break dummies whose gate is on their strips' net
         going = {"top": [], "bottom": []}
         pads = []
         for index, piece in enumerate(layout.pieces):
@@ -66,10 +59,8 @@ class _Row:
                 else:
                     neighbour = placed[-1]
                 side = "bottom" if unit_side[neighbour] == "top" else "top"
-                if piece.end == "break" and piece.strips[0][1] != _pad_role(side, self.up):
-                    # the strips cross the bar: the gate joins them and the dummy is off at V_GS = 0
-                    self.tied.add(index)
-                elif piece.end == "break":
+                # a tied dummy's strips cross its bar: the gate joins them, off at V_GS = 0
+                if piece.end == "break" and index not in layout.tied:
                     pads.append(side)
             else:
                 side = None
@@ -125,7 +116,7 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
                 params = {"w": w, "l": l, "nf": piece.fingers, "role": piece.roles[0], "gate": side,
                           "up": plan.up}
                 if piece.end == "break":
-                    params["tie" if index in plan.tied else "pads"] = True
+                    params["tie" if index in plan.layout.tied else "pads"] = True
                     label += f"K{index}"
                 else:
                     label += f"{piece.position}D"
@@ -419,7 +410,7 @@ def _record_units(cell, line_units, plan, nets, bulk, count):
                  "gates": gates, "instance": unit.name, "row": count - 1 - plan.level, "gate_side": side}
         if piece.kind == "dummy":
             outer = piece.strips[0][0]
-            entry.update({"end": piece.end, "g": outer if index in plan.tied else bulk, "s": outer, "d": outer})
+            entry.update({"end": piece.end, "g": outer if index in plan.layout.tied else bulk, "s": outer, "d": outer})
             if piece.end == "break":
                 entry.update({"position": None, "beside": piece.beside})
             cell.record["dummies"].append(entry)
@@ -444,7 +435,7 @@ def _device_list(plan, nets, bulk, dev, w, l, counts):
         for finger in range(piece.fingers):
             (left, left_role), (right, _) = piece.strips[finger], piece.strips[finger + 1]
             if piece.kind == "dummy":
-                d, g, s = left, left if index in plan.tied else bulk, right
+                d, g, s = left, left if index in plan.layout.tied else bulk, right
             else:
                 d, s = (left, right) if left_role == "d" else (right, left)
                 g = nets[piece.letter]["g"]

@@ -63,9 +63,9 @@ def interdigitated(units):
     """One row. Two devices are spread mirror-symmetrically about the centre (ABBA, ABBAABBA,
     BBABB, BBABBABB). Equal odd counts have no mirrored order and take neighbour pairs (ABBAAB),
     which share every strip at odd finger counts where the two devices share a source; other odd
-    counts put A and B in the two middle
-    places and mirror the rest. Three or more devices with at most one odd count take a mirrored
-    order (ABCCBA and its repeats for equal counts), and with more odd counts a searched centred one."""
+    counts put A and B in the two middle places and mirror the rest. Three or more devices with
+    at most one odd count take a mirrored order (ABCCBA and its repeats for equal counts), and
+    with more odd counts a searched centred one."""
     letters = sorted(units, key=lambda k: (units[k], k))
     if len(letters) == 1:
         return letters[0] * units[letters[0]]
@@ -246,7 +246,7 @@ class Layout:
         self.breaks = [p.beside for p in pieces if p.kind == "gap"]
         self.bare = []            # first places of the runs of units whose shared bar has no pad
         self.padded = True        # whether every unit's gate bar has a pad
-        self.ties = 0             # dummies beside a break whose gate is tied to their own strips
+        self.tied = set()         # indices of the dummies beside a break whose gate is tied to their strips
 
     def drawn_roles(self, piece):
         """The roles its strips are drawn with: a strip shared by one unit's source and the next
@@ -351,11 +351,12 @@ def _layout(text, nets, fingers, gap, orientation):
     # a dummy beside a break has its bar on the side away from its unit's, where its pads reach a
     # bulk track if its strips leave that side: the drain side for a row's first gate net, else
     # the source side. Strips that cross the bar tie the dummy's gate to their own net instead.
-    for piece in pieces:
+    for index, piece in enumerate(pieces):
         if piece.end == "break":
             unit = next(p for p in pieces if p.kind == "unit" and p.position == piece.beside)
             wanted = "d" if nets[unit.letter]["g"] == first_gate else "s"
-            layout.ties += piece.strips[0][1] != wanted
+            if piece.strips[0][1] != wanted:
+                layout.tied.add(index)
 
     # neighbours of one gate net with no break between share one bar, whose pads sit on the
     # strips that leave its side: the sources for a row's first gate net, else the drains. A
@@ -402,7 +403,7 @@ def arrange(rows, nets, fingers, gap):
         worst = max(abs(dx) for dx, _ in offsets.values())
         return (not all(layout.padded for layout in layouts), worst > 1 + 1e-9,
                 sum(len(layout.breaks) for layout in layouts), worst,
-                sum(dx * dx for dx, _ in offsets.values()), sum(layout.ties for layout in layouts))
+                sum(dx * dx for dx, _ in offsets.values()), sum(len(layout.tied) for layout in layouts))
 
     combinations = 1
     for found in choices:

@@ -339,8 +339,8 @@ def dummy_planner(device):
     """A dummy: every strip takes the net of the unit it touches, so one role for all, and its
     gates join on a bar below the diffusion unless asked above it. An end dummy's bar reaches the
     ring on li1 and has no pads; a dummy beside a diffusion break asks for pads, which its bar
-    takes on every strip whose stub leaves the bar's side. A dummy whose strips are on its gate's
-    net asks for tie instead, and its bar takes a contact under every strip that crosses it."""
+    takes on every strip whose stub leaves the bar's side. A dummy beside a break whose strips
+    cross its bar asks for tie instead, and the bar takes a contact under each of them."""
     def planner(params):
         p = dict(params or {})
         unknown = set(p) - {"w", "l", "nf", "role", "gate", "up", "pads", "tie"}
