@@ -10,7 +10,7 @@ BIGRID  := $(RUN) -m bigrid.cli
 PARAMS  := cells/prims.toml
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all venv build views check-geometry signoff pytest test pending clean sizing tia tables study attempts
+.PHONY: all venv build views check-geometry signoff pytest test pending clean sizing tia tia-views tables study attempts
 
 all: build check-geometry sizing signoff pending
 
@@ -49,7 +49,12 @@ sizing: venv
 # size bigrid_tia again from the gm/ID tables: cells/bigrid_tia.toml, benches/bias.inc,
 # xschem/bigrid_tia.sch and the netlist cells/bigrid_tia.spice that xschem writes from it
 tia: venv
-	$(PY) -m bigrid.tia
+	$(RUN) -m bigrid.tia
+
+# the schematic and netlist of bigrid_tia from cells/bigrid_tia.toml as it stands, without sizing;
+# benches/bias.inc is left alone (the build of a spec fault that edits the drawn sizes)
+tia-views: venv
+	$(RUN) -m bigrid.tia --views-only
 
 # the gm/ID tables in bigrid/sizing/tables, from ngspice sweeps of the kit's models
 tables: venv
@@ -57,11 +62,11 @@ tables: venv
 
 # the long noise study for doc/sizing.md (not run in CI)
 study: venv
-	$(PY) -m bigrid.sizing.study --out doc
+	$(RUN) -m bigrid.tia.study --out doc
 
 # the sizing attempts for doc/sizing.md, into doc/sizing_attempts.md (not run in CI)
 attempts: venv
-	$(PY) -m bigrid.sizing.attempts
+	$(RUN) -m bigrid.tia.attempts
 
 signoff: build
 	signoff run signoff/prims.toml

@@ -4,7 +4,7 @@ Design review table
 This table follows each finding of the plan's design review ("Design review of
 the plan", items D1 to D12, of its second round, items D13 to D18 and D20 so
 far, of its third round, items D21 to D30, and of its fourth round, items D31 to
-D34)
+D36)
 and of the second review of the plan (items R1 to R5) to the test or run that
 covers it. Rows L1 to L9 come from a reading review of the template layer at
 commit 6951853, which also ran a sweep of 35 generated cells through
@@ -26,7 +26,10 @@ targeted sweep of 288 cells through ``bigrid check`` and ``signoff run
 --only drc,lvs`` in a scratch copy. Rows S1 to S8 come from a reading review of the kit's
 compatibility mode, the tables at the drawn finger width, the two ENC figures
 and the sizing attempts at commit 1e28169, which ran its cases in scratch
-copies through the project's runner. Where that test is not built yet, the
+copies through the project's runner. Rows P1 to P5 come from a reading review
+of the uncommitted move of the amplifier's code into bigrid/tia on top of
+commit d83ea2e, which ran its cases in a scratch copy (not signoff, not the
+full pytest run). Where that test is not built yet, the
 row names the part of the work that will build it, and signoff/pending holds
 the open item. The figures in rows D3, D10, D12 and D15 to D17 come from
 ``make sizing`` (``bigrid sizing --faults``) at commit 0a0576e, and those in
@@ -753,6 +756,52 @@ commit 7052c5e, where both verdicts stand.
        are DA DB GA GB S and the ring, bulks and end dummies are on S;
        without it the B port stays, the array still draws centred and the
        dummy beside A's source has its gate on S. A garbled bulk is refused.
+   * - D35
+     - A package bigrid/tia whose module is size.py, imported as ``from .size
+       import size``, makes ``bigrid.tia.size`` the function and hides the
+       module whose globals size() reads: the attempts that set
+       ``tia.RATIO = 8`` patch nothing, and 180 uA at 1:8 is no longer
+       refused.
+     - medium
+     - The module is bigrid/tia/sizer.py, and the package's ``__init__`` binds
+       no names. report.py, study.py and attempts.py moved from bigrid/sizing
+       into bigrid/tia, and the attempts set their choices on
+       bigrid.tia.sizer. The corner and the resistor width, once bound as
+       default arguments at import, are now read at each call too. No module
+       under bigrid/sizing imports bigrid.tia.
+     - tests/test_tia_package.py: test_a_ratio_set_as_the_attempts_set_it_reaches_size
+       (1:8 gives MD2 eight times MD1's units, 1:16 sixteen),
+       test_180_ua_at_1_to_8_is_refused_through_the_attempts,
+       test_the_corner_and_resistor_width_are_read_at_each_call,
+       test_the_package_binds_no_name_of_the_sizer,
+       test_no_sizing_module_imports_the_amplifier with its failing cases (a
+       copy of equations.py with one of five imports of bigrid.tia added,
+       absolute and relative) and a folder without the sizing modules, which
+       fails, and test_importing_the_sizing_modules_loads_nothing_of_the_amplifier,
+       which also catches an ``importlib`` import that the source reading
+       misses (test_an_import_the_source_reading_misses_is_loaded).
+   * - D36
+     - size() re-derives M1's fingers and re-biases V_0 - V_F, so a spec fault
+       that goes through it is hidden, and a patch of the layout alone breaks
+       lvs.
+     - high
+     - ``python3 -m bigrid.tia --views-only`` (``make tia-views``) writes the
+       schematic and its netlist from cells/bigrid_tia.toml as it stands,
+       without calling size() and without writing benches/bias.inc. It
+       refuses a sizes file whose devices carry other keys, nets, types or
+       signs, or a resistor below 0.5 um. The faults' build that redraws the
+       layout from that file is still open with the three tia:fault rows of
+       signoff/pending.
+     - tests/test_tia_package.py: test_views_only_keeps_the_edited_finger_width_and_the_bias
+       (a copy of the sizes file with M1's finger width a quarter gives a
+       netlist whose M1 has that finger width and the same 42 fingers, with
+       size() replaced by a function that fails, and bias.inc byte-equal and
+       unwritten), test_views_only_refuses_a_missing_or_garbled_sizes_file
+       (three cases, no view written), test_a_garbled_value_in_the_sizes_file_is_refused
+       (eight cases, among them a resistor at 0.495 um, with 0.5 um passing),
+       test_a_folder_given_as_the_sizes_file_is_refused,
+       test_views_only_takes_no_sizing_input and
+       test_sizing_writes_every_file_where_it_is_told.
    * - L19
      - After the layering split (commit 319b0cf), ``bigrid.tech.templates()``
        and ``bigrid.tech.grids()`` with no argument failed with Python's
@@ -982,3 +1031,53 @@ commit 7052c5e, where both verdicts stand.
        figure is the same either way.
      - tests/test_enc.py, test_white_parallel_noise_on_a_flat_transfer and
        test_row_picks_in_both_orders.
+   * - P1
+     - ``python3 -m bigrid.tia`` with its sizes file, schematic and netlist
+       sent to another folder still overwrote benches/bias.inc.
+     - medium
+     - A ``--bias`` option names the bias file, and ``--views-only`` refuses
+       it.
+     - tests/test_tia_package.py, test_sizing_writes_every_file_where_it_is_told
+       (all four files in the given folder, the committed ones untouched) and
+       test_views_only_takes_no_sizing_input.
+   * - P2
+     - A sizes file that parses as TOML but holds a finger width or count as a
+       string gave a traceback. One with ``units = true``, a resistor of
+       0.001 um or M1's drain on another net was netlisted without complaint.
+       A folder given as the sizes file gave a traceback.
+     - medium
+     - The sizes file's reader checks each device's types, signs, nets
+       (against the sizer's connection table), resistor model and least
+       resistor length, and refuses a file it cannot read.
+     - tests/test_tia_package.py, test_a_garbled_value_in_the_sizes_file_is_refused,
+       test_the_least_resistor_length_passes and
+       test_a_folder_given_as_the_sizes_file_is_refused.
+   * - P3
+     - The corner and the resistor width were default arguments bound at
+       import, so setting them on bigrid.tia.sizer, as the attempts set their
+       choices, changed nothing.
+     - low
+     - Both are read at each call.
+     - tests/test_tia_package.py, test_the_corner_and_resistor_width_are_read_at_each_call.
+   * - P4
+     - The direction test reads import statements only, so an
+       ``importlib.import_module("bigrid.tia.sizer")`` in a sizing module
+       passed it.
+     - low
+     - A second test imports every sizing module in a fresh interpreter and
+       requires that no bigrid.tia module is loaded.
+     - tests/test_tia_package.py, test_importing_the_sizing_modules_loads_nothing_of_the_amplifier
+       and test_an_import_the_source_reading_misses_is_loaded. An import
+       inside a function, by a module name built at run time, passes both. It
+       is the listed miss test_an_import_by_a_built_name_inside_a_function_is_found
+       (strict xfail).
+   * - P5
+     - A schematic named other than bigrid_tia.sch was written with its
+       netlist and then refused, because xschem names the subcircuit after
+       the file. ``--views-only --i-d 185e-6`` was accepted, because only a
+       value other than the default was refused.
+     - low
+     - Another schematic name is refused before anything is written, and any
+       sizing input given with ``--views-only`` is refused.
+     - tests/test_tia_package.py, test_a_schematic_of_another_name_is_refused
+       and test_views_only_takes_no_sizing_input (three cases).

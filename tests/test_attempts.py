@@ -1,23 +1,22 @@
 import pytest
 
-from bigrid import tia
-from bigrid.sizing import attempts
-from bigrid.sizing.study import StudyError
+from bigrid.tia import attempts, sizer
+from bigrid.tia.study import StudyError
 
 
 def test_choices_are_put_back():
-    ratio, fingers = tia.RATIO, tia.MD["fingers"]
+    ratio, fingers = sizer.RATIO, sizer.MD["fingers"]
     with attempts.choices({"RATIO": 16, "MD.fingers": 3}):
-        assert (tia.RATIO, tia.MD["fingers"]) == (16, 3)
-    assert (tia.RATIO, tia.MD["fingers"]) == (ratio, fingers)
+        assert (sizer.RATIO, sizer.MD["fingers"]) == (16, 3)
+    assert (sizer.RATIO, sizer.MD["fingers"]) == (ratio, fingers)
 
 
 def test_unknown_choice_fails_and_changes_nothing():
-    ratio = tia.RATIO
+    ratio = sizer.RATIO
     with pytest.raises(StudyError, match="no design choice RATI0"):
         with attempts.choices({"RATIO": 4, "RATI0": 16}):
             pass
-    assert tia.RATIO == ratio
+    assert sizer.RATIO == ratio
 
 
 def test_refused_sizing_is_kept_with_its_reason(tmp_path):

@@ -5,8 +5,8 @@ import shutil
 import numpy as np
 import pytest
 
-from bigrid import tia
-from bigrid.sizing import enc, equations, gmid, ngspice, report
+from bigrid.sizing import enc, equations, gmid, ngspice
+from bigrid.tia import report, sizer
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 Q = 1.602176634e-19
@@ -115,7 +115,7 @@ def test_missing_data_file_fails(tmp_path):
 
 # VARIANTS
 def test_variant_changes_one_device_only():
-    with open(tia.NETLIST) as handle:
+    with open(sizer.NETLIST) as handle:
         text = handle.read()
     before = report.device_size(text, "M1")
     changed = report.variant(text, "M1", w=before["W"] / 4)
@@ -130,7 +130,7 @@ def test_variant_changes_one_device_only():
 def tt(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    design = tia.read_params()
+    design = sizer.read_params()
     work = str(tmp_path_factory.mktemp("sizing"))
     return design, report.run_all(design, work, ("tt",), jobs=1)["tt"]
 
@@ -289,4 +289,4 @@ def test_sizing_command_refuses_a_missing_sizes_file(tmp_path, capsys):
 def test_weak_slope_reads_the_table_of_the_drawn_mp_f():
     longer = {"model": "pfet_01v8_lvt", "l": 1.0, "finger_w": 1.0}
     assert report.weak_slope("tt", longer) != pytest.approx(report.weak_slope("tt"), rel=0.05)
-    assert report.weak_slope("tt", dict(tia.MP)) == report.weak_slope("tt")
+    assert report.weak_slope("tt", dict(sizer.MP)) == report.weak_slope("tt")

@@ -4,8 +4,9 @@ import os
 import numpy as np
 import pytest
 
-from bigrid.sizing import enc, study
-from bigrid.sizing.study import StudyError
+from bigrid.sizing import enc
+from bigrid.tia import study
+from bigrid.tia.study import StudyError
 
 PF = 1e-12
 

@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from bigrid import tia
 from bigrid.sizing import enc, equations, gmid, ngspice
+from bigrid.tia import sizer
 
 CORNERS = ("tt", "ss", "ff")
 RF_TARGETS = (150e3, 300e3, 450e3)
@@ -43,7 +43,7 @@ def bench(title, corner, netlist, bias, c_in, c_out, i_b, probe, source):
         ngspice.lib_line(corner),
         f".include {netlist}",
         f".include {bias}",
-        f"vdd vdd 0 {tia.VDD}",
+        f"vdd vdd 0 {sizer.VDD}",
         "vss vss 0 0",
         "vcas vcas 0 {v_cas}",
         "vf vf 0 {v_f}",
@@ -173,7 +173,7 @@ def _op_values(devices, tag):
 
 
 # RUN
-def run_corner(corner, work, design, c_in, c_out, netlist=tia.NETLIST, bias=tia.BIAS, full=True):
+def run_corner(corner, work, design, c_in, c_out, netlist=sizer.NETLIST, bias=sizer.BIAS, full=True):
     folder = os.path.join(work, corner)
     text = deck(corner, os.path.abspath(netlist), os.path.abspath(bias), design, c_in, c_out, full)
     log = ngspice.run(text, folder, "sizing")
@@ -352,7 +352,7 @@ def _by_device(split):
     return {key: math.sqrt(value) for key, value in sorted(out.items(), key=lambda kv: -kv[1])}
 
 
-def run_all(design, work, corners=CORNERS, jobs=2, netlist=tia.NETLIST, bias=tia.BIAS, full=True):
+def run_all(design, work, corners=CORNERS, jobs=2, netlist=sizer.NETLIST, bias=sizer.BIAS, full=True):
     c_in, c_out = design["inputs"]["c_in"], design["inputs"]["c_out"]
 
     def one(corner):
@@ -392,7 +392,7 @@ def device_size(netlist_text, device):
     return sizes
 
 
-def run_variant(design, work, name, netlist_text, corners=CORNERS, full=True, jobs=2, bias=tia.BIAS):
+def run_variant(design, work, name, netlist_text, corners=CORNERS, full=True, jobs=2, bias=sizer.BIAS):
     os.makedirs(work, exist_ok=True)
     path = os.path.join(work, f"{name}.spice")
     with open(path, "w") as handle:
@@ -422,7 +422,7 @@ REASONS = {
 
 def weak_slope(corner, mpf=None):
     """Slope factor n of MP_f in deep weak inversion, from the peak gm/ID of its table."""
-    mpf = mpf or tia.MP
+    mpf = mpf or sizer.MP
     table = gmid.load(mpf["model"], corner, mpf["l"], mpf["finger_w"])
     return 1.0 / (float(np.max(table["gm_id"])) * equations.thermal_voltage())
 
@@ -510,7 +510,7 @@ def format_report(results, title="bigrid_tia sizing"):
     return "\n".join(out)
 
 
-def fault_runs(design, work, corners=CORNERS, jobs=2, netlist=tia.NETLIST, bias=tia.BIAS):
+def fault_runs(design, work, corners=CORNERS, jobs=2, netlist=sizer.NETLIST, bias=sizer.BIAS):
     """The two spec faults of the plan on copies of the netlist: M1 at W/4, and MP_0 at four times W."""
     with open(netlist) as handle:
         text = handle.read()
@@ -640,7 +640,7 @@ def lin_peaks(path):
     return peaks
 
 
-def run_lin(design, work, corners=CORNERS, jobs=2, netlist=tia.NETLIST, bias=tia.BIAS):
+def run_lin(design, work, corners=CORNERS, jobs=2, netlist=sizer.NETLIST, bias=sizer.BIAS):
     c_in, c_out = design["inputs"]["c_in"], design["inputs"]["c_out"]
 
     def one(corner):

@@ -1,5 +1,3 @@
-"""bigrid_tia: sizing from the gm/ID tables, its parameter file, schematic and netlist."""
-
 import math
 import os
 
@@ -8,7 +6,7 @@ from bigrid.tech import sky130 as tech
 from bigrid.views import xschem
 
 CELL = "bigrid_tia"
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 PARAMS = os.path.join(ROOT, "cells", f"{CELL}.toml")
 SCHEMATIC = os.path.join(ROOT, "xschem", f"{CELL}.sch")
 NETLIST = os.path.join(ROOT, "cells", f"{CELL}.spice")
@@ -19,8 +17,28 @@ CORNER = "tt"
 PINS = [("VDD", "inout"), ("VSS", "inout"), ("IN", "in"), ("FB", "out"), ("OUTV", "out"),
         ("OUTI", "out"), ("VCAS", "in"), ("VF", "in"), ("V0", "in"), ("IB", "in"), ("ID", "inout")]
 
+# CONNECTIONS
+NETS = {
+    "M1": {"d": "X", "g": "IN", "s": "VSS", "b": "VSS"},
+    "M2": {"d": "OUTV", "g": "VCAS", "s": "X", "b": "VSS"},
+    "MPF": {"d": "FB", "g": "VF", "s": "OUTV", "b": "OUTV"},
+    "MP0": {"d": "OUTI", "g": "V0", "s": "OUTV", "b": "OUTV"},
+    "MD1": {"d": "ID", "g": "ID", "s": "VDD", "b": "VDD"},
+    "MD2": {"d": "OUTV", "g": "GD", "s": "VDD", "b": "VDD"},
+    "MB1A": {"d": "IB", "g": "IB", "s": "NB1", "b": "VSS"},
+    "MB1B": {"d": "NB1", "g": "IB", "s": "VSS", "b": "VSS"},
+    "MB2A": {"d": "IN", "g": "GB", "s": "NB2", "b": "VSS"},
+    "MB2B": {"d": "NB2", "g": "GB", "s": "VSS", "b": "VSS"},
+    "CFD": {"d": "VDD", "g": "GD", "s": "VDD", "b": "VDD"},
+    "CFB": {"d": "VSS", "g": "GB", "s": "VSS", "b": "VSS"},
+    "RFD": {"p": "ID", "n": "GD", "b": "VSS"},
+    "RFB": {"p": "IB", "n": "GB", "b": "VSS"},
+}
+
 # DESIGN CHOICES
 # Each device's type, L (um) and finger width (um), and the operating point that size() aims at.
+# size() and the resistor functions read these globals at each call, so a change is made on this
+# module; a name bound to one of them in another module would change nothing here.
 M1 = {"model": "nfet_01v8_lvt", "l": 0.18, "finger_w": 5.0, "gm_id": 22.0}
 M2 = {"model": "nfet_03v3_nvt", "l": 0.9, "finger_w": 5.0, "gm_id": 10.0}
 MD = {"model": "pfet_01v8", "l": 0.5, "finger_w": 5.0, "fingers": 3}
@@ -28,6 +46,7 @@ MP = {"model": "pfet_01v8_lvt", "l": 0.35, "finger_w": 1.0}
 MB = {"model": "nfet_01v8", "l": 20.0, "finger_w": 0.5, "series": 2}
 MOSCAP = {"p": "pfet_01v8_lvt", "n": "nfet_01v8_lvt", "l": 4.0, "finger_w": 5.0}
 RESISTOR = {"model": "res_xhigh_po_0p35", "width": 0.35}
+RESISTOR_L_MIN = 0.5  # um, the shortest filter resistor size() draws
 
 V_X = 0.30            # cascode node, above V_DSsat of M1 at every corner
 V_OUTV = 0.83         # OUTV at I_f at tt: MD2 keeps 0.37 V, MP_f 0.26 V, and MP_f stays saturated at ff
@@ -56,13 +75,14 @@ def _fingers(total_w, finger_w):
     return max(1, math.ceil(total_w / finger_w - 1e-9))
 
 
-def poly_resistance(length, width=RESISTOR["width"]):
-    return tech.xhigh_po_resistance(length, width)
+def poly_resistance(length, width=None):
+    return tech.xhigh_po_resistance(length, RESISTOR["width"] if width is None else width)
 
 
-def poly_length(resistance, width=RESISTOR["width"]):
+def poly_length(resistance, width=None):
     """Length (um, on the 5 nm grid) of the xhigh_po resistor nearest RESISTANCE."""
-    low, high = 0.5, 1e5
+    width = RESISTOR["width"] if width is None else width
+    low, high = RESISTOR_L_MIN, 1e5
     if poly_resistance(low, width) > resistance:
         raise SizingError(f"{resistance:g} ohm is below the least xhigh_po resistor of {low} um")
     for _ in range(80):
@@ -74,12 +94,13 @@ def poly_length(resistance, width=RESISTOR["width"]):
     return round(0.5 * (low + high) / 0.005) * 0.005
 
 
-def size(c_in=5e-12, i_d=185e-6, i_f=200e-9, kappa=0.03, c_out=200e-15, corner=CORNER):
+def size(c_in=5e-12, i_d=185e-6, i_f=200e-9, kappa=0.03, c_out=200e-15, corner=None):
     """Every device, filter and bias of bigrid_tia from C_IN, I_D, I_f and kappa.
 
     I_f is the feedback current of the nominal R_f (300 kOhm), and kappa is the target at the
     least damped R_f (450 kOhm, review item D16), with the output conductance at OUTV included.
     """
+    corner = CORNER if corner is None else corner
     c_in = _positive("c_in", c_in)
     i_d = _positive("i_d", i_d)
     i_f = _positive("i_f", i_f)
@@ -162,20 +183,20 @@ def size(c_in=5e-12, i_d=185e-6, i_f=200e-9, kappa=0.03, c_out=200e-15, corner=C
             "omega_c": model.omega_c, "xi": model.xi}
 
     devices = {
-        "M1": _mos(M1["model"], M1["l"], M1["finger_w"], m1_fingers, 1, "X", "IN", "VSS", "VSS"),
-        "M2": _mos(M2["model"], M2["l"], M2["finger_w"], m2_fingers, 1, "OUTV", "VCAS", "X", "VSS"),
-        "MPF": _mos(MP["model"], MP["l"], MP["finger_w"], 1, 1, "FB", "VF", "OUTV", "OUTV"),
-        "MP0": _mos(MP["model"], MP["l"], MP["finger_w"], 1, MP0_UNITS, "OUTI", "V0", "OUTV", "OUTV"),
-        "MD1": _mos(MD["model"], MD["l"], MD["finger_w"], MD["fingers"], md_units, "ID", "ID", "VDD", "VDD"),
-        "MD2": _mos(MD["model"], MD["l"], MD["finger_w"], MD["fingers"], md_units * RATIO, "OUTV", "GD", "VDD", "VDD"),
-        "MB1A": _mos(MB["model"], MB["l"], MB["finger_w"], 1, 1, "IB", "IB", "NB1", "VSS"),
-        "MB1B": _mos(MB["model"], MB["l"], MB["finger_w"], 1, 1, "NB1", "IB", "VSS", "VSS"),
-        "MB2A": _mos(MB["model"], MB["l"], MB["finger_w"], 1, 1, "IN", "GB", "NB2", "VSS"),
-        "MB2B": _mos(MB["model"], MB["l"], MB["finger_w"], 1, 1, "NB2", "GB", "VSS", "VSS"),
-        "CFD": _mos(MOSCAP["p"], MOSCAP["l"], MOSCAP["finger_w"], cap_fingers, 1, "VDD", "GD", "VDD", "VDD"),
-        "CFB": _mos(MOSCAP["n"], MOSCAP["l"], MOSCAP["finger_w"], cap_fingers, 1, "VSS", "GB", "VSS", "VSS"),
-        "RFD": {"model": RESISTOR["model"], "l": r_length, "p": "ID", "n": "GD", "b": "VSS"},
-        "RFB": {"model": RESISTOR["model"], "l": r_length, "p": "IB", "n": "GB", "b": "VSS"},
+        "M1": _mos("M1", M1["model"], M1["l"], M1["finger_w"], m1_fingers, 1),
+        "M2": _mos("M2", M2["model"], M2["l"], M2["finger_w"], m2_fingers, 1),
+        "MPF": _mos("MPF", MP["model"], MP["l"], MP["finger_w"], 1, 1),
+        "MP0": _mos("MP0", MP["model"], MP["l"], MP["finger_w"], 1, MP0_UNITS),
+        "MD1": _mos("MD1", MD["model"], MD["l"], MD["finger_w"], MD["fingers"], md_units),
+        "MD2": _mos("MD2", MD["model"], MD["l"], MD["finger_w"], MD["fingers"], md_units * RATIO),
+        "MB1A": _mos("MB1A", MB["model"], MB["l"], MB["finger_w"], 1, 1),
+        "MB1B": _mos("MB1B", MB["model"], MB["l"], MB["finger_w"], 1, 1),
+        "MB2A": _mos("MB2A", MB["model"], MB["l"], MB["finger_w"], 1, 1),
+        "MB2B": _mos("MB2B", MB["model"], MB["l"], MB["finger_w"], 1, 1),
+        "CFD": _mos("CFD", MOSCAP["p"], MOSCAP["l"], MOSCAP["finger_w"], cap_fingers, 1),
+        "CFB": _mos("CFB", MOSCAP["n"], MOSCAP["l"], MOSCAP["finger_w"], cap_fingers, 1),
+        "RFD": {"model": RESISTOR["model"], "l": r_length, **NETS["RFD"]},
+        "RFB": {"model": RESISTOR["model"], "l": r_length, **NETS["RFB"]},
     }
     for name, device in devices.items():
         _check_kit_size(name, device)
@@ -192,9 +213,8 @@ def size(c_in=5e-12, i_d=185e-6, i_f=200e-9, kappa=0.03, c_out=200e-15, corner=C
     }
 
 
-def _mos(model, l, finger_w, fingers, units, d, g, s, b):
-    return {"model": model, "l": l, "finger_w": finger_w, "fingers": fingers, "units": units,
-            "d": d, "g": g, "s": s, "b": b}
+def _mos(name, model, l, finger_w, fingers, units):
+    return {"model": model, "l": l, "finger_w": finger_w, "fingers": fingers, "units": units, **NETS[name]}
 
 
 def _check_kit_size(name, device):
@@ -211,7 +231,7 @@ def _check_kit_size(name, device):
 
 
 REQUIRED = ("inputs", "bias", "filters", "estimates", "predictions", "devices")
-DEVICE_NAMES = ("M1", "M2", "MPF", "MP0", "MD1", "MD2", "MB1A", "MB1B", "MB2A", "MB2B", "CFD", "CFB", "RFD", "RFB")
+DEVICE_NAMES = tuple(NETS)
 
 
 def read_params(path=PARAMS):
@@ -222,6 +242,8 @@ def read_params(path=PARAMS):
             design = tomllib.load(handle)
     except FileNotFoundError:
         raise SizingError(f"{path}: no sizes file; run python3 -m bigrid.tia") from None
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read the sizes file ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: not TOML ({error})") from None
     unknown = sorted(set(design) - set(REQUIRED))
@@ -233,12 +255,34 @@ def read_params(path=PARAMS):
     if absent or extra:
         raise SizingError(f"{path}: missing devices {absent}, unknown devices {extra}")
     for name, device in design["devices"].items():
-        keys = set(_mos("m", 1, 1, 1, 1, "", "", "", "")) if "fingers" in device else {"model", "l", "p", "n", "b"}
-        if set(device) != keys:
-            raise SizingError(f"{path}: {name} has keys {sorted(device)}, expected {sorted(keys)}")
-        if "fingers" in device:
-            _check_kit_size(name, device)
+        _check_device(path, name, device)
     return design
+
+
+def _check_device(path, name, device):
+    """One device of a sizes file: its keys, the types and signs of its sizes, and its nets."""
+    mos = "d" in NETS[name]
+    keys = ({"model", "l", "finger_w", "fingers", "units"} if mos else {"model", "l"}) | set(NETS[name])
+    if set(device) != keys:
+        raise SizingError(f"{path}: {name} has keys {sorted(device)}, expected {sorted(keys)}")
+    if not isinstance(device["model"], str):
+        raise SizingError(f"{path}: {name} model = {device['model']!r} is not a device name")
+    for key in ("l", "finger_w") if mos else ("l",):
+        value = device[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"{path}: {name} {key} = {value!r} is not a positive length in um")
+    for key in ("fingers", "units") if mos else ():
+        value = device[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise SizingError(f"{path}: {name} {key} = {value!r} is not a whole count of at least 1")
+    nets = {terminal: device[terminal] for terminal in NETS[name]}
+    if nets != NETS[name]:
+        raise SizingError(f"{path}: {name} joins {nets}, expected {NETS[name]}")
+    if mos:
+        _check_kit_size(name, device)
+    elif device["model"] != RESISTOR["model"] or device["l"] < RESISTOR_L_MIN - 1e-9:
+        raise SizingError(f"{path}: {name} is {device['model']} at L = {device['l']} um, expected "
+                          f"{RESISTOR['model']} of at least {RESISTOR_L_MIN} um")
 
 
 # VIEWS
@@ -258,7 +302,7 @@ def schematic_devices(design):
 
 
 def write_params(design, path=PARAMS, command="python3 -m bigrid.tia"):
-    lines = [f"# Generated by `{command}` (bigrid.tia.size); edit the inputs there, not this file.", ""]
+    lines = [f"# Generated by `{command}` (bigrid.tia.sizer.size); edit the inputs there, not this file.", ""]
     for table in ("inputs", "bias", "filters", "estimates"):
         lines.append(f"[{table}]")
         for key, value in design[table].items():
@@ -290,7 +334,7 @@ def _toml(value):
 
 def write_bias(design, path=BIAS, command="python3 -m bigrid.tia"):
     bias = design["bias"]
-    text = (f"* Generated by `{command}` (bigrid.tia.size): the fixed bias of bigrid_tia.\n"
+    text = (f"* Generated by `{command}` (bigrid.tia.sizer.size): the fixed bias of bigrid_tia.\n"
             f"* V_CAS, V_F, V_0 and the I_D reference take these values at every corner and sample;\n"
             f"* i_b_seed is the tt I_B for R_f = 300 kOhm that the searches start from.\n"
             f".param v_cas = {bias['v_cas']}\n"
@@ -310,30 +354,64 @@ def write_views(design, schematic_path=SCHEMATIC, netlist_path=NETLIST):
     return text
 
 
+def write_views_only(params=PARAMS, schematic_path=SCHEMATIC, netlist_path=NETLIST):
+    """The schematic and its netlist from the sizes file as it stands, with no size() and no bias written.
+
+    A spec fault edits the drawn sizes in the sizes file. size() would re-derive M1's fingers and
+    re-bias V_0 - V_F, and so hide the fault.
+    """
+    design = read_params(params)
+    return design, write_views(design, schematic_path=schematic_path, netlist_path=netlist_path)
+
+
+INPUTS = {"c_in": 5e-12, "i_d": 185e-6, "i_f": 200e-9, "kappa": 0.03, "c_out": 200e-15}
+
+
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(prog="python3 -m bigrid.tia", description="size bigrid_tia and write its views")
-    parser.add_argument("--c-in", type=float, default=5e-12)
-    parser.add_argument("--i-d", type=float, default=185e-6)
-    parser.add_argument("--i-f", type=float, default=200e-9)
-    parser.add_argument("--kappa", type=float, default=0.03)
-    parser.add_argument("--c-out", type=float, default=200e-15)
+    for name, value in INPUTS.items():
+        parser.add_argument(f"--{name.replace('_', '-')}", type=float, help=f"default {value:g}")
+    parser.add_argument("--views-only", action="store_true",
+                        help="write the schematic and netlist from the sizes file without sizing; no bias is written")
+    parser.add_argument("--params", default=PARAMS, help="the sizes file, written by sizing and read by --views-only")
+    parser.add_argument("--schematic", default=SCHEMATIC, help=f"the xschem schematic written, named {CELL}.sch")
+    parser.add_argument("--netlist", default=NETLIST, help="the netlist written from the schematic")
+    parser.add_argument("--bias", help="the bias file written by sizing (default benches/bias.inc)")
     args = parser.parse_args(argv)
+    # xschem names the subcircuit after the schematic's file
+    if os.path.basename(args.schematic) != f"{CELL}.sch":
+        parser.error(f"--schematic {args.schematic}: the schematic must be named {CELL}.sch")
+
+    if args.views_only:
+        given = [f"--{name.replace('_', '-')}" for name in INPUTS if getattr(args, name) is not None]
+        given += ["--bias"] if args.bias is not None else []
+        if given:
+            parser.error(f"--views-only sizes nothing and writes no bias; {', '.join(given)} cannot be used with it")
+        for path in (args.schematic, args.netlist):
+            os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+        try:
+            write_views_only(args.params, args.schematic, args.netlist)
+        except ValueError as error:          # SizingError, or a schematic or netlist the writer refuses
+            print(f"error: {error}")
+            return 1
+        print(f"{args.schematic} and {args.netlist} written from {args.params}, without sizing")
+        return 0
+
+    inputs = {name: value if getattr(args, name) is None else getattr(args, name) for name, value in INPUTS.items()}
+    bias = args.bias or BIAS
     try:
-        design = size(args.c_in, args.i_d, args.i_f, args.kappa, args.c_out)
+        design = size(**inputs)
     except SizingError as error:
         print(f"error: {error}")
         return 1
-    os.makedirs(os.path.dirname(SCHEMATIC), exist_ok=True)
-    write_params(design)
-    write_bias(design)
-    write_views(design)
+    for path in (args.params, args.schematic, args.netlist, bias):
+        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    write_params(design, path=args.params)
+    write_bias(design, path=bias)
+    write_views(design, schematic_path=args.schematic, netlist_path=args.netlist)
     for name, device in design["devices"].items():
         print(name, device)
     for key, value in design["predictions"].items():
         print(key, value)
     return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

@@ -1,0 +1,5 @@
+import sys
+
+from bigrid.tia import sizer
+
+sys.exit(sizer.main())

@@ -26,9 +26,10 @@ Other targets, each run as needed:
 | `make views` | copies the primitives' netlists and LEFs from build/ over the committed ones in cells/ and lef/, after a change to a generator; signoff's rebuilt group then holds the two equal |
 | `make sizing` | `bigrid sizing --faults --lin`: the sized netlist of bigrid_tia at tt, ss and ff beside the two-pole equations, device regions, both ENC figures (chain and input-referred, the row on the larger) device by device, the two spec faults predicted and the linearity train |
 | `make tia` | sizes bigrid_tia again (`python3 -m bigrid.tia`): cells/bigrid_tia.toml, benches/bias.inc, xschem/bigrid_tia.sch and the netlist cells/bigrid_tia.spice that xschem writes from it |
+| `make tia-views` | writes xschem/bigrid_tia.sch and its netlist cells/bigrid_tia.spice from cells/bigrid_tia.toml as it stands (`python3 -m bigrid.tia --views-only`), without sizing and without writing benches/bias.inc, and refuses a missing or garbled sizes file |
 | `make tables` | the gm/ID tables in bigrid/sizing/tables from ngspice sweeps of the kit's models, each device at the finger width bigrid_tia draws it at |
-| `make study` | the long noise study of doc/sizing.md (ENC against M1's W and L, I_D and C_IN), not run in CI |
-| `make attempts` | the sizing attempts of doc/sizing.md (`python3 -m bigrid.sizing.attempts`, into doc/sizing_attempts.md), not run in CI |
+| `make study` | the long noise study of doc/sizing.md (`python3 -m bigrid.tia.study --out doc`: ENC against M1's W and L, I_D and C_IN), not run in CI |
+| `make attempts` | the sizing attempts of doc/sizing.md (`python3 -m bigrid.tia.attempts`, into doc/sizing_attempts.md), not run in CI |
 
 ## Tools the project needs
 
@@ -322,13 +323,24 @@ example, each run under its own backend.
 
 ## bigrid_tia at schematic level
 
-`bigrid.tia.size(c_in, i_d, i_f, kappa, c_out)` turns the input capacitance,
+`bigrid.tia.sizer.size(c_in, i_d, i_f, kappa, c_out)` turns the input capacitance,
 the amplifier current, the feedback current of the nominal 300 kOhm and the
 target kappa at 450 kOhm into every device's W, L, fingers and units, the
 gate filters and the fixed bias, through the gm/ID tables and the equations of
 "A Transimpedance Amplifier Using a Novel Current Mode Feedback Loop"
 (sections 2 and 3). The design, its sizing run, the noise budget and the
 fault predictions are written up in doc/sizing.md.
+
+The amplifier's code is one package, bigrid/tia, placed above bigrid/sizing.
+The sizing package holds the gm/ID tables, the equations, the ENC figures and
+the ngspice runner, and none of its modules imports bigrid.tia
+(tests/test_tia_package.py reads their imports and loads them). In bigrid/tia,
+sizer.py holds size() and the writers of the sizes file, the bias, the
+schematic and the netlist, and report.py, study.py and attempts.py run
+bigrid_tia's own benches. size() reads its design choices (RATIO, MD, CORNER
+and the others) from the globals of bigrid.tia.sizer at each call, so a choice
+is changed on that module, as the attempts do. The package's `__init__` binds
+no names.
 
 | pin | use |
 |---|---|

@@ -3,7 +3,7 @@
 bigrid_tia is the active current-feedback transimpedance amplifier of "A
 Transimpedance Amplifier Using a Novel Current Mode Feedback Loop" (sections 2
 and 3), sized here for SKY130 at a 1.2 V supply, a 5 pF sensor and R_f from
-150 to 450 kOhm. The design is made by `bigrid.tia.size()` from five inputs
+150 to 450 kOhm. The design is made by `bigrid.tia.sizer.size()` from five inputs
 through the gm/ID tables and the equations of the architecture's Circuit
 section. It writes cells/bigrid_tia.toml, benches/bias.inc and
 xschem/bigrid_tia.sch, and xschem netlists the schematic to
@@ -26,8 +26,8 @@ Figures come from these runs, each named beside its table:
 |---|---|---|
 | sizes | `make tia` (`python3 -m bigrid.tia`) | 598100a |
 | sizing report (doc/sizing_report.md) | `make sizing` (`bigrid sizing --faults --lin`) | 598100a |
-| noise study (doc/sizing_study.md and the plots) | `make study` (`python3 -m bigrid.sizing.study --out doc`) | 598100a |
-| sizing attempts (doc/sizing_attempts.md) | `make attempts` (`python3 -m bigrid.sizing.attempts`) | 9b5659c |
+| noise study (doc/sizing_study.md and the plots) | `make study` (`python3 -m bigrid.tia.study --out doc`, then bigrid.sizing.study) | 598100a |
+| sizing attempts (doc/sizing_attempts.md) | `make attempts` (`python3 -m bigrid.tia.attempts`, then bigrid.sizing.attempts) | 9b5659c |
 | the sizes of commit 2ca23c8 in the mode | `bigrid sizing --corners tt --faults --params P --netlist N --bias B`, with P, N and B that commit's cells/bigrid_tia.toml, cells/bigrid_tia.spice and benches/bias.inc (`git show 2ca23c8:FILE`) | 7052c5e |
 
 The sizing and its benches are the same at 598100a, 7052c5e and 9b5659c.
@@ -35,8 +35,16 @@ The sizing and its benches are the same at 598100a, 7052c5e and 9b5659c.
 options of `bigrid sizing`, and the fault runs' use of the bias beside their
 netlist. 9b5659c made the runner's mode check and the table loader stricter,
 and made the weak-inversion slope read the drawn MP_f's table, which is
-tia.MP's for the committed design. The attempts run at 7052c5e gave the same
+sizer.MP's for the committed design. The attempts run at 7052c5e gave the same
 figures as the one at 9b5659c.
+
+The sizing code has since moved into the package bigrid/tia (sizer.py,
+report.py, study.py and attempts.py). The move left size() and the benches as
+they were. The command line of `python3 -m bigrid.tia` gained `--views-only`
+and options for its output paths. `make tia` on the moved code writes the same
+sizes, bias, schematic and netlist, apart from the module path in the first
+line of the sizes file and of the bias. The generated documents above keep the
+module paths of the commits that made them.
 
 ## What moved
 
