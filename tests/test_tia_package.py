@@ -122,6 +122,7 @@ def test_the_package_binds_no_name_of_the_sizer():
     ({**attempts.BEFORE, "i_d": 185e-6, "RATIO": 16, "MD.fingers": 3, "kappa": 0.03}, 16),
 ])
 def test_a_ratio_set_as_the_attempts_set_it_reaches_size(settings, ratio):
+    settings = dict(settings)
     inputs = {key: settings.pop(key) for key in attempts.INPUTS}
     with attempts.choices(settings):
         design = sizer.size(**inputs)
