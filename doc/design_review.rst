@@ -1036,10 +1036,12 @@ commit 7052c5e, where both verdicts stand.
        sent to another folder still overwrote benches/bias.inc.
      - medium
      - A ``--bias`` option names the bias file, and ``--views-only`` refuses
-       it.
+       it. An output folder that cannot be made is refused with an error, not
+       a traceback.
      - tests/test_tia_package.py, test_sizing_writes_every_file_where_it_is_told
-       (all four files in the given folder, the committed ones untouched) and
-       test_views_only_takes_no_sizing_input.
+       (all four files in the given folder, the committed ones untouched),
+       test_views_only_takes_no_sizing_input and
+       test_an_output_folder_that_is_a_file_is_refused (both modes).
    * - P2
      - A sizes file that parses as TOML but holds a finger width or count as a
        string gave a traceback. One with ``units = true``, a resistor of

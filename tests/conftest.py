@@ -1,3 +1,4 @@
+import ast
 import importlib.util
 import os
 
@@ -44,3 +45,19 @@ def drawn(tmp_path, kind, params):
         (tmp_path / folder).mkdir(exist_ok=True)
     write_views(cell, str(tmp_path), kind, params, "test")
     return cell, checks.run(str(tmp_path / "gds" / f"{params['name']}.gds"))
+
+
+def imported_modules(path, package):
+    """Every bigrid module that the source at PATH imports, relative imports resolved from PACKAGE."""
+    with open(path) as handle:
+        tree = ast.parse(handle.read(), filename=path)
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom):
+            parts = package.split(".")
+            base = parts[:len(parts) - node.level + 1] if node.level else []
+            module = ".".join(base + ([node.module] if node.module else []))
+            found |= {module} | {f"{module}.{alias.name}" for alias in node.names}
+        elif isinstance(node, ast.Import):
+            found |= {alias.name for alias in node.names}
+    return {name for name in found if name == "bigrid" or name.startswith("bigrid.")}

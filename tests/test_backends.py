@@ -1,4 +1,3 @@
-import ast
 import os
 
 import klayout.db as kdb
@@ -6,6 +5,7 @@ import pytest
 
 from bigrid import tech
 from bigrid.design import probe, select_backend
+from conftest import imported_modules
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -21,13 +21,8 @@ def test_forced_fallback(monkeypatch):
 
 
 def imports_of(path):
-    found = set()
-    for node in ast.walk(ast.parse(open(os.path.join(ROOT, path)).read())):
-        if isinstance(node, ast.ImportFrom) and node.module:
-            found |= {node.module} | {f"{node.module}.{alias.name}" for alias in node.names}
-        elif isinstance(node, ast.Import):
-            found |= {alias.name for alias in node.names}
-    return {name for name in found if name.startswith("bigrid")}
+    package = os.path.dirname(path).replace("/", ".")
+    return imported_modules(os.path.join(ROOT, path), package)
 
 
 @pytest.mark.parametrize("path, above", [

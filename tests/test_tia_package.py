@@ -1,4 +1,3 @@
-import ast
 import os
 import re
 import shutil
@@ -10,6 +9,7 @@ import pytest
 
 import bigrid.tia
 from bigrid.tia import attempts, sizer
+from conftest import imported_modules
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -18,22 +18,6 @@ SIZING_MODULES = {"gmid.py", "equations.py", "enc.py", "ngspice.py"}
 
 
 # IMPORT DIRECTION
-def imported_modules(path, package):
-    """Every bigrid module that the source at PATH imports, relative imports resolved from PACKAGE."""
-    with open(path) as handle:
-        tree = ast.parse(handle.read(), filename=path)
-    found = set()
-    for node in ast.walk(tree):
-        if isinstance(node, ast.ImportFrom):
-            parts = package.split(".")
-            base = parts[:len(parts) - node.level + 1] if node.level else []
-            module = ".".join(base + ([node.module] if node.module else []))
-            found |= {module} | {f"{module}.{alias.name}" for alias in node.names}
-        elif isinstance(node, ast.Import):
-            found |= {alias.name for alias in node.names}
-    return {name for name in found if name == "bigrid" or name.startswith("bigrid.")}
-
-
 def upward_imports(folder, package="bigrid.sizing"):
     """(file, module) for each import of bigrid.tia under FOLDER; a folder without its modules fails."""
     sources = sorted(os.path.relpath(os.path.join(where, name), folder)
@@ -261,3 +245,13 @@ def test_sizing_writes_every_file_where_it_is_told(tmp_path):
     assert sorted(os.listdir(tmp_path)) == ["bias.inc", "bigrid_tia.sch", "n.spice", "sizes.toml"]
     assert {path: os.stat(path).st_mtime_ns for path in stamps} == stamps
     assert (tmp_path / "bias.inc").read_bytes() == open(sizer.BIAS, "rb").read()
+
+
+@pytest.mark.parametrize("views_only", [True, False])
+def test_an_output_folder_that_is_a_file_is_refused(tmp_path, capsys, views_only):
+    (tmp_path / "file").write_text("")
+    folder = tmp_path / "file"
+    options = ["--views-only"] if views_only else ["--params", str(tmp_path / "s.toml"), "--bias", str(folder / "b.inc")]
+    assert sizer.main([*options, "--schematic", str(folder / "bigrid_tia.sch"), "--netlist", str(folder / "n.spice")]) == 1
+    assert "error:" in capsys.readouterr().out
+    assert not (tmp_path / "s.toml").exists()

@@ -364,14 +364,14 @@ def write_views_only(params=PARAMS, schematic_path=SCHEMATIC, netlist_path=NETLI
     return design, write_views(design, schematic_path=schematic_path, netlist_path=netlist_path)
 
 
-INPUTS = {"c_in": 5e-12, "i_d": 185e-6, "i_f": 200e-9, "kappa": 0.03, "c_out": 200e-15}
+INPUTS = ("c_in", "i_d", "i_f", "kappa", "c_out")
 
 
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(prog="python3 -m bigrid.tia", description="size bigrid_tia and write its views")
-    for name, value in INPUTS.items():
-        parser.add_argument(f"--{name.replace('_', '-')}", type=float, help=f"default {value:g}")
+    for name in INPUTS:
+        parser.add_argument(f"--{name.replace('_', '-')}", type=float, help="default: that of size()")
     parser.add_argument("--views-only", action="store_true",
                         help="write the schematic and netlist from the sizes file without sizing; no bias is written")
     parser.add_argument("--params", default=PARAMS, help="the sizes file, written by sizing and read by --views-only")
@@ -388,30 +388,33 @@ def main(argv=None):
         given += ["--bias"] if args.bias is not None else []
         if given:
             parser.error(f"--views-only sizes nothing and writes no bias; {', '.join(given)} cannot be used with it")
-        for path in (args.schematic, args.netlist):
-            os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         try:
+            _make_folders(args.schematic, args.netlist)
             write_views_only(args.params, args.schematic, args.netlist)
-        except ValueError as error:          # SizingError, or a schematic or netlist the writer refuses
+        except (ValueError, OSError) as error:          # SizingError, a view the writer refuses, a path
             print(f"error: {error}")
             return 1
         print(f"{args.schematic} and {args.netlist} written from {args.params}, without sizing")
         return 0
 
-    inputs = {name: value if getattr(args, name) is None else getattr(args, name) for name, value in INPUTS.items()}
+    inputs = {name: getattr(args, name) for name in INPUTS if getattr(args, name) is not None}
     bias = args.bias or BIAS
     try:
         design = size(**inputs)
-    except SizingError as error:
+        _make_folders(args.params, args.schematic, args.netlist, bias)
+        write_params(design, path=args.params)
+        write_bias(design, path=bias)
+        write_views(design, schematic_path=args.schematic, netlist_path=args.netlist)
+    except (ValueError, OSError) as error:
         print(f"error: {error}")
         return 1
-    for path in (args.params, args.schematic, args.netlist, bias):
-        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    write_params(design, path=args.params)
-    write_bias(design, path=bias)
-    write_views(design, schematic_path=args.schematic, netlist_path=args.netlist)
     for name, device in design["devices"].items():
         print(name, device)
     for key, value in design["predictions"].items():
         print(key, value)
     return 0
+
+
+def _make_folders(*paths):
+    for path in paths:
+        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
