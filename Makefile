@@ -22,11 +22,13 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# every GDS, sidecar, netlist and LEF from source, into build/
+# every GDS, sidecar, netlist and LEF from source, into build/, the sub-blocks of bigrid_tia from
+# cells/bigrid_tia.toml
 build: venv
 	rm -rf build/gds build/spice build/lef build/build.log
 	$(BIGRID) build --params $(PARAMS) --out build
 	$(RUN) examples/mirror_and_row.py --lef build/lef/example_mirror_and_row.lef
+	$(RUN) -m bigrid.tia.blocks --out build
 
 # the geometry checks (grid, centroid, dummies, ring) on every cell in build/gds; with build/gds
 # empty the glob stays literal and the run fails rather than passing. A planted fault is judged
@@ -37,7 +39,7 @@ check-geometry: venv
 
 # refresh the committed netlists and LEFs from build/ (signoff's rebuilt check compares them)
 views: build
-	rm -f cells/row_*.spice cells/ring_*.spice cells/mirror_*.spice cells/array_*.spice cells/diffpair_*.spice lef/*.lef
+	rm -f cells/row_*.spice cells/ring_*.spice cells/mirror_*.spice cells/array_*.spice cells/diffpair_*.spice cells/tia_*.spice lef/*.lef
 	cp build/spice/*.spice cells/
 	cp build/lef/*.lef lef/
 

@@ -32,8 +32,9 @@ def build_all(params, out, backend_name=None, only=None, log=print):
     return built, backend.name
 
 
-def write_views(cell, out, kind, params, reason, generator="bigrid build"):
-    """GDS, sidecar, netlist (from the device list) and LEF of one built cell."""
+def write_views(cell, out, kind, params, reason, generator="bigrid build", views=True):
+    """GDS, sidecar, netlist (from the device list) and LEF of one built cell; with views False
+    only the GDS and sidecar, for a part that a block places."""
     size = library.cell_size(cell)
     gds = draw.write_gds(cell.design, os.path.join(out, "gds", f"{cell.name}.gds"))
     sidecar = dict(cell.record)
@@ -44,6 +45,8 @@ def write_views(cell, out, kind, params, reason, generator="bigrid build"):
     with open(os.path.join(out, "gds", f"{cell.name}.json"), "w") as handle:
         json.dump(sidecar, handle, indent=1, sort_keys=True, default=int)
         handle.write("\n")
+    if not views:
+        return
     with open(os.path.join(out, "spice", f"{cell.name}.spice"), "w") as handle:
         handle.write(spice.netlist(cell.name, cell.ports, cell.devices, generator))
     with open(os.path.join(out, "lef", f"{cell.name}.lef"), "w") as handle:

@@ -24,7 +24,10 @@ def load_example():
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """Every cell of the parameter file and the example, drawn once with each backend."""
+    """Every cell of the parameter file, the example and the sub-blocks of bigrid_tia, drawn once
+    with each backend."""
+    from bigrid.tia import blocks
+
     out = {}
     example = load_example()
     for backend in ("laygo2", "klayout"):
@@ -33,7 +36,8 @@ def built(tmp_path_factory):
         assert used == backend
         example.main(["--backend", backend, "--out", str(folder / "gds" / f"{EXAMPLE}.gds"),
                       "--lef", str(folder / "lef" / f"{EXAMPLE}.lef")])
-        out[backend] = (str(folder), names + [EXAMPLE])
+        made = blocks.write_all(str(folder), backend_name=backend, log=lambda line: None)
+        out[backend] = (str(folder), names + [EXAMPLE] + made)
     return out
 
 

@@ -7,6 +7,7 @@ from bigrid.cli import build_all
 from bigrid.backend import own_backend
 from bigrid.prims import pattern
 from bigrid.tech import sky130 as tech
+from bigrid.tia import blocks
 
 from conftest import CASES, PARAMS
 
@@ -23,7 +24,7 @@ def row_params(**changes):
 def test_every_listed_cell_builds(built):
     _, names = built["klayout"]
     listed = [entry["name"] for _, entry in cells.read_params(PARAMS)]
-    assert names == listed + ["example_mirror_and_row"]
+    assert names == listed + ["example_mirror_and_row"] + list(blocks.BLOCKS)
 
 
 def test_every_device_type_at_three_sizes_or_more():
