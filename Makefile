@@ -39,7 +39,7 @@ check-geometry: venv
 
 # refresh the committed netlists and LEFs from build/ (signoff's rebuilt check compares them)
 views: build
-	rm -f cells/row_*.spice cells/ring_*.spice cells/mirror_*.spice cells/array_*.spice cells/diffpair_*.spice cells/tia_*.spice lef/*.lef
+	rm -f cells/row_*.spice cells/ring_*.spice cells/mirror_*.spice cells/array_*.spice cells/diffpair_*.spice cells/tia_*.spice cells/res_*.spice cells/cap_*.spice lef/*.lef
 	cp build/spice/*.spice cells/
 	cp build/lef/*.lef lef/
 

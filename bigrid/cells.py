@@ -2,12 +2,15 @@
 
 import tomllib
 
+from bigrid import tech
 from bigrid.prims import pattern as patterns
 from bigrid.prims.array import array
 from bigrid.prims.diffpair import diffpair
 from bigrid.prims.mirror import mirror
+from bigrid.prims.passives import mos_capacitor, resistor
 from bigrid.prims.ring import ring
 from bigrid.prims.row import row
+from bigrid.tech import units
 
 KEYS = {
     "row": {"name", "device", "w", "l", "fingers", "units", "dummies"},
@@ -15,6 +18,8 @@ KEYS = {
     "mirror": {"name", "device", "w", "l", "fingers", "ratio", "pattern", "dummies"},
     "array": {"name", "device", "w", "l", "fingers", "units", "gates", "pattern", "dummies"},
     "diffpair": {"name", "device", "w", "l", "fingers", "pair", "tail", "pattern", "dummies"},
+    "resistor": {"name", "squares", "segments"},
+    "capacitor": {"name", "device", "w", "l", "fingers", "rows"},
 }
 OPTIONAL = {"array": {"bulk", "nets"}}
 
@@ -74,7 +79,8 @@ def count(value, what, name, least=1):
 # CELL BUILDERS
 def build(backend, kind, params):
     builders = {"row": build_row, "ring": build_ring, "mirror": build_mirror,
-                "array": build_array, "diffpair": build_diffpair}
+                "array": build_array, "diffpair": build_diffpair, "resistor": build_resistor,
+                "capacitor": build_capacitor}
     name = params.get("name", "?")
     try:
         return builders[kind](backend, params)
@@ -194,3 +200,26 @@ def build_ring(backend, p):
         raise ValueError(f"{name}: ring polarity {polarity!r}, use n (guards NMOS) or p")
     net = "VSS" if polarity == "n" else "VDD"
     return ring(backend, name, nm(hole[0], "hole", name), nm(hole[1], "hole", name), polarity, net)
+
+
+def build_resistor(backend, p):
+    """A xhigh_po resistor of squares of its 0.35 um width, in segments joined in met2, between P
+    and N, in a p+ tap ring on B."""
+    name = p["name"]
+    squares = count(p["squares"], "squares", name)
+    segments = count(p["segments"], "segments", name)
+    if squares < segments:
+        raise ValueError(f"{name}: {squares} squares in {segments} segments; each segment needs at "
+                         "least one square")
+    return resistor(backend, name, squares, segments)
+
+
+def build_capacitor(backend, p):
+    """A MOS capacitor of one-finger units in equal rows: gate G, drain, source and bulk on the rail
+    (VSS for NMOS, VDD for PMOS in its n-well)."""
+    name = p["name"]
+    device = tech.device(p["device"]).name
+    w, l = nm(p["w"], "w", name), nm(p["l"], "l", name)
+    units.check_size(tech.device(device), w, l)
+    return mos_capacitor(backend, name, device, w, l, count(p["fingers"], "fingers", name),
+                         count(p["rows"], "rows", name))

@@ -7,7 +7,7 @@ from bigrid.design import resolve
 from bigrid.tech import sky130
 from bigrid.tech import units
 
-KINDS = ("row", "mirror", "array", "diffpair", "ring")
+KINDS = ("row", "mirror", "array", "diffpair", "ring", "resistor", "capacitor")
 
 
 def cell_size(cell):
@@ -72,8 +72,10 @@ def _template(backend, kind):
 
 
 def templates(where=None):
-    """TemplateLibrary of bigrid's primitives (row, mirror, array, diffpair, ring), built on the backend of the
-    design they will be placed in (a laygo2 or fallback Design), of a Backend, or the probe's."""
+    """TemplateLibrary of bigrid's primitives (row, mirror, array, diffpair, ring, resistor,
+    capacitor), built on
+    the backend of the design they will be placed in (a laygo2 or fallback Design), of a Backend, or
+    the probe's."""
     backend = resolve(where)
     library = backend.TemplateLibrary(name="bigrid")
     for kind in KINDS:

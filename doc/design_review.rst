@@ -29,7 +29,9 @@ and the sizing attempts at commit 1e28169, which ran its cases in scratch
 copies through the project's runner. Rows P1 to P5 come from a reading review
 of the uncommitted move of the amplifier's code into bigrid/tia on top of
 commit d83ea2e, which ran its cases in a scratch copy (not signoff, not the
-full pytest run). Where that test is not built yet, the
+full pytest run). Rows F1 and F2 come from drawing the filter passives on
+top of commit c0219e6 (an ngspice .ac of the MOS capacitor's finger and
+Magic's extraction of the resistor in ``signoff run``). Where that test is not built yet, the
 row names the part of the work that will build it, and signoff/pending holds
 the open item. The figures in rows D3, D10, D12 and D15 to D17 come from
 ``make sizing`` (``bigrid sizing --faults``) at commit 0a0576e, and those in
@@ -739,13 +741,23 @@ commit 7052c5e, where both verdicts stand.
      - MD1 and MD2 are the A1 B16 array with separate gates and the source on
        the bulk. An array's devices may take their own nets, so MB1A on MB1B
        and MB2A on MB2B are series stacks sharing their middle strip. The
-       comparison of each sub-block with its part of cells/bigrid_tia.spice
-       comes with the sub-blocks (signoff/pending, tia:cell:bigrid_tia).
+       sub-blocks of bigrid_tia (bigrid/tia/blocks.py) draw them that way from
+       cells/bigrid_tia.toml, and each sub-block's devices are compared by
+       instance name with cells/bigrid_tia.spice (model, W a finger, L,
+       fingers, nets) before the top level exists. The top level's lvs comes
+       with it (signoff/pending, tia:cell:bigrid_tia).
      - tests/test_tia_arrays.py: the stack's netlist puts NB1 on A's source and
        B's drain and on no other terminal, a middle net on a third terminal
        is refused, garbled nets are refused, a stack with two
        gates at nf = 1 is refused and at nf = 2 draws.
        array_stack_nfet_01v8_w0p5_l20_ib and _gb pass drc, lvs, pex and lef.
+       tests/test_tia_blocks.py: the comparison passes all seven sub-blocks,
+       fresh and committed, and fails the I_D source drawn as a 1:16 mirror
+       (MD2's gate on ID), the sink with NB1 on VSS, a lost finger, a wrong
+       L and W, a missing, foreign or other-model device, a filter resistor
+       short of a segment or on another body, and a garbled or missing
+       netlist. The seven sub-blocks pass drc, lvs, pex and lef in
+       ``signoff run signoff/prims.toml``.
    * - D34
      - The MP_f and MP_0 array has no key for a bulk on its source.
      - high
@@ -1083,3 +1095,31 @@ commit 7052c5e, where both verdicts stand.
        sizing input given with ``--views-only`` is refused.
      - tests/test_tia_package.py, test_a_schematic_of_another_name_is_refused
        and test_views_only_takes_no_sizing_input (three cases).
+   * - F1
+     - The sizing takes each filter capacitor's finger at the gm/ID table's
+       C_gg, which is tabled in saturation, so cells/bigrid_tia.toml gives
+       c_f = 10.09 pF for 84 fingers. An .ac of one finger with drain, source
+       and bulk joined, as the capacitor is drawn, gives 148 fF against the
+       table's 120 fF at V_SG = 1.05 V and tt, so the drawn CFD is near
+       12.4 pF and the filter pole near 12.8 kHz rather than 15.8 kHz.
+     - low
+     - None in this issue. The pole moves further below its 50 kHz limit,
+       and the benches simulate the netlist, not the estimate. The library's
+       capacitor takes its value from an .ac table of its own
+       (MOSCAP_AREA in the technology module), and the estimate in the sizes
+       file stays as the sizing wrote it.
+     - tests/test_capacitor.py, test_drawn_value_agrees_with_an_ac_of_the_netlist
+       (the library's value against an .ac of the 8-finger cell within 3 %).
+   * - F2
+     - Magic extracts an xhigh_po segment's L as the length of its poly.res
+       marker, so a one-body 387-square resistor is 135.45 um and 998.9 kOhm,
+       and 15 segments joined in metal add their heads and draw 995.9 kOhm,
+       0.41 % under 1 MOhm.
+     - low
+     - The filter sub-blocks take the whole squares whose drawn value, heads
+       included, lies nearest the schematic device's resistance (389 squares
+       in 15 segments, 1.0010 MOhm), and the resistor cell of
+       signoff/prims.toml draws the same.
+     - tests/test_resistor.py (the drawn value against an ngspice .op within
+       2 %) and tests/test_tia_blocks.py (the resistor within 1 % of the
+       schematic's).

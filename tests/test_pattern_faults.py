@@ -13,7 +13,10 @@ from conftest import ROOT
 # it refuses to draw is listed with the reason it gives
 FAULTS = {
     "rows_stacked_reversed": {"refused": {}, "missed": []},
-    "upper_rows_unflipped": {"refused": {}, "missed": []},
+    # a MOS capacitor's drain and source are one net, so its upper rows unflipped draw a capacitor
+    # of the same nets and the same centroid, which no check can fail
+    "upper_rows_unflipped": {"refused": {}, "missed": ["cap_nfet_01v8_lvt_w2_l2_f8", "cap_nfet_01v8_lvt_w5_l4_f84",
+                                                       "cap_pfet_01v8_lvt_w2_l2_f8", "cap_pfet_01v8_lvt_w5_l4_f84"]},
 }
 
 DRIVER = """

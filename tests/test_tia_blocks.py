@@ -135,3 +135,23 @@ def test_the_blocks_are_templates_with_the_schematic_nets_as_pins():
     assert sorted(feedback.pins) == ["FB", "OUTI", "OUTV", "V0", "VF"]
     sink = library["tia_ib_sink"].generate(name="SINK")
     assert sorted(sink.pins) == ["GB", "IB", "IN", "NB1", "NB2", "VSS"]
+
+
+def test_a_filter_resistor_short_of_a_segment_or_on_another_body_fails(built):
+    text = netlist_of(built, "tia_filter_d")
+    lines = text.splitlines()
+    last = max(int(line.split()[0].split("_")[1]) for line in lines if line.startswith("XRFD_"))
+    without = "\n".join(line for line in lines if not line.startswith(f"XRFD_{last} ")) + "\n"
+    found = blocks.compare(without, schematic(), ["RFD", "CFD"])
+    assert len(found) == 2 and found[0].startswith("RFD: the segments end on")
+    assert found[1].startswith("RFD: ") and "ohm drawn against" in found[1]
+    body = text.replace("XRFD_0 ID J1 VSS", "XRFD_0 ID J1 VDD")
+    assert body != text
+    assert blocks.compare(body, schematic(), ["RFD", "CFD"]) == ["RFD: body VDD against VSS"]
+
+
+def test_the_filter_resistor_is_within_one_percent_of_the_schematic(built):
+    text = netlist_of(built, "tia_filter_b")
+    longer = text.replace("l=9.1", "l=9.45")
+    assert longer != text
+    assert any("ohm drawn against" in line for line in blocks.compare(longer, schematic(), ["RFB", "CFB"]))

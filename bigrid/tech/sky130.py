@@ -8,6 +8,7 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "poly.res": (66, 13),
     "licon": (66, 44),
     "npc": (95, 20),
     "li1": (67, 20),
@@ -27,6 +28,7 @@ LAYERS = {
     "met3.pin": (70, 16),
     "nsdm": (93, 44),
     "psdm": (94, 20),
+    "urpm": (79, 20),
     "lvtn": (125, 44),
     "hvtp": (78, 44),
     "hvi": (75, 20),
@@ -104,6 +106,16 @@ RULES = {
     # Magic's deck grows each tap contact by this much, square, and fails any diffusion left outside
     "latchup_reach": _r(15000, "LU.2", "n+ diffusion to the nearest p+ tap contact, and p+ "
                         "diffusion to the nearest n+ tap contact (LU.3), at most"),
+    # the 0.35 um precision resistor: a p- poly body under poly.res, in urpm and psdm
+    "res_width": _r(350, "rpm.1b", "precision resistor width of the 0.35 um device (urpm as rpm)"),
+    "res_licon_width": _r(190, "licon.1b", "licon width in a precision resistor's head"),
+    "res_licon_length": _r(2000, "licon.1c", "licon length in a precision resistor's head"),
+    "res_licon_space": _r(510, "licon.2c", "spacing of two slotted licons along their long edges"),
+    "poly_res_space": _r(480, "poly.9", "poly resistor to poly, and to diff or tap"),
+    "urpm_width": _r(1270, "urpm.1a", "urpm width"),
+    "urpm_enc_res": _r(200, "urpm.3", "urpm enclosure of the precision resistor (rpm.3)"),
+    "psdm_enc_res": _r(110, "rpm.4", "psdm enclosure of the precision resistor"),
+    "npc_enc_res": _r(95, "rpm.5", "npc enclosure of the precision resistor"),
 }
 
 GRID_NM = 5          # manufacturing grid
@@ -164,6 +176,15 @@ def device(name):
     except KeyError:
         raise ValueError(f"unknown device {name!r}: sky130 devices are "
                          + ", ".join(sorted(DEVICES))) from None
+
+
+# MOS CAPACITORS (F per um2 of gate), gate against drain, source and bulk joined, |V_GS| = 1.05 V:
+# the kit's tt models in an ngspice .ac at 10 kHz on one finger of 5 by 4 um
+MOSCAP_AREA = {
+    "pfet_01v8_lvt": 7.41e-15,
+    "nfet_01v8_lvt": 7.56e-15,
+}
+MOSCAP_VGS = 1.05
 
 
 def snap_up(value, grid=GRID_NM):

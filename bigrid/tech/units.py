@@ -1,4 +1,4 @@
-"""Unit templates drawn from the SKY130 rules: MOS units, tap pieces, the guard ring, contacts and vias."""
+"""Unit templates drawn from the SKY130 rules: MOS units, taps, the guard ring, contacts, vias and resistor segments."""
 
 import functools
 
@@ -567,4 +567,101 @@ def templates(where=None):
     for name, stack in STACKS.items():
         plan = stack()
         library.append(make_template(backend, name, lambda params, plan=plan: plan))
+    library.append(make_template(backend, "res_xhigh_po_0p35", resistor_planner))
     return library
+
+
+# POLY RESISTOR
+RES_WIDTH = rule("res_width")
+RES_HEAD = rule("res_licon_length") + rule("poly_enc_licon_end")      # poly past each end of poly.res
+RES_MARGIN = max(rule("urpm_enc_res"), rule("psdm_enc_res"))          # urpm and psdm past the poly ends
+RES_COVER = max(rule("urpm_width"), RES_WIDTH + 2 * RES_MARGIN)       # urpm and psdm across a segment
+# segments side by side: poly.9 between bodies and licon.2c between their heads' slots, on a track
+RES_PITCH = line_up(RES_WIDTH + max(rule("poly_res_space"),
+                                    rule("res_licon_space") + rule("res_licon_width") - RES_WIDTH))
+RES_SQUARE = RES_WIDTH          # body length of one square
+
+
+def res_model_length(squares):
+    """The model's L (nm) of a segment, as Magic extracts it from the layout.
+
+    Magic's body ends 0.08 um inside poly.res at each end and it adds 0.16 um to the length
+    (l=l+0.16 in its rsubcircuit line), so the L is the length of the poly.res marker.
+    """
+    return squares * RES_SQUARE
+
+
+def _resistor(squares):
+    """One straight segment centred on x = 0: a body of squares times its width under poly.res,
+    a head at each end with one slotted licon, li1, mcons and a met1 pad (pins R0 below, R1 above)."""
+    body = squares * RES_SQUARE
+    half = RES_WIDTH // 2
+    poly0 = RES_MARGIN
+    body0 = poly0 + RES_HEAD
+    body1 = body0 + body
+    poly1 = body1 + RES_HEAD
+    height = line_up(poly1 + RES_MARGIN)
+    plan = Plan((RES_PITCH, height))
+
+    # BODY, MARKERS AND IMPLANT
+    plan.rect("poly", -half, poly0, half, poly1)
+    plan.rect("poly.res", -half, body0, half, body1)
+    cover = RES_COVER // 2
+    plan.rect("urpm", -cover, 0, cover, height)
+    plan.rect("psdm", -cover, 0, cover, height)
+    npc = rule("npc_enc_res")
+    plan.rect("npc", -half - npc, poly0 - npc, half + npc, poly1 + npc)
+
+    # HEADS
+    slot = rule("res_licon_width") // 2
+    length = rule("res_licon_length")
+    enclosure = rule("li_enc_licon")
+    for pin, cut0 in (("R0", body0 - length), ("R1", body1)):
+        plan.rect("licon", -slot, cut0, slot, cut0 + length)
+        li0, li1 = cut0 - enclosure, cut0 + length + enclosure
+        plan.rect("li1", -slot - enclosure, li0, slot + enclosure, li1)
+        mcon = rule("mcon")
+        cuts = [li0 + y for y in spread(li1 - li0, mcon, rule("mcon_space"), 0)]
+        for y in cuts:
+            plan.rect("mcon", -mcon // 2, y, mcon // 2, y + mcon)
+        box = (-half, cuts[0] - rule("m1_enc_mcon_end"), half, cuts[-1] + mcon + rule("m1_enc_mcon_end"))
+        plan.rect("met1", *box)
+        plan.pin(pin, "met1", box)
+
+    plan.info = {"squares": squares, "body": [-half, body0, half, body1],
+                 "model_l_nm": res_model_length(squares)}
+    return plan
+
+
+def resistor_planner(params):
+    p = dict(params or {})
+    unknown = set(p) - {"squares"}
+    if unknown:
+        raise TemplateError(f"res_xhigh_po_0p35: unknown parameters {sorted(unknown)}")
+    squares, = whole_nm(p, ("squares",), "res_xhigh_po_0p35")
+    if squares < 1:
+        raise TemplateError(f"res_xhigh_po_0p35: {squares} squares; a segment has at least one")
+    return _resistor(squares)
+
+
+def res_frame(segments, height, pitch=tech.PLACEMENT_PITCH):
+    """Segments inside a p+ ring placed at the origin on the placement pitch: the track (x) of
+    the first segment's centre line, the line (y) of the segments' lower edge, and the ring's
+    span in placement pitches for segments of this height (nm).
+
+    Each side keeps poly.9 between the poly and the tap, and the implant spacing between the
+    segments' psdm and the ring's own.
+    """
+    cx, cy = ring_lines("n", pitch)
+    implant = TAP_WIDTH // 2 + rule("implant_enc") + rule("implant_space")
+    poly = TAP_WIDTH // 2 + rule("poly_res_space")
+    across = max(implant + RES_COVER // 2, poly + RES_WIDTH // 2)
+    along = max(implant, poly - RES_MARGIN)
+    track = -(-(cx * pitch[0] + across) // TRACK)
+    line = -(-(cy * pitch[1] + along) // TRACK)
+    margin_x = track * TRACK - cx * pitch[0]
+    margin_y = line * TRACK - cy * pitch[1]
+    span = (2 * margin_x + (segments - 1) * RES_PITCH, 2 * margin_y + height)
+    if any(value % step for value, step in zip(span, pitch)):
+        raise TemplateError(f"resistor ring span {span} nm is off the placement pitch {pitch}")
+    return track, line, (span[0] // pitch[0], span[1] // pitch[1])

@@ -24,6 +24,10 @@ BLOCKS = {
     "tia_id_source": [{"kind": "array", "devices": {"A": "MD1", "B": "MD2"}, "pattern": "interdigitated"}],
     "tia_ib_sink": [{"kind": "array", "devices": {"A": "MB1A", "B": "MB1B"}, "pattern": "AB", "part": "mb1"},
                     {"kind": "array", "devices": {"A": "MB2A", "B": "MB2B"}, "pattern": "AB", "part": "mb2"}],
+    "tia_filter_d": [{"kind": "resistor", "devices": {"R": "RFD"}, "segments": 15, "part": "r"},
+                     {"kind": "capacitor", "devices": {"A": "CFD"}, "rows": 4, "part": "c"}],
+    "tia_filter_b": [{"kind": "resistor", "devices": {"R": "RFB"}, "segments": 15, "part": "r"},
+                     {"kind": "capacitor", "devices": {"A": "CFB"}, "rows": 4, "part": "c"}],
 }
 STACKED = {"tia_ib_sink"}      # parts placed one above the other rather than side by side
 GAP = 200           # placement pitches (2 um) between the parts of a block, for its met3 columns
@@ -66,17 +70,61 @@ def array_params(name, part, design):
             "bulk": first["b"]}
 
 
-def build_part(backend, name, part, design):
-    if part["kind"] != "array":
+def resistor_params(name, part, design):
+    """The resistor entry of a part: the whole squares whose drawn value lies within 1 % of the
+    schematic device's resistance in the kit's model."""
+    from bigrid.prims import passives
+
+    device = design["devices"][part["devices"]["R"]]
+    ohms = tech.sky130.xhigh_po_resistance(device["l"])
+    return {"name": f"{name}_{part['part']}", "squares": passives.squares_for(ohms, part["segments"]),
+            "segments": part["segments"], "nets": [device["p"], device["n"], device["b"]]}
+
+
+def capacitor_params(name, part, design):
+    """The capacitor entry of a part: the schematic device's fingers in equal rows, its gate and
+    the rail that its drain, source and bulk share."""
+    device = design["devices"][part["devices"]["A"]]
+    if not device["d"] == device["s"] == device["b"]:
+        raise BlockError(f"{name}: {part['devices']['A']} has drain {device['d']}, source {device['s']} "
+                         f"and bulk {device['b']}; a MOS capacitor joins all three")
+    return {"name": f"{name}_{part['part']}", "device": device["model"], "w": device["finger_w"],
+            "l": device["l"], "fingers": device["fingers"] * device["units"], "rows": part["rows"],
+            "gate": device["g"], "rail": device["b"]}
+
+
+def part_params(name, part, design):
+    makers = {"array": array_params, "resistor": resistor_params, "capacitor": capacitor_params}
+    if part["kind"] not in makers:
         raise BlockError(f"{name}: part kind {part['kind']!r} is not drawn")
-    params = array_params(name, part, design)
-    return cells.build(backend, "array", params), params
+    return makers[part["kind"]](name, part, design)
+
+
+def build_part(backend, name, part, design):
+    from bigrid.prims import passives
+
+    params = part_params(name, part, design)
+    if part["kind"] == "array":
+        return cells.build(backend, "array", params), params
+    if part["kind"] == "resistor":
+        cell = passives.resistor(backend, params["name"], params["squares"], params["segments"],
+                                 ports=tuple(params["nets"]))
+        return cell, params
+    w, l = (cells.nm(params[key], key, params["name"]) for key in ("w", "l"))
+    cell = passives.mos_capacitor(backend, params["name"], params["device"], w, l, params["fingers"],
+                                  params["rows"], gate=params["gate"], rail=params["rail"])
+    return cell, params
 
 
 def _rename(devices, letters, counts):
     """Device names of the schematic in the netlist: M1_0, M1_1, ... and DUMMY_0, ..."""
     for device in devices:
-        stem = "DUMMY" if device["dummy"] else letters[device["name"][1]]
+        if device["dummy"]:
+            stem = "DUMMY"
+        elif device.get("kind") == "resistor":
+            stem = letters["R"]
+        else:
+            stem = letters[device["name"][1]]
         number = counts.get(stem, 0)
         counts[stem] = number + 1
         device["name"] = f"{stem}_{number}"
@@ -387,8 +435,7 @@ def _compare_resistor(stem, segments, reference, ports, where):
     for segment in segments:
         a, z, body = _mapped(segment["nets"][:3], ports)
         if body != b:
-            found.append(f"{stem}: body {body} against {b}")
-            break
+            return [f"{stem}: body {body} against {b}"]
         for net in (a, z):
             ends[net] = ends.get(net, 0) + 1
     odd = sorted(net for net, count in ends.items() if count % 2)
@@ -416,7 +463,7 @@ def write_all(out, params=sizer.PARAMS, backend_name=None, only=None, log=print)
     for name in names:
         cell, children = build(backend, name, design)
         for child, part in zip(children, BLOCKS[name]):
-            write_views(child, out, "array", array_params(name, part, design), reason,
+            write_views(child, out, part["kind"], part_params(name, part, design), reason,
                         "bigrid.tia.blocks", views=False)
         write_views(cell, out, "block", {"name": name, "sizes": os.path.relpath(params, sizer.ROOT)},
                     reason, "bigrid.tia.blocks")

@@ -6,6 +6,10 @@ def netlist(name, ports, devices, generator="bigrid build"):
              "generator's device list; do not edit",
              f".subckt {name} {' '.join(ports)}"]
     for dev in devices:
+        if dev.get("kind") == "resistor":
+            lines.append(f"X{dev['name']} {dev['p']} {dev['n']} {dev['b']} {dev['model']} "
+                         f"l={dev['l'] / 1000:g}")
+            continue
         lines.append(f"X{dev['name']} {dev['d']} {dev['g']} {dev['s']} {dev['b']} {dev['model']} "
                      f"w={dev['w'] / 1000:g} l={dev['l'] / 1000:g}")
     lines.append(f".ends {name}")

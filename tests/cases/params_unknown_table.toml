@@ -1,2 +1,2 @@
-[[resistor]]
-name = "r1"
+[[inductor]]
+name = "l1"

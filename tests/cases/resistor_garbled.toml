@@ -1,0 +1,4 @@
+[[resistor]]
+name = "res_text_squares"
+squares = "twenty"
+segments = 2

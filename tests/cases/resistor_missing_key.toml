@@ -1,0 +1,3 @@
+[[resistor]]
+name = "res_no_segments"
+squares = 20

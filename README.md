@@ -22,6 +22,8 @@ Other targets, each run as needed:
 
 | target | what it does |
 |---|---|
+| `python3 -m bigrid.tia.blocks` | draws the sub-blocks of bigrid_tia from cells/bigrid_tia.toml into build/ (part of `make build`) |
+| `python3 -m bigrid.tia.floorplan --png doc/layout_floorplan.png` | the floorplan sketch and area table of doc/layout.md, from the sub-blocks' built sizes, not run in CI |
 | `make check-geometry` | `bigrid check build/gds/*.gds`: the grid, centroid, dummies and ring checks on every built cell |
 | `make views` | copies the primitives' netlists and LEFs from build/ over the committed ones in cells/ and lef/, after a change to a generator; signoff's rebuilt group then holds the two equal |
 | `make sizing` | `bigrid sizing --faults --lin`: the sized netlist of bigrid_tia at tt, ss and ff beside the two-pole equations, device regions, both ENC figures (chain and input-referred, the row on the larger) device by device, the two spec faults predicted and the linearity train |
@@ -57,7 +59,8 @@ bigrid is written in laygo2's three layers.
 | layer | module | coordinates |
 |---|---|---|
 | technology | `bigrid.tech.templates(design)`: a TemplateLibrary with a MOS unit of nf fingers, a dummy and the implant across a diffusion break for each device type, the p+ and n+ tap pieces, the guard ring and the li1, via and via2 stacks. `bigrid.tech.grids(design)`: a GridLibrary with the placement grid (10 nm by 0.42 um), the block grid `routing_23` (met2 along x on 0.42 um, met3 along y on 0.7 um) and, for each row, the grids whose columns follow the finger pitch of its L (`bigrid.tech.row_grids`) | nm, from the rules in bigrid/tech/sky130.py |
-| primitives | bigrid/prims: the array (array.py), with the row, the mirror and the differential pair drawn as arrays, and the ring, place unit templates with `Design.place` and wire them with `route` and `via`, by mn | mn only |
+| primitives | bigrid/prims: the array (array.py), with the row, the mirror and the differential pair drawn as arrays, the ring, and the passives (passives.py: the xhigh_po resistor and the MOS capacitor), place unit templates with `Design.place` and wire them with `route` and `via`, by mn | mn only |
+| blocks | bigrid/tia/blocks.py: the seven sub-blocks of bigrid_tia, each a primitive or two generated from cells/bigrid_tia.toml, and `bigrid.tia.blocks.templates()` with each as a template (doc/layout.md) | mn only |
 | templates | `bigrid.templates()`: each primitive as a laygo2 template whose `generate(name, params=...)` gives an instance with its pins and its bounding box on the placement grid | mn |
 
 The two technology modules are bigrid/tech/units.py and bigrid/tech/tracks.py.
@@ -320,6 +323,28 @@ build log and each sidecar name the backend. The templates and grids are
 built on the backend of the design they are given, and tests/test_backends.py
 requires that both backends draw the same GDS for every cell and for the
 example, each run under its own backend.
+
+### Passives
+
+`[[resistor]]` draws sky130_fd_pr__res_xhigh_po_0p35 as whole squares of its
+0.35 um body, in straight segments side by side joined end to end in met2,
+inside a p+ tap ring on its body net B. Each segment has a poly head at each
+end with one 0.19 by 2.0 um licon slot. The netlist gives one device a
+segment, with the L that Magic extracts (the length of the poly.res marker).
+`bigrid.prims.passives.squares_for(ohm, segments)` gives the whole squares
+whose drawn value (the kit model's formula, heads included) lies within 1 % of
+a resistance, and refuses less than one square or a value no whole number of
+squares reaches within 1 %.
+
+`[[capacitor]]` draws a MOS capacitor of one-finger units in equal rows, as
+an array whose drain, source and bulk all sit on the rail (VSS for
+nfet_01v8_lvt, VDD for pfet_01v8_lvt in its n-well) and whose gate is G. The
+array's tap rows keep it within the latch-up reach.
+`bigrid.prims.passives.capacitor_fingers(device, w, l, farads)` gives the
+whole fingers within 1 % of a capacitance, taken from the capacitance per
+area of the technology module (an ngspice .ac of one 5 by 4 um finger at tt
+and |V_GS| = 1.05 V), and refuses a finger below the kit's least W or L and a
+capacitance below one finger.
 
 ## bigrid_tia at schematic level
 
