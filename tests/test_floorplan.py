@@ -25,3 +25,13 @@ def test_the_table_sums_the_areas_and_the_sketch_is_written(tmp_path):
     assert f"| sum | | | | {20 * len(blocks.BLOCKS)} |" in text
     floorplan.sketch(found, str(tmp_path / "plan.png"))
     assert (tmp_path / "plan.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_the_area_limit_is_read_from_the_specification(tmp_path):
+    assert floorplan.area_limit() == 20000
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[spec]]\nname = \"area\"\nmax = \"big\"\nunit = \"um2\"\n")
+    with pytest.raises(ValueError, match="no single area row"):
+        floorplan.area_limit(str(garbled))
+    with pytest.raises(ValueError, match="cannot read"):
+        floorplan.area_limit(str(tmp_path / "absent.toml"))

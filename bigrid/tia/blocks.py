@@ -162,10 +162,7 @@ def row_of(backend, name, parts):
         placed.append(inst)
 
     # NETS ON TWO PARTS
-    ports, devices = [], []
-    for part, _ in parts:
-        ports += [net for net in part.ports if net not in ports]
-        devices += part.devices
+    ports = _ports(parts)
     columns = _gap_columns(metal, placed)
     for net in ports:
         holders = [inst for inst in placed if net in inst.pins]
@@ -182,14 +179,7 @@ def row_of(backend, name, parts):
             cell.route(metal, [a, [column, a[1]], [column, b[1]], b], net,
                        via_tag=[False, True, True, False])
 
-    # PINS, each port once on the first part that has it
-    for net in ports:
-        holder = next(inst for inst in placed if net in inst.pins)
-        cell.pin(net, metal, [cell.mn_of(metal, holder.pins[net], "bottom_left"),
-                              cell.mn_of(metal, holder.pins[net], "top_right")])
-    cell.record["grids"] = {g.name: grid_record(g) for g in (placement, metal)}
-    cell.ports = ports
-    cell.devices = devices
+    _finish(cell, parts, placed, ports, placement, metal)
     right = placed[-1]
     cell.size = [int(right.xy[0]) + int(template_size(parts[-1][0])[0]),
                  max(int(template_size(part)[1]) for part, _ in parts)]
@@ -213,10 +203,7 @@ def column_of(backend, name, parts):
         cell.place(inst, placement, [0, y])
         y += int(template_size(part)[1]) // int(placement.hgrid.range[1])
         placed.append(inst)
-    ports, devices = [], []
-    for part, _ in parts:
-        ports += [net for net in part.ports if net not in ports]
-        devices += part.devices
+    ports = _ports(parts)
     for net in ports:
         holders = [inst for inst in placed if net in inst.pins]
         for lower, upper in zip(holders, holders[1:]):
@@ -227,17 +214,30 @@ def column_of(backend, name, parts):
                 raise BlockError(f"{name}: the pins of {net} share no met3 column")
             column = (low + high) // 2
             cell.route(metal, [[column, a0[1]], [column, b0[1]]], net, via_tag=[True, True])
+    _finish(cell, parts, placed, ports, placement, metal)
+    cell.size = [max(int(template_size(part)[0]) for part, _ in parts),
+                 int(placed[-1].xy[1]) + int(template_size(parts[-1][0])[1])]
+    cell.keepout = [0, 0]
+    return cell
+
+
+def _ports(parts):
+    """Every part's ports, each once, in the parts' order."""
+    ports = []
+    for part, _ in parts:
+        ports += [net for net in part.ports if net not in ports]
+    return ports
+
+
+def _finish(cell, parts, placed, ports, placement, metal):
+    """Each port labelled once, on the first part that has it, the grids and the device list."""
     for net in ports:
         holder = next(inst for inst in placed if net in inst.pins)
         cell.pin(net, metal, [cell.mn_of(metal, holder.pins[net], "bottom_left"),
                               cell.mn_of(metal, holder.pins[net], "top_right")])
     cell.record["grids"] = {g.name: grid_record(g) for g in (placement, metal)}
     cell.ports = ports
-    cell.devices = devices
-    cell.size = [max(int(template_size(part)[0]) for part, _ in parts),
-                 int(placed[-1].xy[1]) + int(template_size(parts[-1][0])[1])]
-    cell.keepout = [0, 0]
-    return cell
+    cell.devices = [device for part, _ in parts for device in part.devices]
 
 
 def _gap_columns(metal, placed):

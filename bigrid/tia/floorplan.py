@@ -2,8 +2,10 @@
 sketch of doc/layout.md and the table of their areas."""
 
 import argparse
+import os
 import subprocess
 import sys
+import tomllib
 
 from bigrid.design import select_backend
 from bigrid.library import template_size
@@ -23,7 +25,7 @@ PINS = {"left": [("IN", "tia_input", 0.3), ("FB", "tia_input", -0.3), ("VSS", "t
                   ("VCAS", "tia_ib_sink", 1.0), ("VF", "tia_ib_sink", 0.0), ("V0", "tia_ib_sink", -1.0),
                   ("IB", "tia_ib_sink", -2.0), ("ID", "tia_ib_sink", -3.0), ("VDD", "tia_filter_d", 0.0)]}
 PIN_STEP = 6.0      # um between the bias pins in the sketch
-STRETCH_AREA = 20000.0      # um2, the specification's area row
+LIMITS = os.path.join(sizer.ROOT, "signoff", "tia.limits.toml")
 LABELS = {"tia_input": "M1", "tia_cascode": "M2", "tia_feedback": "MP_f\nMP_0",
           "tia_id_source": "MD1, MD2", "tia_ib_sink": "I_B sink MB1, MB2",
           "tia_filter_d": "RFD, CFD", "tia_filter_b": "RFB, CFB"}
@@ -56,7 +58,20 @@ def places(found):
     return corners
 
 
-def table(found):
+def area_limit(path=LIMITS):
+    """The maximum of the specification's area row (um2)."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path}: cannot read the specification's limits ({error})") from None
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == "area"]
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)) or found[0].get("unit") != "um2":
+        raise ValueError(f"{path}: no single area row with a maximum in um2")
+    return float(found[0]["max"])
+
+
+def table(found, limit=None):
     lines = ["| sub-block | devices | width (um) | height (um) | area (um2) |",
              "|---|---|---|---|---|"]
     total = 0.0
@@ -69,7 +84,8 @@ def table(found):
     width = max(corners[n][0] + found[n][0] for n in corners)
     height = max(corners[n][1] + found[n][1] for n in corners)
     lines.append("")
-    lines.append(f"The sum is {100 * total / STRETCH_AREA:.0f} % of the stretch row's {STRETCH_AREA:.0f} um2. "
+    limit = area_limit() if limit is None else limit
+    lines.append(f"The sum is {100 * total / limit:.0f} % of the stretch row's {limit:.0f} um2. "
                  f"The floorplan's bounding box is {width:.1f} um by {height:.1f} um ({width * height:.0f} um2).")
     return "\n".join(lines)
 
