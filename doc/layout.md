@@ -67,11 +67,11 @@ on the other.
 
 ## Areas
 
-Template sizes from `python3 -m bigrid.tia.floorplan` (klayout backend) on
-the tree of commit c0219e6 with this issue's sub-blocks added. Signoff's own
-area figures (CELL.area_um2 from `signoff run signoff/prims.toml`, the drawn
-shapes without the template's keep-out) are smaller, and the closing run's
-figures are given beside them.
+Template sizes are from `python3 -m bigrid.tia.floorplan` (klayout backend)
+at commit 79a53b5. Signoff's own area figures (CELL.area_um2 from
+`signoff run signoff/prims.toml --only drc,lvs,pex,lef,rebuilt` on the tree
+of commit 7833a9a) are smaller, because they take the drawn shapes without
+the template's keep-out.
 
 | sub-block | devices | width (um) | height (um) | template area (um2) | signoff area_um2 |
 |---|---|---|---|---|---|
