@@ -2,7 +2,6 @@
 
 import tomllib
 
-from bigrid import tech
 from bigrid.prims import pattern as patterns
 from bigrid.prims.array import array
 from bigrid.prims.diffpair import diffpair
@@ -10,7 +9,6 @@ from bigrid.prims.mirror import mirror
 from bigrid.prims.passives import mos_capacitor, resistor
 from bigrid.prims.ring import ring
 from bigrid.prims.row import row
-from bigrid.tech import units
 
 KEYS = {
     "row": {"name", "device", "w", "l", "fingers", "units", "dummies"},
@@ -218,8 +216,5 @@ def build_capacitor(backend, p):
     """A MOS capacitor of one-finger units in equal rows: gate G, drain, source and bulk on the rail
     (VSS for NMOS, VDD for PMOS in its n-well)."""
     name = p["name"]
-    device = tech.device(p["device"]).name
-    w, l = nm(p["w"], "w", name), nm(p["l"], "l", name)
-    units.check_size(tech.device(device), w, l)
-    return mos_capacitor(backend, name, device, w, l, count(p["fingers"], "fingers", name),
-                         count(p["rows"], "rows", name))
+    return mos_capacitor(backend, name, p["device"], nm(p["w"], "w", name), nm(p["l"], "l", name),
+                         count(p["fingers"], "fingers", name), count(p["rows"], "rows", name))

@@ -73,9 +73,8 @@ def _template(backend, kind):
 
 def templates(where=None):
     """TemplateLibrary of bigrid's primitives (row, mirror, array, diffpair, ring, resistor,
-    capacitor), built on
-    the backend of the design they will be placed in (a laygo2 or fallback Design), of a Backend, or
-    the probe's."""
+    capacitor), built on the backend of the design they will be placed in (a laygo2 or fallback
+    Design), of a Backend, or the probe's."""
     backend = resolve(where)
     library = backend.TemplateLibrary(name="bigrid")
     for kind in KINDS:

@@ -172,7 +172,8 @@ def mos_capacitor(backend, name, device, w, l, fingers, rows, gate="G", rail=Non
     """FINGERS one-finger units in ROWS equal rows, gate on GATE and drain, source and bulk on RAIL
     (VSS for NMOS, VDD for PMOS in its n-well), inside the ring with the array's tap rows."""
     dev = tech.device(device)
-    if name and fingers % rows:
+    units.check_size(dev, w, l)
+    if fingers % rows:
         raise ValueError(f"{name}: {fingers} fingers do not fill {rows} equal rows")
     rail = rail or ("VSS" if dev.polarity == "n" else "VDD")
     if gate == rail:
