@@ -260,6 +260,31 @@ def edit_grid_record(copy, case):
     copy.record["grids"][case["grid"]][case["key"]][case["index"]] += case["delta"]
 
 
+def set_grid_record(copy, case):
+    """A grid's recorded key set to the case's value, or taken out when it gives none."""
+    recorded = copy.record["grids"][case["grid"]]
+    if "value" in case:
+        recorded[case["key"]] = case["value"]
+    else:
+        del recorded[case["key"]]
+
+
+def rename_grids(copy, case):
+    """The row grids renamed, and their offset changed, everywhere in the sidecar."""
+    renamed = {}
+    for name, recorded in copy.record["grids"].items():
+        if name.endswith(case["old"]):
+            name = name[:-len(case["old"])] + case["new"]
+            recorded["offset"][0] = case["offset"]
+        renamed[name] = recorded
+    assert len(renamed) == len(copy.record["grids"]) and renamed.keys() != copy.record["grids"].keys()
+    copy.record["grids"] = renamed
+    for key in ("instances", "wires", "vias"):
+        for entry in copy.record[key]:
+            if entry.get("grid", "").endswith(case["old"]):
+                entry["grid"] = entry["grid"][:-len(case["old"])] + case["new"]
+
+
 def drop_key(copy, case):
     del copy.record[case["key"]]
 
@@ -267,7 +292,7 @@ def drop_key(copy, case):
 EDITS = {f.__name__: f for f in (shift_instance, shift_wire, swap_drains, delete_dummy, licon_gap,
                                  licon_corner, cut_tap, tap_bar, cut_tap_row_tie, delete_tap_row,
                                  tap_row_licon_gap, delete_layer, delete_ring_vias, edit_grid_record,
-                                 drop_key, untie_dummy)}
+                                 set_grid_record, rename_grids, drop_key, untie_dummy)}
 
 
 def prepare(built, scratch, case):

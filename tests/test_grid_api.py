@@ -26,15 +26,18 @@ def test_route_and_via_land_on_hand_computed_nm(backend, tmp_path):
     back = BACKENDS[backend]()
     grids = tech.row_grids(back, "nfet_01v8", 150)
     assert grids.pitch == 430
+    # the columns start 230 nm in: the first strip lies 1.09 um from a ring's template edge (0.33 um
+    # to the tap's centre line and 0.76 um on), which is two pitches and 230 nm
+    assert grids.offset == 230 and grids.metal.name == "routing_12_p430_o230"
     dsn = back.Design(name="case", libname="bigrid")
     # column 5 and lines 3 to 7 lie past the first period of a one-track grid
     dsn.route(grids.metal, [np.array([5, 3]), np.array([5, 7])])
     dsn.via(grids.metal, np.array([7, 9]))
     path = draw.write_gds(dsn, str(tmp_path / "case.gds"))
-    # met1 is 230 nm wide and extends 115 nm past each end: x 5 * 430, y 3 * 420 and 7 * 420
-    assert (2035, 1145, 2265, 3055) in boxes(path, "case", "met1")
-    # via centre 7 * 430, 9 * 420
-    assert boxes(path, "case", "via") == [(3010 - 75, 3780 - 75, 3010 + 75, 3780 + 75)]
+    # met1 is 230 nm wide and extends 115 nm past each end: x 5 * 430 + 230, y 3 * 420 and 7 * 420
+    assert (2265, 1145, 2495, 3055) in boxes(path, "case", "met1")
+    # via centre 7 * 430 + 230, 9 * 420
+    assert boxes(path, "case", "via") == [(3240 - 75, 3780 - 75, 3240 + 75, 3780 + 75)]
 
 
 @pytest.mark.parametrize("backend", sorted(BACKENDS))
@@ -80,7 +83,7 @@ def test_off_grid_and_wrong_layer_fail_clearly(backend):
     cell.place(unit, grids.placement, [1, 0])
     with pytest.raises(ValueError, match="off the grid"):
         cell.route(grids.metal, [[1, 0.5], [1, 4]], "D")
-    with pytest.raises(ValueError, match="pin G is on li1, which grid routing_12_p430 lacks"):
+    with pytest.raises(ValueError, match="pin G is on li1, which grid routing_12_p430_o230 lacks"):
         cell.mn_of(grids.metal, unit.pins["G"], "bottom_left")
     # the drain stub of strip 1 ends on line 3: mcon top 1200 nm plus 60 nm, rounded up to 3 * 420
     assert list(cell.mn_of(grids.metal, unit.pins["D1"], "top_right")) == [2, 3]

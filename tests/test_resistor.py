@@ -7,6 +7,7 @@ from bigrid.backend import own_backend
 from bigrid.cli import build_all
 from bigrid.prims import passives
 from bigrid.sizing import ngspice
+from bigrid.tech import units
 from bigrid.views import spice
 
 from conftest import CASES, PARAMS, drawn
@@ -45,21 +46,35 @@ def test_resistor_is_a_template():
 
 
 # SQUARES AND VALUE
-def test_less_than_one_square_is_refused():
+def test_a_segment_of_one_square_is_refused_and_two_draw():
+    # Magic sets the body 0.08 um in from each end of poly.res and fails a one-square body on poly.1a
+    for squares, segments in ((1, 1), (5, 5), (9, 5)):
+        with pytest.raises(ValueError, match="each segment needs at least 2 squares"):
+            cells.build(own_backend(), "resistor", {"name": "case", "squares": squares, "segments": segments})
+    with pytest.raises(units.TemplateError, match="a segment has at least 2"):
+        units.resistor_planner({"squares": 1})
+    cell = cells.build(own_backend(), "resistor", {"name": "case", "squares": 10, "segments": 5})
+    assert cell.record["resistor"]["segments"] == [2] * 5
     with pytest.raises(ValueError, match="a whole number from 1"):
         cells.build(own_backend(), "resistor", {"name": "case", "squares": 0, "segments": 1})
-    one = passives.resistance(1)
-    assert passives.squares_for(one * 0.991) == 1
-    with pytest.raises(ValueError, match="below one square"):
-        passives.squares_for(one * 0.9899)
+
+
+def test_squares_for_never_offers_one_square_a_segment():
+    two = passives.resistance(2)
+    assert passives.squares_for(two * 0.991) == 2
+    with pytest.raises(ValueError, match="below 1 segment of 2 squares"):
+        passives.squares_for(two * 0.9899)
+    assert passives.squares_for(passives.resistance(10, 5) * 0.991, 5) == 10
+    with pytest.raises(ValueError, match="below 5 segments of 2 squares"):
+        passives.squares_for(passives.resistance(10, 5) * 0.9899, 5)
     with pytest.raises(ValueError, match="not a positive number"):
         passives.squares_for(0)
 
 
-@pytest.mark.parametrize("ratio, squares", [(1.0099, 2), (1.0101, None), (0.9901, 2), (0.9899, None)])
+@pytest.mark.parametrize("ratio, squares", [(1.0099, 3), (1.0101, None), (0.9901, 3), (0.9899, None)])
 def test_one_percent_limit_on_each_side(ratio, squares):
-    # two squares lie about 2.6 kOhm from one and from three, so only the 1 % limit decides
-    target = passives.resistance(2) / ratio
+    # three squares lie about 2.6 kOhm from two and from four, so only the 1 % limit decides
+    target = passives.resistance(3) / ratio
     if squares is None:
         with pytest.raises(ValueError, match="within 1%"):
             passives.squares_for(target)

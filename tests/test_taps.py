@@ -147,7 +147,8 @@ def test_tap_choices_are_symmetric_fewest_first(count, first):
     (100, 20000),       # in the middle in y: x governs, from the diffusion's middle to either side
 ])
 def test_distance_is_the_smaller_of_the_farthest_in_x_and_in_y(line, expected):
-    # strips on columns 10 to 20 of a 1 um pitch, taps on columns 0 and 40 and on lines 0 and 200,
-    # the diffusion 1 um tall from 0.905 um above its unit's line
+    # strips from x 10 to 20 um, taps at x 0 and 40 um and on lines 0 and 200, the diffusion 1 um
+    # tall from 0.905 um above its unit's line
     assert units.diffusion_bottom() == 905
-    assert units.tap_distances(1000, 1000, (10, 20), [line], (0, 40), [0, 200]) == [expected]
+    track = units.TRACK
+    assert units.tap_distances(1000, (10000, 20000), [line * track], (0, 40000), [0, 200 * track]) == [expected]

@@ -10,7 +10,7 @@ from bigrid.checks.layout import CheckError, Failures, um
 from bigrid.tech import tracks, units
 
 NAME = "grid"
-ROW_GRID = re.compile(r"(placement|routing_li1|routing_12)_p(\d+)")
+ROW_GRID = re.compile(r"(placement|routing_li1|routing_12)_p(\d+)_o(\d+)")
 
 
 # TECHNOLOGY GRIDS
@@ -97,8 +97,9 @@ def spec(part, name):
     except (ValueError, TypeError) as error:
         raise CheckError(f"sidecar {part.source}: no row grids for {device} at L = {length} nm ({error})") from None
     if name not in made:
-        raise CheckError(f"sidecar {part.source}: grid {name} does not follow the finger pitch of "
-                         f"{device} at L = {length} nm ({', '.join(sorted(made))})")
+        raise CheckError(f"sidecar {part.source}: grid {name} does not follow the finger pitch and "
+                         f"offset of {device} at L = {length} nm (the technology gives "
+                         f"{', '.join(sorted(made))})")
     return made[name]
 
 

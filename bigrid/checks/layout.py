@@ -10,7 +10,7 @@ import klayout.db as kdb
 from bigrid.tech import sky130 as tech
 
 METALS = ("li1", "met1", "met2", "met3")
-TEMPLATE_ROLES = ("unit", "ring")       # instances drawn from unit templates, not from other cells
+TEMPLATE_ROLES = ("unit", "ring", "tie")    # instances drawn from unit templates, not from other cells
 
 
 class CheckError(Exception):

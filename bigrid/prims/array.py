@@ -96,6 +96,7 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     library = tech.templates(backend)
     grids = tech.row_grids(backend, device, l)
     block = tracks.block_routing(backend)
+    placement = tracks.placement(backend)
     metal, li1 = grids.metal, grids.li1
     cell = Cell(name, backend)
     plans = [_Row(layout, shift, level, len(rows), nets, bulk)
@@ -130,23 +131,29 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     height = int(metal.mn.height(next(unit for piece, unit in made[0] if piece.kind != "gap")))
 
     # COLUMNS AND LINES
-    ring_column, ring_line = units.ring_lines(dev.polarity, (grids.pitch, units.TRACK), dev.thick_oxide)
-    gap = units.end_columns(device, grids.pitch)
+    # the strips take the row's offset grid; the ring and the dummies' ties sit on the 10 nm
+    # placement step, each at the rules' reach rather than a whole finger pitch away
+    step = tech.PLACEMENT_PITCH[0]
+    left_x, ring_line = units.ring_lines(dev.polarity, tech.PLACEMENT_PITCH, dev.thick_oxide)
+    left_x *= step
+    start, _ = units.row_origin(device, l)
+    reach = units.strip_reach(device)
     width = max(plan.shift + len(plan.terminals) for plan in plans)
     to_ring = _to_ring(plans, source_to_bulk)
     spanning = _spanning(_stack(plans, height, ring_line, frozenset())[1], to_ring, bulk, ring_line)
-    added = _widening(block, metal, ring_column + gap, width, len(spanning))
-    first_column = ring_column + gap + added
+    added = _widening(block, metal, start, width, len(spanning))
+    first_column = start + added
     last_column = first_column + width - 1
-    right_column = last_column + added + gap
     ends = (first_column - added, last_column + added)     # of the tracks, the bulk straps and met3
+    right_x = units.up_to_step(int(metal[ends[1], 0][0]) + reach)
 
     # TAP ROWS, the fewest that bring every diffusion within the latch-up reach and keep every
     # device's centroid on the centre; with one in every gap the rows are evenly spaced again
+    strips = (int(metal[first_column, 0][0]), int(metal[last_column, 0][0]))
     for taps in _tap_choices(len(plans)):
         unit_lines, track, top_line, tap_lines = _stack(plans, height, ring_line, taps)
-        far = units.tap_distances(w, grids.pitch, (first_column, last_column), unit_lines,
-                                  (ring_column, right_column), [ring_line, top_line] + tap_lines)
+        far = units.tap_distances(w, strips, [line * units.TRACK for line in unit_lines], (left_x, right_x),
+                                  [line * units.TRACK for line in [ring_line, top_line] + tap_lines])
         if max(far) <= units.LATCHUP_REACH and _centred(pattern, unit_lines):
             break
     else:
@@ -156,13 +163,13 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
                          f"from the nearest tap{every}, past the latch-up "
                          f"reach of {units.LATCHUP_REACH / 1000:g} um (LU.2, LU.3); tap strips along a "
                          "row are not drawn, so use narrower fingers or fewer fingers a row")
-    span = (right_column - ring_column, top_line - ring_line)
+    span = ((right_x - left_x) // step, top_line - ring_line)
 
     # PLACEMENT
     ring = library["ring"].generate(name="RING", params={
-        "polarity": dev.polarity, "net": bulk, "pitch": [grids.pitch, units.TRACK],
+        "polarity": dev.polarity, "net": bulk, "pitch": list(tech.PLACEMENT_PITCH),
         "span": list(span), "thick_oxide": dev.thick_oxide, "tap_rows": tap_lines})
-    cell.place(ring, grids.placement, [0, 0], role="ring")
+    cell.place(ring, placement, [0, 0], role="ring")
     for plan, line_units, unit_line in zip(plans, made, unit_lines):
         for piece, unit in line_units:
             cell.place(unit, grids.placement, [first_column + plan.shift + piece.column, unit_line],
@@ -220,15 +227,17 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
 
     # DUMMY GATES TO THE RING
     for plan, line_units in zip(plans, made):
-        ends = {}
+        ties = []
         left, right = line_units[0], line_units[-1]
         if left[0].kind == "dummy":
-            ends[first_column + plan.shift] = (ring_column, left[1])
+            ties.append((left_x, first_column + plan.shift, left[1]))
         if right[0].kind == "dummy":
-            ends[first_column + plan.shift + len(plan.terminals) - 1] = (ring_column + span[0], right[1])
-        for start, (side, unit) in ends.items():
+            ties.append((right_x, first_column + plan.shift + len(plan.terminals) - 1, right[1]))
+        for ring_side, column, unit in ties:
             line = int(cell.mn_of(li1, unit.pins["G"], "bottom_left")[1])
-            cell.route(li1, [[side, line], [start, line]], bulk)
+            length = int(metal[column, 0][0]) - ring_side
+            tie = library["tie_li1"].generate(name=f"T{plan.level}_{column}", params={"length": length})
+            cell.place(tie, placement, [ring_side // step, line], role="tie")
 
     # PINS
     for net in ports:
@@ -253,7 +262,7 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
                                    "pitches": 2 + units.break_columns(device, l)}
                                   for after in plan.layout.breaks]
     record_ring(cell, ring, library)
-    used = [grids.placement, li1, metal] + ([block] if joined else [])
+    used = [placement, grids.placement, metal] + ([block] if joined else [])
     cell.record["latchup"] = {"reach_nm": units.LATCHUP_REACH, "farthest_nm": max(far),
                               "tap_rows_above_rows": sorted(g + 1 for g in taps)}
     cell.record["met3"] = {"nets": sorted(joined), "columns_added_each_side": added}

@@ -20,8 +20,10 @@ def split(squares, segments):
     """Squares of each segment, as even as whole squares allow, the longer ones in the middle."""
     squares = _whole(squares, "squares")
     segments = _whole(segments, "segments")
-    if squares < segments:
-        raise ValueError(f"{squares} squares in {segments} segments; each segment needs at least one square")
+    if squares < units.RES_SEGMENT_MIN * segments:
+        raise ValueError(f"{squares} squares in {segments} segment{'s' if segments > 1 else ''}; each "
+                         f"segment needs at least {units.RES_SEGMENT_MIN} squares (Magic's poly.1a on a "
+                         f"shorter body)")
     base, extra = divmod(squares, segments)
     start = (segments - extra) // 2
     return [base + (start <= index < start + extra) for index in range(segments)]
@@ -43,13 +45,14 @@ def squares_for(ohms, segments=1):
     if isinstance(ohms, bool) or not isinstance(ohms, (int, float)) or not ohms > 0:
         raise ValueError(f"resistance {ohms!r} is not a positive number of ohm")
     segments = _whole(segments, "segments")
-    least = resistance(segments, segments)
+    fewest = units.RES_SEGMENT_MIN * segments
+    least = resistance(fewest, segments)
     if ohms < least * (1 - TOLERANCE):
-        what = "one square" if segments == 1 else f"{segments} segments of one square"
+        what = f"{segments} segment{'s' if segments > 1 else ''} of {units.RES_SEGMENT_MIN} squares"
         raise ValueError(f"{ohms:g} ohm is below {what} ({least:.1f} ohm) by more than "
                          f"{TOLERANCE:.0%}")
-    step = resistance(segments + 1, segments) - least
-    squares = max(segments, segments + round((ohms - least) / step))
+    step = resistance(fewest + 1, segments) - least
+    squares = max(fewest, fewest + round((ohms - least) / step))
     drawn = resistance(squares, segments)
     if abs(drawn - ohms) > TOLERANCE * ohms:
         raise ValueError(f"no whole number of squares in {segments} segments gives {ohms:g} ohm within "

@@ -9,16 +9,17 @@ from bigrid.tech import sky130 as tech
 from bigrid.tech import units
 from bigrid.tech.sky130 import rule
 
-RowGrids = namedtuple("RowGrids", "pitch placement li1 metal")
+RowGrids = namedtuple("RowGrids", "pitch offset placement li1 metal")
 
 
-def _routing(backend, name, x, y, vertical, horizontal, stack):
-    """A RoutingGrid with one track per pitch in x (vertical wires) and in y (horizontal wires).
+def _routing(backend, name, x, y, vertical, horizontal, stack, offset=0):
+    """A RoutingGrid with one track per pitch in x (vertical wires, the first at offset) and in y
+    (horizontal wires).
 
     vertical and horizontal are (layer, width, extension); stack is the via template.
     """
     cm = backend.CircularMapping
-    vgrid = backend.OneDimGrid(name=f"{name}_x", scope=[0, x], elements=[0])
+    vgrid = backend.OneDimGrid(name=f"{name}_x", scope=[0, x], elements=[offset])
     hgrid = backend.OneDimGrid(name=f"{name}_y", scope=[0, y], elements=[0])
     (vlayer, vwidth, vext), (hlayer, hwidth, hext) = vertical, horizontal
     return backend.RoutingGrid(
@@ -37,8 +38,8 @@ def _stacks(backend):
             for name, stack in units.STACKS.items()}
 
 
-def placement(backend, name="placement", pitch=tech.PLACEMENT_PITCH):
-    x = backend.OneDimGrid(name=f"{name}_x", scope=[0, pitch[0]], elements=[0])
+def placement(backend, name="placement", pitch=tech.PLACEMENT_PITCH, offset=0):
+    x = backend.OneDimGrid(name=f"{name}_x", scope=[0, pitch[0]], elements=[offset])
     y = backend.OneDimGrid(name=f"{name}_y", scope=[0, pitch[1]], elements=[0])
     return backend.PlacementGrid(name=name, vgrid=x, hgrid=y)
 
@@ -62,21 +63,24 @@ def cell_routing(backend, step=units.TRACK):
 
 
 def row_grids(where, device, length):
-    """The grids of a row whose finger pitch follows L: columns on the S/D strips, lines on the tracks."""
+    """The grids of a row whose finger pitch follows L: columns on the S/D strips, lines on the
+    tracks. The columns are offset so that a row's first strip sits at the rules' reach from its
+    ring, and the offset, which follows the device as well as L, is part of every grid's name."""
     backend = resolve(where)
     stacks = _stacks(backend)
     pitch = units.finger_pitch(device, length)
-    name = f"p{pitch}"
+    offset = units.row_offset(device, length)
+    name = f"p{pitch}_o{offset}"
     return RowGrids(
-        pitch,
-        placement(backend, f"placement_{name}", (pitch, units.TRACK)),
+        pitch, offset,
+        placement(backend, f"placement_{name}", (pitch, units.TRACK), offset),
         _routing(backend, f"routing_li1_{name}", pitch, units.TRACK,
                  ("li1", units.LI_WIDTH, units.LI_WIDTH // 2),
-                 ("li1", units.LI_WIDTH, units.LI_WIDTH // 2), stacks["mcon_li1_m1"]),
+                 ("li1", units.LI_WIDTH, units.LI_WIDTH // 2), stacks["mcon_li1_m1"], offset),
         _routing(backend, f"routing_12_{name}", pitch, units.TRACK,
                  ("met1", units.STRIP_WIDTH, units.STRIP_WIDTH // 2),
                  ("met2", units.M2_WIDTH, rule("via") // 2 + rule("m2_enc_via_end")),
-                 stacks["via_m1_m2"]))
+                 stacks["via_m1_m2"], offset))
 
 
 def grids(where=None, rows=()):

@@ -153,13 +153,34 @@ def check_size(dev, w, l):
             raise TemplateError(f"{dev.name}: {what} = {value} nm is off the {tech.GRID_NM} nm grid")
 
 
-def end_columns(device, pitch):
-    """Finger pitches from a ring's tap centre line to the first S/D strip of a row."""
+def strip_reach(device):
+    """nm from a ring's tap centre line to the centre of the nearest S/D strip, rounded up to the
+    placement step: half the tap, the device's margin to the ring and the strip's outermost layer."""
     dev = tech.device(device)
     overhang = rule("licon") // 2 + rule("diff_enc_licon_end") + max(
         [rule("implant_enc")] + [rule("lvtn_enc_gate") for _ in dev.markers])
-    reach = TAP_WIDTH // 2 + dev.ring_margin + overhang
-    return -(-reach // pitch)
+    return up_to_step(TAP_WIDTH // 2 + dev.ring_margin + overhang)
+
+
+def up_to_step(value, step=tech.PLACEMENT_PITCH[0]):
+    return -(-int(value) // step) * step
+
+
+def ring_x(device):
+    """x (nm) of a row ring's left tap centre line from the template's edge."""
+    dev = tech.device(device)
+    return ring_lines(dev.polarity, tech.PLACEMENT_PITCH, dev.thick_oxide)[0] * tech.PLACEMENT_PITCH[0]
+
+
+def row_origin(device, length):
+    """The column and the x offset (nm) of a row's first S/D strip on its finger grid, whose
+    columns then lie at column * pitch + offset: the strip sits at strip_reach from the ring."""
+    pitch = finger_pitch(device, length)
+    return divmod(ring_x(device) + strip_reach(device), pitch)
+
+
+def row_offset(device, length):
+    return row_origin(device, length)[1]
 
 
 def finger_pitch(device, length):
@@ -181,22 +202,20 @@ def diffusion_bottom():
     return TRACK + rule("licon") // 2 + GATE_BAR_GAP
 
 
-def tap_distances(w, pitch, columns, unit_lines, tap_columns, tap_lines):
+def tap_distances(w, strips, unit_ys, tap_xs, tap_ys):
     """How far the farthest point of each row's diffusion lies from the nearest tap (nm).
 
-    A row's strips run from columns[0] to columns[1] and its units sit on unit_lines; taps run
-    along tap_columns (x) and tap_lines (y), their contacts on the centre line. The distance is
-    square (the larger of x and y), as Magic grows its tap contacts for LU.2 and LU.3.
+    A row's strips run from x strips[0] to strips[1] and its units have their origins at unit_ys;
+    taps run along tap_xs and tap_ys, their contacts on the centre line. The distance is square
+    (the larger of x and y), as Magic grows its tap contacts for LU.2 and LU.3.
     """
     end = rule("licon") // 2 + rule("diff_enc_licon_end")
-    x0, x1 = columns[0] * pitch - end, columns[1] * pitch + end
-    xs = sorted(column * pitch for column in tap_columns)
-    ys = sorted(line * TRACK for line in tap_lines)
-    far_x = _farthest(x0, x1, xs)
+    x0, x1 = strips[0] - end, strips[1] + end
+    far_x = _farthest(x0, x1, sorted(tap_xs))
     found = []
-    for line in unit_lines:
-        y0 = line * TRACK + diffusion_bottom()
-        found.append(min(far_x, _farthest(y0, y0 + w, ys)))
+    for unit_y in unit_ys:
+        y0 = unit_y + diffusion_bottom()
+        found.append(min(far_x, _farthest(y0, y0 + w, sorted(tap_ys))))
     return found
 
 
@@ -535,6 +554,29 @@ def ring_planner(params):
                  tuple(int(v) for v in p.get("tap_rows", ())))
 
 
+# DUMMY GATE TIE
+@functools.lru_cache(maxsize=None)
+def _tie(length):
+    """li1 from a ring's tap centre line (the origin) along x to an end dummy's gate bar, centred
+    on the bar's track line; a negative length runs left."""
+    if length == 0:
+        raise TemplateError("tie_li1: a tie of no length")
+    plan = Plan((abs(length), 0))
+    half = LI_WIDTH // 2
+    plan.rect("li1", min(0, length), -half, max(0, length), half)
+    plan.info = {"length": length}
+    return plan
+
+
+def tie_planner(params):
+    p = dict(params or {})
+    unknown = set(p) - {"length"}
+    if unknown:
+        raise TemplateError(f"tie_li1: unknown parameters {sorted(unknown)}")
+    length, = whole_nm(p, ("length",), "tie_li1")
+    return _tie(length)
+
+
 # CONTACTS AND VIAS
 def _stack(cut, size, pads):
     plan = Plan((0, 0))
@@ -564,6 +606,7 @@ def templates(where=None):
     library.append(make_template(backend, "tap_p", tap_planner("n")))
     library.append(make_template(backend, "tap_n", tap_planner("p")))
     library.append(make_template(backend, "ring", ring_planner))
+    library.append(make_template(backend, "tie_li1", tie_planner))
     for name, stack in STACKS.items():
         plan = stack()
         library.append(make_template(backend, name, lambda params, plan=plan: plan))
@@ -580,6 +623,9 @@ RES_COVER = max(rule("urpm_width"), RES_WIDTH + 2 * RES_MARGIN)       # urpm and
 RES_PITCH = line_up(RES_WIDTH + max(rule("poly_res_space"),
                                     rule("res_licon_space") + rule("res_licon_width") - RES_WIDTH))
 RES_SQUARE = RES_WIDTH          # body length of one square
+# least squares a segment: Magic's body starts 0.08 um inside each end of poly.res, and a body of
+# one square is then narrower than poly.1a allows
+RES_SEGMENT_MIN = 2
 
 
 def res_model_length(squares):
@@ -639,8 +685,10 @@ def resistor_planner(params):
     if unknown:
         raise TemplateError(f"res_xhigh_po_0p35: unknown parameters {sorted(unknown)}")
     squares, = whole_nm(p, ("squares",), "res_xhigh_po_0p35")
-    if squares < 1:
-        raise TemplateError(f"res_xhigh_po_0p35: {squares} squares; a segment has at least one")
+    if squares < RES_SEGMENT_MIN:
+        raise TemplateError(f"res_xhigh_po_0p35: {squares} square{'s' if squares != 1 else ''}; a "
+                            f"segment has at least {RES_SEGMENT_MIN}, because Magic draws a shorter "
+                            "body narrower than poly.1a")
     return _resistor(squares)
 
 
