@@ -3,8 +3,8 @@ Design review table
 
 This table follows each finding of the plan's design review ("Design review of
 the plan", items D1 to D12, of its second round, items D13 to D18 and D20 so
-far, of its third round, items D21 to D30, and of its fourth round, items D31 to
-D36)
+far, of its third round, items D21 to D30, of its fourth round, items D31 to
+D36, and of its fifth round, items D37, D39, D41 and D44 so far)
 and of the second review of the plan (items R1 to R5) to the test or run that
 covers it. Rows L1 to L9 come from a reading review of the template layer at
 commit 6951853, which also ran a sweep of 35 generated cells through
@@ -814,6 +814,73 @@ commit 7052c5e, where both verdicts stand.
        test_a_folder_given_as_the_sizes_file_is_refused,
        test_views_only_takes_no_sizing_input and
        test_sizing_writes_every_file_where_it_is_told.
+   * - D37
+     - Every array counted the ring's tap line, the gap from the ring to the
+       first S/D strip and the template's edge in whole finger pitches, so
+       array_stack_nfet_01v8_w0p5_l20_ib (pitch 20.28 um) was 162.24 um wide
+       for 81 um of units, with 20 um of empty template each side of the ring
+       and 20 um between the ring and each end dummy.
+     - high
+     - Only the S/D strips take the row's finger grid, which carries an x
+       offset (units.row_origin) so that the first strip sits at the rules'
+       reach from the ring's tap centre line (units.strip_reach, rounded up
+       to 10 nm). The ring is drawn with its span in 10 nm steps and placed
+       on the block placement grid, and the template's edge is the ring's
+       own reach. The stack is now 83.30 um wide and tia_ib_sink 83.68 um,
+       and no cell grew (doc/layout.md, Widths).
+     - tests/test_margins.py: test_margins_do_not_grow_with_length (one-row
+       arrays at L = 0.15, 0.5, 4 and 20 um, an array with a tap row and a
+       series stack of nfet_01v8, and pfet_01v8 at 0.15 and 4 um, keep the
+       edge-to-ring and ring-to-diffusion distances within 10 nm on both
+       sides), test_width_is_the_units_plus_two_margins_by_hand (the L = 20 um
+       array's width against the rules' margin by hand, failing at half and
+       at twice it) and test_long_stack_fits_the_width_limit.
+       ``signoff run signoff/prims.toml`` (drc, lvs, pex, lef) on every cell.
+   * - D39
+     - With the margins in nm, the ring's tap line is no column of the offset
+       grid, and an li1 route from the ring's column to an end dummy's gate
+       bar ends short of the ring's li1 (80 nm at L = 0.15 um), so the
+       dummy's gate floats.
+     - high
+     - The technology layer draws the tie as a template (``tie_li1``, li1 of
+       a signed length in nm from the ring's tap centre line to the dummy's
+       outer strip), placed on the block placement grid at the gate bar's
+       track line. units.tap_distances takes nm.
+     - tests/test_margins.py: test_every_case_passes_the_geometry_checks (the
+       dummies check at each length) and
+       test_an_untied_end_dummy_fails_the_dummies_check (both ties deleted
+       from the L = 0.15 um copy). tests/test_taps.py checks tap_distances in
+       nm. ``signoff run signoff/prims.toml`` (drc and lvs) on every cell.
+   * - D41
+     - Row grids named by pitch alone (placement_p1280) are shared by two
+       devices of one pitch, though the offset follows the device, and a
+       grid check that took the offset from the sidecar would pass a PMOS
+       cell drawn on the NMOS offset.
+     - medium
+     - tracks.row_grids computes the offset from the device and L and puts
+       it in the grids' elements and names (placement_p1280_o1090 for
+       nfet_01v8 and placement_p1280_o1150 for pfet_01v8 at L = 1 um). The
+       grid check builds each row grid from the sidecar's device and L and
+       compares the recorded pitch and offset with it.
+     - tests/cases/geometry_grid.toml, run by tests/test_checks.py: an origin
+       and a wire 5 nm off the offset grid, an offset recorded 5 nm off, a
+       PMOS cell whose grids carry the NMOS offset, and a missing and a
+       garbled offset all fail the grid check. tests/test_grid_api.py checks
+       the offset of nfet_01v8 at L = 0.15 um (230 nm) by hand.
+   * - D44
+     - res_xhigh_po_0p35 of one square a segment (5 squares in 5 segments)
+       fails Magic's "uhrpoly resistor width < 0.35um (P+ poly.1a)", because
+       Magic sets the body 0.08 um in from each end of poly.res.
+     - medium
+     - A segment holds at least two squares (units.RES_SEGMENT_MIN). split(),
+       resistor(), squares_for() and the segment template refuse fewer, and
+       squares_for() starts its search at two squares a segment.
+       res_xhigh_po_0p35_sq6_seg3 (two squares a segment) joins
+       signoff/prims.toml.
+     - tests/test_resistor.py: test_a_segment_of_one_square_is_refused_and_two_draw
+       and test_squares_for_never_offers_one_square_a_segment (cases on
+       each side of two squares, in one and in five segments).
+       ``signoff run signoff/prims.toml`` (drc) on res_xhigh_po_0p35_sq6_seg3.
    * - L19
      - After the layering split (commit 319b0cf), ``bigrid.tech.templates()``
        and ``bigrid.tech.grids()`` with no argument failed with Python's

@@ -68,25 +68,117 @@ on the other.
 ## Areas
 
 Template sizes are from `python3 -m bigrid.tia.floorplan` (klayout backend)
-at commit 79a53b5. Signoff's own area figures (CELL.area_um2 from
-`signoff run signoff/prims.toml --only drc,lvs,pex,lef,rebuilt` on the tree
-of commit 7833a9a) are smaller, because they take the drawn shapes without
-the template's keep-out.
+at commit ef460c7. Signoff's own area figures (CELL.area_um2 from
+`signoff run signoff/prims.toml` on the tree of commit ef460c7) are smaller,
+because they take the drawn shapes without the template's keep-out.
 
 | sub-block | devices | width (um) | height (um) | template area (um2) | signoff area_um2 |
 |---|---|---|---|---|---|
-| tia_input | M1 | 15.56 | 20.16 | 314 | 286 |
-| tia_cascode | M2 | 23.12 | 11.34 | 262 | 217 |
-| tia_feedback | MPF, MP0 | 13.25 | 9.24 | 122 | 86 |
-| tia_id_source | MD1, MD2 | 53.54 | 13.02 | 697 | 580 |
-| tia_ib_sink | MB1A, MB1B, MB2A, MB2B | 162.62 | 13.86 | 2254 | 1571 |
-| tia_filter_d | RFD, CFD | 134.34 | 40.32 | 5417 | 5047 |
-| tia_filter_b | RFB, CFB | 133.44 | 39.48 | 5268 | 4966 |
-| sum | | | | 14334 | 12753 |
+| tia_input | M1 | 15.08 | 20.16 | 304 | 281 |
+| tia_cascode | M2 | 21.00 | 11.34 | 238 | 212 |
+| tia_feedback | MPF, MP0 | 11.87 | 9.24 | 110 | 79 |
+| tia_id_source | MD1, MD2 | 52.72 | 13.02 | 686 | 580 |
+| tia_ib_sink | MB1A, MB1B, MB2A, MB2B | 83.68 | 13.86 | 1160 | 1070 |
+| tia_filter_d | RFD, CFD | 119.62 | 40.32 | 4823 | 4625 |
+| tia_filter_b | RFB, CFB | 118.60 | 39.48 | 4682 | 4547 |
+| sum | | | | 12003 | 11393 |
 
-The sum of the template areas is 72 % of the stretch row's 20,000 um2. The
-four rows of the floorplan, with their 4 um channels, span 162.6 um by
-125.8 um (20,461 um2), 2 % over the stretch row before any top-level routing.
-The two filters take three quarters of the area, and the I_B sink's width is
-set by its L = 20 um devices and their end dummies. The area row stays
-pending until the top level is drawn.
+The sum of the template areas is 60 % of the stretch row's 20,000 um2. The
+four rows of the floorplan, with their 4 um channels, span 119.6 um by
+125.8 um (15,051 um2) before any top-level routing. The two filters take
+four fifths of the area and set the width. The area row stays pending until
+the top level is drawn.
+
+## Widths
+
+Each cell's margins from its ring to its first S/D strip, and from the ring
+to the template's edge, are the rules' reach rounded up to 10 nm (review
+items D37, D39 and D41). Before commit ef460c7 they were whole finger
+pitches, which cost the most at long L: the I_B stacks at L = 20 um were
+162.24 um wide and are now 83.30 um. The table gives each cell's template
+width from the sidecars of `make build` at commits aeeba57 and ef460c7.
+No cell grew, and the heights did not change.
+
+| cell | width at aeeba57 (um) | width at ef460c7 (um) |
+|---|---|---|
+| array_1d_nfet_01v8_w1_l0p15 | 6.88 | 6.48 |
+| array_2row_pfet_01v8_w5_l0p5 | 26.52 | 25.70 |
+| array_4row_pfet_01v8_lvt_w5_l4 | 132.68 | 117.96 |
+| array_cc_nfet_01v8_lvt_w1_l0p15 | 6.02 | 5.72 |
+| array_cc_nfet_01v8_w1_l0p15_nf1 | 6.02 | 5.62 |
+| array_cc_nfet_01v8_w1_l0p5_nf1 | 7.80 | 6.86 |
+| array_cc_pfet_01v8_w1_l0p5_nf3 | 17.16 | 16.34 |
+| array_cc_pfet_01v8_w2_l0p5 | 12.48 | 11.66 |
+| array_id_a1b16_pfet_01v8_w5_l0p5_nf3_bulk_s | 52.26 | 51.44 |
+| array_id_a1b4_pfet_01v8_lvt_w1_l0p35_nf1_bulk_s | 11.97 | 10.59 |
+| array_id_a3b3c3_pfet_01v8_lvt_w1_l0p35_nf3 | 30.24 | 28.86 |
+| array_id_a4b4c4_nfet_01v8_w1_l0p15_nf1 | 15.48 | 15.08 |
+| array_id_a4b4c4_nfet_01v8_w1_l0p5_nf1 | 23.40 | 22.46 |
+| array_id_a4b4c4_nfet_03v3_nvt_w1_l0p5_nf1 | 24.96 | 22.88 |
+| array_id_nfet_03v3_nvt_w1_l0p5 | 14.04 | 11.96 |
+| array_id_pfet_01v8_lvt_w1_l0p35 | 16.38 | 15.00 |
+| array_stack_nfet_01v8_w0p5_l20_gb | 162.24 | 83.30 |
+| array_stack_nfet_01v8_w0p5_l20_ib | 162.24 | 83.30 |
+| cap_nfet_01v8_lvt_w2_l2_f8 | 22.80 | 15.96 |
+| cap_nfet_01v8_lvt_w5_l4_f84 | 115.56 | 100.72 |
+| cap_pfet_01v8_lvt_w2_l2_f8 | 22.80 | 16.08 |
+| cap_pfet_01v8_lvt_w5_l4_f84 | 115.56 | 100.84 |
+| diffpair_nfet_01v8_lvt_w1_l0p5 | 14.04 | 11.64 |
+| diffpair_nfet_01v8_w1_l0p15 | 7.74 | 7.34 |
+| diffpair_nfet_01v8_w1_l0p5_nf1 | 7.80 | 6.86 |
+| diffpair_nfet_01v8_w1_l0p5_pair2_nf1 | 7.80 | 6.86 |
+| diffpair_nfet_01v8_w1_l0p5_pair6_nf1 | 9.36 | 8.42 |
+| diffpair_nfet_01v8_w2_l1 | 15.36 | 12.42 |
+| diffpair_nfet_03v3_nvt_w6p95_l2p82 | 49.60 | 39.80 |
+| diffpair_pfet_01v8_lvt_w1_l0p5 | 14.04 | 11.76 |
+| diffpair_pfet_01v8_lvt_w1_l0p5_nf3 | 14.04 | 11.76 |
+| diffpair_pfet_01v8_lvt_w6p59_l3p265 | 70.90 | 59.12 |
+| diffpair_pfet_01v8_w2_l0p5 | 9.36 | 8.54 |
+| mirror_n_1to1 | 20.48 | 17.54 |
+| mirror_n_1to1_cc | 10.92 | 8.52 |
+| mirror_n_1to1_nf1 | 7.80 | 6.86 |
+| mirror_n_1to2_nf1 | 11.70 | 10.76 |
+| mirror_n_1to4 | 23.04 | 20.10 |
+| mirror_n_1to4_nf3 | 24.18 | 23.24 |
+| mirror_n_1to4_w8_l4 | 77.04 | 62.10 |
+| mirror_n_1to8 | 20.28 | 19.34 |
+| mirror_n_1to8_cc | 12.04 | 11.64 |
+| mirror_p_1to1 | 15.36 | 12.54 |
+| mirror_p_1to1_cc_nf3 | 12.48 | 11.66 |
+| mirror_p_1to4 | 23.04 | 20.22 |
+| mirror_p_1to8 | 21.84 | 19.56 |
+| res_xhigh_po_0p35_sq20_seg2 | 4.20 | 4.20 |
+| res_xhigh_po_0p35_sq389_seg15 | 15.12 | 15.12 |
+| res_xhigh_po_0p35_sq6_seg3 | (new) | 5.04 |
+| ring_ntap_4x3 | 5.19 | 5.19 |
+| ring_ntap_least | 1.82 | 1.82 |
+| ring_ptap_4x3 | 5.07 | 5.07 |
+| ring_ptap_least | 1.70 | 1.70 |
+| row_nfet_01v8_lvt_w0p42_l0p15 | 5.16 | 4.86 |
+| row_nfet_01v8_lvt_w1_l1 | 15.36 | 12.52 |
+| row_nfet_01v8_lvt_w5_l0p15 | 9.46 | 9.16 |
+| row_nfet_01v8_w0p5_l0p15 | 5.16 | 4.76 |
+| row_nfet_01v8_w2_l1 | 20.48 | 17.54 |
+| row_nfet_01v8_w5_l0p5 | 19.50 | 18.56 |
+| row_nfet_03v3_nvt_w0p42_l0p5 | 9.36 | 7.28 |
+| row_nfet_03v3_nvt_w4_l1 | 15.36 | 12.84 |
+| row_nfet_03v3_nvt_w5_l0p9 | 18.88 | 16.76 |
+| row_pfet_01v8_lvt_w0p42_l0p35 | 7.56 | 6.18 |
+| row_pfet_01v8_lvt_w1_l1 | 37.12 | 34.40 |
+| row_pfet_01v8_lvt_w4_l0p5 | 17.16 | 14.88 |
+| row_pfet_01v8_w0p42_l0p15 | 5.16 | 4.88 |
+| row_pfet_01v8_w2_l1 | 20.48 | 17.66 |
+| row_pfet_01v8_w5_l0p5 | 12.48 | 11.66 |
+| tia_cascode | 22.42 | 20.30 |
+| tia_feedback | 11.97 | 10.59 |
+| tia_filter_b | 133.44 | 118.60 |
+| tia_filter_b_c | 115.56 | 100.72 |
+| tia_filter_b_r | 15.12 | 15.12 |
+| tia_filter_d | 134.34 | 119.62 |
+| tia_filter_d_c | 115.56 | 100.84 |
+| tia_filter_d_r | 15.12 | 15.12 |
+| tia_ib_sink | 162.62 | 83.68 |
+| tia_ib_sink_mb1 | 162.24 | 83.30 |
+| tia_ib_sink_mb2 | 162.24 | 83.30 |
+| tia_id_source | 52.26 | 51.44 |
+| tia_input | 15.18 | 14.70 |
