@@ -58,7 +58,7 @@ bigrid is written in laygo2's three layers.
 
 | layer | module | coordinates |
 |---|---|---|
-| technology | `bigrid.tech.templates(design)`: a TemplateLibrary with a MOS unit of nf fingers, a dummy and the implant across a diffusion break for each device type, the p+ and n+ tap pieces, the guard ring and the li1, via and via2 stacks. `bigrid.tech.grids(design)`: a GridLibrary with the placement grid (10 nm by 0.42 um), the block grid `routing_23` (met2 along x on 0.42 um, met3 along y on 0.7 um) and, for each row, the grids whose columns follow the finger pitch of its L (`bigrid.tech.row_grids`) | nm, from the rules in bigrid/tech/sky130.py |
+| technology | `bigrid.tech.templates(design)`: a TemplateLibrary with a MOS unit of nf fingers, a dummy and the implant across a diffusion break for each device type, the p+ and n+ tap pieces, the guard ring and the li1, via and via2 stacks. `bigrid.tech.grids(design)`: a GridLibrary with the placement grid (10 nm by 0.42 um), the block grid `routing_23` (met2 along x on 0.42 um, met3 along y on 0.7 um) and, for each row, the grids whose columns follow the finger pitch of its L, offset by the device's reach from its ring (`bigrid.tech.row_grids`, named such as `placement_p1280_o1090`) | nm, from the rules in bigrid/tech/sky130.py |
 | primitives | bigrid/prims: the array (array.py), with the row, the mirror and the differential pair drawn as arrays, the ring, and the passives (passives.py: the xhigh_po resistor and the MOS capacitor), place unit templates with `Design.place` and wire them with `route` and `via`, by mn | mn only |
 | blocks | bigrid/tia/blocks.py: the seven sub-blocks of bigrid_tia, each a primitive or two generated from cells/bigrid_tia.toml, and `bigrid.tia.blocks.templates()` with each as a template (doc/layout.md) | mn only |
 | templates | `bigrid.templates()`: each primitive as a laygo2 template whose `generate(name, params=...)` gives an instance with its pins and its bounding box on the placement grid | mn |
@@ -75,7 +75,15 @@ probe's choice.
 
 A row's strips sit on columns of the finger pitch (L + 0.28 um) and its wires
 on lines 0.42 um apart (the met2 pitch that leaves room for a via2 beside a
-wire on the next line). Strips strap in met1 to met2 tracks above and below
+wire on the next line). The columns carry an x offset, computed by the
+technology layer from the device and L, so that the first strip sits at the
+rules' reach from the ring (0.76 um from the tap's centre line for the
+1.8 V devices, rounded up to 10 nm) whatever the pitch. The ring is drawn on
+the 10 nm placement step and placed on the block placement grid, the
+template's edge lies at the ring's own reach, and the end dummies' gates
+reach the ring through li1 ties that the technology layer draws in nm. A
+cell's margins are therefore the same at L = 0.15 um and at L = 20 um
+(doc/layout.md, Widths). Strips strap in met1 to met2 tracks above and below
 the row. An array stacks rows in one ring, listed top to bottom as in its
 pattern. Rows in the lower half send their drains up and their sources down;
 rows in the upper half are flipped, so that the outer rows' sources face the
@@ -229,7 +237,7 @@ check that cannot run (a missing or garbled GDS or sidecar) fails.
 
 | check | passes when |
 |---|---|
-| grid | every instance origin lies on its placement grid, every recorded wire and via is drawn on its track, and each recorded net lies on one traced net of its own |
+| grid | every recorded grid has the pitch and offset that the technology layer gives for the sidecar's device and L (never the sidecar's own offset), every instance origin lies on its placement grid, every recorded wire and via is drawn on its track, and each recorded net lies on one traced net of its own |
 | centroid | each finger's gate, source and drain nets, traced with klayout's LayoutToNetlist, agree with the sidecar's unit, each device's area-weighted gate centroid lies within one finger pitch of the array centre in x and in y, the traced units read top row first and left to right spell the sidecar's pattern without its dummies, and the met1 on every drain strip runs up in the lower half of the rows and down in the upper half |
 | dummies | every row of transistors begins and ends with a finger whose gate is on the ring's net and whose source equals its drain, and every dummy of the sidecar is off and shorted, a dummy beside a break with its gate on the ring's net or on its own diffusion's |
 | ring | the tap of each ring is one polygon with one hole a band between its tap rows, each hole as the sidecar records it, every gate lies in a hole, licons lie along all four sides of every hole at most 2 um apart, the implant matches the well, and every licon on a tap inside the ring reaches the ring's supply label through li1, metal and vias alone |
@@ -333,8 +341,10 @@ end with one 0.19 by 2.0 um licon slot. The netlist gives one device a
 segment, with the L that Magic extracts (the length of the poly.res marker).
 `bigrid.prims.passives.squares_for(ohm, segments)` gives the whole squares
 whose drawn value (the kit model's formula, heads included) lies within 1 % of
-a resistance, and refuses less than one square or a value no whole number of
-squares reaches within 1 %.
+a resistance, and refuses fewer than two squares a segment or a value no
+whole number of squares reaches within 1 %. A segment of one square fails
+Magic's poly.1a, because Magic sets the body 0.08 um in from each end of
+poly.res.
 
 `[[capacitor]]` draws a MOS capacitor of one-finger units in equal rows, as
 an array whose drain, source and bulk all sit on the rail (VSS for
