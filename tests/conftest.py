@@ -6,7 +6,8 @@ import pytest
 
 from bigrid import cells, checks
 from bigrid.backend import own_backend
-from bigrid.cli import build_all, write_views
+from bigrid.cli import build_all
+from bigrid.views.cell import write_views
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = os.path.join(ROOT, "cells", "prims.toml")

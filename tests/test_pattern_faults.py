@@ -22,7 +22,7 @@ FAULTS = {
 DRIVER = """
 import json, os, sys
 from bigrid import cells, checks
-from bigrid.cli import write_views
+from bigrid.views.cell import write_views
 from bigrid.design import select_backend
 
 backend, reason = select_backend("laygo2")

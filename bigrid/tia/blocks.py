@@ -13,6 +13,7 @@ from bigrid import cells, tech
 from bigrid.design import Cell, grid_record, select_backend
 from bigrid.library import as_instance, cell_size, template_size
 from bigrid.tia import sizer
+from bigrid.views.cell import write_views
 
 BULK = {"n": "VSS", "p": "VDD"}
 
@@ -452,8 +453,6 @@ def _compare_resistor(stem, segments, reference, ports, where):
 # VIEWS
 def write_all(out, params=sizer.PARAMS, backend_name=None, only=None, log=print):
     """GDS, sidecar, netlist and LEF of every sub-block, and GDS and sidecar of the parts it places."""
-    from bigrid.cli import write_views
-
     backend, reason = select_backend(backend_name)
     design = sizer.read_params(params)
     for folder in ("gds", "spice", "lef"):
