@@ -1,6 +1,8 @@
 import ast
 import importlib.util
 import os
+import shutil
+import subprocess
 
 import pytest
 
@@ -50,6 +52,19 @@ def drawn(tmp_path, kind, params):
         (tmp_path / folder).mkdir(exist_ok=True)
     write_views(cell, str(tmp_path), kind, params, "test")
     return cell, checks.run(str(tmp_path / "gds" / f"{params['name']}.gds"))
+
+
+def patched_copy(tmp_path, fault):
+    """bigrid and cells copied under TMP_PATH with tests/faults/FAULT.patch applied, and the
+    environment that runs the copy's code."""
+    copy = tmp_path / fault
+    shutil.copytree(os.path.join(ROOT, "bigrid"), copy / "bigrid", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(os.path.join(ROOT, "cells"), copy / "cells")
+    patch = os.path.join(ROOT, "tests", "faults", f"{fault}.patch")
+    applied = subprocess.run(["patch", "-p1", "--forward", "-i", patch], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "offset" not in applied.stdout and "fuzz" not in applied.stdout, applied.stdout
+    return copy, dict(os.environ, PYTHONPATH=str(copy))
 
 
 def imported_modules(path, package):

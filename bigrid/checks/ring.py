@@ -1,11 +1,12 @@
 """ring: each guard ring one closed tap, with one hole for each band between its tap rows, around
 every gate, contacts at most 2 um apart on all four sides of every hole, the implant of its well,
-and every tap contact inside it on its named supply by metal alone."""
+the tap type that its device takes, and every tap contact inside it on its named supply by metal
+alone."""
 
 import klayout.db as kdb
 
 from bigrid.checks.layout import CheckError, Failures, um, where
-from bigrid.tech.sky130 import rule
+from bigrid.tech.sky130 import DEVICES, rule
 
 NAME = "ring"
 GAP_MAX = 2000      # nm, contact centre to contact centre along the ring
@@ -42,6 +43,7 @@ def _ring(cell, part, index, ring, taps, failures):
         if key not in ring:
             raise CheckError(f"sidecar {part.source}: ring {index} has no key {key!r}")
     name = part.label(f"ring {index} ({ring['net']})")
+    wanted = expected_type(part)
     outer = part.shift(ring["outer"], f"sidecar {part.source}: ring {index} outer")
     listed, grow = ring["holes"], ring["tap_width"]
     if not isinstance(listed, list) or not listed:
@@ -79,6 +81,7 @@ def _ring(cell, part, index, ring, taps, failures):
 
     # IMPLANT AND WELL
     _implant(cell, name, ring, tap, failures)
+    _type(cell, name, part, wanted, tap, failures)
 
     # CONTACTS ALONG THE FOUR SIDES OF EVERY HOLE
     licons = cell.region("licon")
@@ -116,6 +119,57 @@ def _key(b):
 
 def _text(b):
     return f"({um(b.left)}, {um(b.bottom)})-({um(b.right)}, {um(b.top)})".replace(" um", "")
+
+
+# TAP TYPE OF THE DEVICE
+def expected_type(part):
+    """(well, implant) of the ring tap that the part's device takes, or None for a ring cell.
+
+    The type comes from the device and not from the ring's own sidecar entry, which the same call
+    that draws the ring writes. A poly resistor sits over the substrate and takes a p+ tap; a MOS
+    device takes the tap of its body. A ring cell holds no device, so its entry stands.
+    """
+    record = part.record
+    if "resistor" in record and "device" in record:
+        raise CheckError(f"sidecar {part.source} records both a resistor and a device "
+                         f"{record['device']!r}, so the ring type cannot be told")
+    if "resistor" in record:
+        return "substrate", "psdm"
+    if "device" in record:
+        device = record["device"]
+        if not isinstance(device, str) or device not in DEVICES:
+            raise CheckError(f"sidecar {part.source}: device {device!r} is not a sky130 device of the "
+                             f"technology module, so the ring type cannot be told")
+        if DEVICES[device].polarity == "n":
+            return "substrate", "psdm"
+        return "nwell", "nsdm"
+    if record.get("kind") == "ring":
+        return None
+    raise CheckError(f"sidecar {part.source} records neither a device nor a resistor and is not a "
+                     f"ring cell (kind {record.get('kind')!r}), so the ring type cannot be told")
+
+
+def _owner(part):
+    """The device that sets a ring's type, as a failure line names it."""
+    if "resistor" in part.record:
+        return "a poly resistor"
+    device = part.record["device"]
+    return f"{'an NMOS' if DEVICES[device].polarity == 'n' else 'a PMOS'} device ({device})"
+
+
+def _type(cell, name, part, wanted, tap, failures):
+    """The drawn tap against the type that the part's device takes."""
+    if wanted is None or tap.is_empty():
+        return
+    nwell = cell.merged("nwell")
+    wells = [well for well, piece in (("substrate", tap - nwell), ("nwell", tap & nwell)) if not piece.is_empty()]
+    implants = [key for key in ("psdm", "nsdm") if not (tap & cell.merged(key)).is_empty()]
+    if wells == [wanted[0]] and implants == [wanted[1]]:
+        return
+    b = tap.bbox()
+    kind = "a p+ tap (psdm) in the substrate" if wanted[0] == "substrate" else "an n+ tap (nsdm) in an nwell"
+    failures.add(f"{name} tap is {' and '.join(implants) or 'without implant'} in the {' and '.join(wells)}, "
+                 f"but {_owner(part)} takes {kind}", b.left, b.bottom)
 
 
 def _implant(cell, name, ring, tap, failures):
