@@ -231,11 +231,15 @@ def _ports(parts):
 
 
 def _finish(cell, parts, placed, ports, placement, metal):
-    """Each port labelled once, on the first part that has it, the grids and the device list."""
+    """Each port labelled once, on the pin box of the first part that has it, the grids and the
+    device list."""
+    # A resistor's port spans one met3 column, so on the block grid its pin would have no width;
+    # the pin is drawn on a grid of the placement pitch instead.
+    fine = tech.tracks.cell_routing(cell.backend, tech.PLACEMENT_PITCH[0])
     for net in ports:
         holder = next(inst for inst in placed if net in inst.pins)
-        cell.pin(net, metal, [cell.mn_of(metal, holder.pins[net], "bottom_left"),
-                              cell.mn_of(metal, holder.pins[net], "top_right")])
+        cell.pin(net, fine, [cell.mn_of(fine, holder.pins[net], "bottom_left"),
+                             cell.mn_of(fine, holder.pins[net], "top_right")])
     cell.record["grids"] = {g.name: grid_record(g) for g in (placement, metal)}
     cell.ports = ports
     cell.devices = [device for part, _ in parts for device in part.devices]
