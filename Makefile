@@ -30,9 +30,9 @@ build: venv
 	$(RUN) examples/mirror_and_row.py --lef build/lef/example_mirror_and_row.lef
 	$(RUN) -m bigrid.tia.blocks --out build
 
-# the geometry checks (grid, centroid, dummies, ring) on every cell in build/gds; with build/gds
+# the geometry checks (grid, centroid, dummies, ring, pins) on every cell in build/gds; with build/gds
 # empty the glob stays literal and the run fails rather than passing. A planted fault is judged
-# by a word in this output ("ring", "centroid"), so neither the recipe nor make's "Entering
+# by a word in this output ("ring", "centroid", "pins"), so neither the recipe nor make's "Entering
 # directory" lines are printed: either can hold the word on a clean copy.
 check-geometry: venv
 	@$(BIGRID) check build/gds/*.gds

@@ -82,7 +82,7 @@ def main(argv=None):
     b.add_argument("--backend", choices=["laygo2", "klayout"])
     b.add_argument("--only", nargs="*")
     sub.add_parser("backend", help="print the backend that the probe chooses")
-    k = sub.add_parser("check", help="run the geometry checks (grid, centroid, dummies, ring) on built cells")
+    k = sub.add_parser("check", help="run the geometry checks (grid, centroid, dummies, ring, pins) on built cells")
     k.add_argument("gds", nargs="+", help="build/gds/CELL.gds, its sidecar the .json beside it")
     z = sub.add_parser("sizing", help="simulate the sized bigrid_tia beside the two-pole equations")
     z.add_argument("--corners", default="tt,ss,ff")

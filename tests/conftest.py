@@ -45,8 +45,8 @@ def built(tmp_path_factory):
 
 
 def drawn(tmp_path, kind, params):
-    """The cell built on the fallback backend and written, with the failure lines of the four
-    geometry checks."""
+    """The cell built on the fallback backend and written, with the failure lines of the geometry
+    checks."""
     cell = cells.build(own_backend(), kind, params)
     for folder in ("gds", "spice", "lef"):
         (tmp_path / folder).mkdir(exist_ok=True)

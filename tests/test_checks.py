@@ -14,7 +14,7 @@ from bigrid.tech import units as templates
 from bigrid.tech.sky130 import LAYERS, rule
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-LINE = re.compile(r"^[\w.]+: (grid|centroid|dummies|ring): "
+LINE = re.compile(r"^[\w.]+: (grid|centroid|dummies|ring|pins): "
                   r"(cannot run, .+|.+, at \(-?\d+\.\d{3}, -?\d+\.\d{3}\))$")
 
 
@@ -264,10 +264,59 @@ def drop_key(copy, case):
     del copy.record[case["key"]]
 
 
+def pin_of(copy, case):
+    """The pin shape and the label of the case's net, on the case's metal (met2 unless it says)."""
+    key = case.get("layer", "met2")
+    label = next(shape for shape in copy.shapes(f"{key}.label").each()
+                 if shape.is_text() and shape.text.string == case["net"])
+    pin = next(shape for shape in copy.shapes(f"{key}.pin").each()
+               if shape.bbox().contains(label.text.position()))
+    return key, pin, label
+
+
+def move_pin(copy, case):
+    key, pin, label = pin_of(copy, case)
+    box, text = pin.bbox().moved(case["dx"], case["dy"]), label.text.moved(case["dx"], case["dy"])
+    copy.shapes(f"{key}.pin").erase(pin)
+    copy.shapes(f"{key}.label").erase(label)
+    copy.shapes(f"{key}.pin").insert(box)
+    copy.shapes(f"{key}.label").insert(text)
+
+
+def stretch_pin(copy, case):
+    """The pin's right edge put PAST nm beyond the end of the metal under it."""
+    key, pin, _ = pin_of(copy, case)
+    box = pin.bbox()
+    band = kdb.Region(kdb.Box(box.left, box.bottom, copy.top.bbox().right, box.top))
+    line = (kdb.Region(copy.top.begin_shapes_rec(copy.layout.layer(*LAYERS[key]))).merged() & band).merged()
+    end = next(piece for piece in line.each() if piece.bbox().contains(box.center())).bbox().right
+    copy.shapes(f"{key}.pin").erase(pin)
+    copy.shapes(f"{key}.pin").insert(kdb.Box(box.left, box.bottom, end + case["past"], box.top))
+
+
+def delete_pin(copy, case):
+    key, pin, _ = pin_of(copy, case)
+    copy.shapes(f"{key}.pin").erase(pin)
+
+
+def delete_label(copy, case):
+    key, _, label = pin_of(copy, case)
+    copy.shapes(f"{key}.label").erase(label)
+
+
+def flatten_pin(copy, case):
+    """The pin narrowed to no width at its label."""
+    key, pin, label = pin_of(copy, case)
+    box, x = pin.bbox(), label.text.position().x
+    copy.shapes(f"{key}.pin").erase(pin)
+    copy.shapes(f"{key}.pin").insert(kdb.Box(x, box.bottom, x, box.top))
+
+
 EDITS = {f.__name__: f for f in (shift_instance, shift_wire, swap_drains, delete_dummy, licon_gap,
                                  licon_corner, cut_tap, tap_bar, cut_tap_row_tie, delete_tap_row,
                                  tap_row_licon_gap, delete_layer, delete_ring_vias, edit_grid_record,
-                                 drop_key, untie_dummy)}
+                                 drop_key, untie_dummy, move_pin, stretch_pin, delete_pin, delete_label,
+                                 flatten_pin)}
 
 
 def prepare(built, scratch, case):
@@ -379,6 +428,7 @@ def test_command_summary_and_status(built, tmp_path):
     assert lines == ["bigrid check: 2 cells, 0 failures"]
     lines.clear()
     assert checks.main(clean + [str(tmp_path / "absent.gds")], out=lines.append) == 1
-    assert len(lines) == 5 and lines[-1] == "bigrid check: 3 cells, 4 failures in absent"
+    count = len(checks.CHECKS)
+    assert len(lines) == count + 1 and lines[-1] == f"bigrid check: 3 cells, {count} failures in absent"
     lines.clear()
     assert checks.main([], out=lines.append) == 1

@@ -2,14 +2,15 @@
 
 import os
 
-from bigrid.checks import centroid, dummies, grid, ring
+from bigrid.checks import centroid, dummies, grid, pins, ring
 from bigrid.checks.layout import CheckError, load
 
-CHECKS = {"grid": grid.check, "centroid": centroid.check, "dummies": dummies.check, "ring": ring.check}
+CHECKS = {"grid": grid.check, "centroid": centroid.check, "dummies": dummies.check, "ring": ring.check,
+          "pins": pins.check}
 
 
 def run(gds_path, sidecar_path=None, checks=None):
-    """Failure lines of the named checks (all four by default) on one built cell.
+    """Failure lines of the named checks (all of them by default) on one built cell.
 
     A check that cannot run gives a failure line too, never a pass.
     """

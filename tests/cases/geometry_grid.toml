@@ -20,6 +20,7 @@ dx = 5
 fails = ["grid"]
 says = ["is drawn 5 nm in x and 0 nm in y off track"]
 
+# the wire leaves its pin 5 nm off metal, which the pins check fails too
 [[case]]
 name = "met2_wire_off_track"
 cell = "row_nfet_01v8_w2_l1"
@@ -27,8 +28,8 @@ edit = "shift_wire"
 layer = "met2"
 direction = "horizontal"
 dy = -5
-fails = ["grid"]
-says = ["is drawn 0 nm in x and -5 nm in y off track"]
+fails = ["grid", "pins"]
+says = ["is drawn 0 nm in x and -5 nm in y off track", "met2 pin of S (2.560, 1.130)-(17.920, 1.390) runs off its met2"]
 
 # the sidecar records a grid pitch that the technology module does not give
 [[case]]

@@ -4,28 +4,28 @@
 name = "missing_gds"
 cell = "mirror_n_1to4"
 edit = "remove_gds"
-fails = ["grid", "centroid", "dummies", "ring"]
+fails = ["grid", "centroid", "dummies", "ring", "pins"]
 says = ["cannot run, GDS"]
 
 [[case]]
 name = "garbled_gds"
 cell = "mirror_n_1to4"
 edit = "garble_gds"
-fails = ["grid", "centroid", "dummies", "ring"]
+fails = ["grid", "centroid", "dummies", "ring", "pins"]
 says = ["cannot run, GDS"]
 
 [[case]]
 name = "missing_sidecar"
 cell = "mirror_n_1to4"
 edit = "remove_sidecar"
-fails = ["grid", "centroid", "dummies", "ring"]
+fails = ["grid", "centroid", "dummies", "ring", "pins"]
 says = ["cannot run, sidecar"]
 
 [[case]]
 name = "garbled_sidecar"
 cell = "mirror_n_1to4"
 edit = "garble_sidecar"
-fails = ["grid", "centroid", "dummies", "ring"]
+fails = ["grid", "centroid", "dummies", "ring", "pins"]
 says = ["cannot run, sidecar"]
 
 [[case]]
@@ -41,5 +41,14 @@ name = "example_without_its_mirror_sidecar"
 cell = "example_mirror_and_row"
 edit = "remove_child_sidecar"
 child = "mirror_n_1to4"
-fails = ["grid", "centroid", "dummies", "ring"]
+fails = ["grid", "centroid", "dummies", "ring", "pins"]
 says = ["mirror_n_1to4.json is missing"]
+
+[[case]]
+name = "sidecar_without_ports"
+cell = "tia_ib_sink"
+edit = "drop_key"
+key = "ports"
+checks = ["pins"]
+fails = ["pins"]
+says = ["has no key 'ports'"]

@@ -24,7 +24,7 @@ Other targets, each run as needed:
 |---|---|
 | `python3 -m bigrid.tia.blocks` | draws the sub-blocks of bigrid_tia from cells/bigrid_tia.toml into build/ (part of `make build`) |
 | `python3 -m bigrid.tia.floorplan --png doc/layout_floorplan.png` | the floorplan sketch and area table of doc/layout.md, from the sub-blocks' built sizes, not run in CI |
-| `make check-geometry` | `bigrid check build/gds/*.gds`: the grid, centroid, dummies and ring checks on every built cell |
+| `make check-geometry` | `bigrid check build/gds/*.gds`: the grid, centroid, dummies, ring and pins checks on every built cell |
 | `make views` | copies the primitives' netlists and LEFs from build/ over the committed ones in cells/ and lef/, after a change to a generator; signoff's rebuilt group then holds the two equal |
 | `make sizing` | `bigrid sizing --faults --lin`: the sized netlist of bigrid_tia at tt, ss and ff beside the two-pole equations, device regions, both ENC figures (chain and input-referred, the row on the larger) device by device, the two spec faults predicted and the linearity train |
 | `make tia` | sizes bigrid_tia again (`python3 -m bigrid.tia`): cells/bigrid_tia.toml, benches/bias.inc, xschem/bigrid_tia.sch and the netlist cells/bigrid_tia.spice that xschem writes from it |
