@@ -108,9 +108,9 @@ def test_garbled_or_missing_device_fails(clean, tmp_path, name, edit, says):
 # PLANTED FAULT
 def test_resistor_ring_ntype_fails_the_ring_check(tmp_path):
     copy, env = patched_copy(tmp_path, "resistor_ring_ntype")
-    run = subprocess.run([sys.executable, "-m", "bigrid.cli", "build", "--params", "cells/prims.toml", "--out", "out",
-                          "--backend", "laygo2", "--only", *RESISTORS], cwd=copy, env=env, capture_output=True,
-                         text=True, timeout=600)
+    command = [sys.executable, "-m", "bigrid.cli", "build", "--params", "cells/prims.toml", "--out", "out",
+               "--backend", "laygo2", "--only", *RESISTORS]
+    run = subprocess.run(command, cwd=copy, env=env, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
     for name in RESISTORS:
         failures = checks.run(os.path.join(copy, "out", "gds", f"{name}.gds"))
