@@ -1,22 +1,24 @@
 import json
 import os
-import shutil
 import subprocess
 import sys
 
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT
+from bigrid.tia.blocks import BLOCKS
+from conftest import patched_copy
 
 # every cell that the patched generator draws differently must fail the centroid check; a cell
 # it refuses to draw is listed with the reason it gives
 FAULTS = {
     "rows_stacked_reversed": {"refused": {}, "missed": []},
     # a MOS capacitor's drain and source are one net, so its upper rows unflipped draw a capacitor
-    # of the same nets and the same centroid, which no check can fail
+    # of the same nets and the same centroid, which no check can fail; each RC filter sub-block
+    # holds one
     "upper_rows_unflipped": {"refused": {}, "missed": ["cap_nfet_01v8_lvt_w2_l2_f8", "cap_nfet_01v8_lvt_w5_l4_f84",
-                                                       "cap_pfet_01v8_lvt_w2_l2_f8", "cap_pfet_01v8_lvt_w5_l4_f84"]},
+                                                       "cap_pfet_01v8_lvt_w2_l2_f8", "cap_pfet_01v8_lvt_w5_l4_f84",
+                                                       "tia_filter_b", "tia_filter_d"]},
 }
 
 DRIVER = """
@@ -24,6 +26,7 @@ import json, os, sys
 from bigrid import cells, checks
 from bigrid.views.cell import write_views
 from bigrid.design import select_backend
+from bigrid.tia import blocks
 
 backend, reason = select_backend("laygo2")
 for folder in ("gds", "spice", "lef"):
@@ -39,20 +42,21 @@ for kind, entry in cells.read_params("cells/prims.toml"):
         continue
     write_views(cell, "out", kind, entry, reason)
     found[cell.name] = {"failures": checks.run(f"out/gds/{cell.name}.gds")}
+for name in blocks.BLOCKS:
+    try:
+        blocks.write_all("out", backend_name="laygo2", only=[name], log=lambda line: None)
+    except ValueError as error:
+        found[name] = {"refused": str(error)}
+        continue
+    found[name] = {"failures": checks.run(f"out/gds/{name}.gds")}
 json.dump(found, sys.stdout)
 """
 
 
 def planted(tmp_path, fault):
-    """Each array, mirror and pair drawn by a copy of bigrid with the fault's patch applied."""
-    copy = tmp_path / fault
-    shutil.copytree(os.path.join(ROOT, "bigrid"), copy / "bigrid")
-    shutil.copytree(os.path.join(ROOT, "cells"), copy / "cells")
-    patch = os.path.join(ROOT, "tests", "faults", f"{fault}.patch")
-    applied = subprocess.run(["patch", "-p1", "--forward", "-i", patch], cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    assert "offset" not in applied.stdout and "fuzz" not in applied.stdout, applied.stdout
-    env = dict(os.environ, PYTHONPATH=str(copy))
+    """Each array, mirror, pair and passive and each sub-block of bigrid_tia, drawn by a copy of
+    bigrid with the fault's patch applied."""
+    copy, env = patched_copy(tmp_path, fault)
     run = subprocess.run([sys.executable, "-c", DRIVER], cwd=copy, env=env, capture_output=True, text=True,
                          timeout=900)
     assert run.returncode == 0, run.stderr[-3000:]
@@ -86,6 +90,7 @@ def test_pattern_fault_fails_the_centroid_check(tmp_path, built, fault):
     assert sorted(refused) == sorted(FAULTS[fault]["refused"])
     for name, reason in FAULTS[fault]["refused"].items():
         assert reason in refused[name]
+    assert set(BLOCKS) <= set(found)
 
     # the cell named in the review item, then every cell drawn otherwise than on a clean copy
     assert any(": centroid: " in line for line in found["mirror_n_1to1_cc"]["failures"])
