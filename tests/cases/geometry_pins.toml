@@ -53,3 +53,28 @@ net = "ID"
 fails = ["pins"]
 says = ["met2 pin of ID (1.450, 2.810)-(1.450, 3.070) has no area",
         "port ID of the sidecar has no labelled pin on metal"]
+
+# the P pin and label of a resistor moved onto J1, the joint of its two segments: the metal under
+# the pin is named P alone, so the pins check passes it, and the grid check fails the J1 wire
+# that now carries P
+[[case]]
+name = "pin_on_an_unlabelled_net_of_the_cell"
+cell = "res_xhigh_po_0p35_sq20_seg2"
+edit = "move_pin"
+net = "P"
+dx = 840
+dy = 5460
+fails = ["grid"]
+says = ["wires recorded as J1 are drawn on one net, P"]
+
+# listed miss: the ID pin and label of tia_filter_d moved onto J1 inside its resistor part. The
+# metal under the pin is named ID alone, and the grid check compares a part's recorded nets with
+# no label of the block, so every check passes it.
+[[case]]
+name = "pin_on_an_unlabelled_net_of_a_part"
+cell = "tia_filter_d"
+edit = "move_pin"
+net = "ID"
+dx = 840
+dy = 10920
+fails = []
