@@ -29,7 +29,9 @@ and the sizing attempts at commit 1e28169, which ran its cases in scratch
 copies through the project's runner. Rows P1 to P5 come from a reading review
 of the uncommitted move of the amplifier's code into bigrid/tia on top of
 commit d83ea2e, which ran its cases in a scratch copy (not signoff, not the
-full pytest run). Rows F1 and F2 come from drawing the filter passives on
+full pytest run). Rows M1 and M2 come from the generator mutations that a random draw of 30 at
+commit aeeba57 left uncaught, and row M3 from the pins check that M2 brought
+in, whose first run failed the two filter sub-blocks. Rows F1 and F2 come from drawing the filter passives on
 top of commit c0219e6 (an ngspice .ac of the MOS capacitor's finger and
 Magic's extraction of the resistor in ``signoff run``). Where that test is not built yet, the
 row names the part of the work that will build it, and signoff/pending holds
@@ -1162,6 +1164,54 @@ commit 7052c5e, where both verdicts stand.
        sizing input given with ``--views-only`` is refused.
      - tests/test_tia_package.py, test_a_schematic_of_another_name_is_refused
        and test_views_only_takes_no_sizing_input (three cases).
+   * - M1
+     - The resistor's guard ring drawn as an n+ tap in an n-well tied to B
+       (the ring template asked for polarity p in the resistor generator)
+       passed every check: the ring check compared the drawn tap with the
+       ring entry of the sidecar, which the same call writes.
+     - high
+     - The ring check takes the tap type from the device, not from the ring
+       entry: a cell whose sidecar records a resistor, or an NMOS device, must
+       draw a p+ tap (psdm) in the substrate, and a PMOS device an n+ tap
+       (nsdm) in an n-well. A ring cell keeps its own entry. A sidecar whose
+       device is missing, unknown or beside a resistor record fails the check
+       as unable to run.
+     - tests/test_ring_type.py: tests/faults/resistor_ring_ntype.patch applied
+       to a copy fails both res_* cells built there ("ring 0 (B) tap is nsdm
+       in the nwell, but a poly resistor takes a p+ tap (psdm) in the
+       substrate"); a ring that agrees with its sidecar but not its device
+       fails both ways round; garbled and missing devices fail.
+       signoff/prims.toml, fault resistor_ring_ntype.
+   * - M2
+     - tia_ib_sink's block pins placed one met3 pitch right run 0.54 um past
+       the ends of their met2 lines. The labels stay on metal, so DRC, LVS,
+       the LEF check and the four geometry checks of that time passed, while
+       a router landing at a pin's far end reaches no metal.
+     - medium
+     - A fifth geometry check, pins, on every built cell: each pin shape
+       carries one label, has area, lies wholly on drawn metal of its layer,
+       and that metal's traced net carries the label's name alone. Every
+       label lies on a pin, each port's pins lie on one traced net, and every
+       port of the sidecar has a pin.
+     - tests/test_pins.py (tests/faults/ib_sink_pins_shifted.patch applied to
+       a copy, tia_ib_sink alone built, six failures of pins only);
+       tests/cases/geometry_pins.toml (a pin to the end of its metal passes,
+       5 nm past fails; a pin on another net's metal, a pin with no label, a
+       label with no pin and a pin of no width fail); ``make check-geometry``;
+       signoff/prims.toml, fault ib_sink_pins_shifted. A block pin moved onto
+       a part's inner net is a listed miss (signoff/pending,
+       bigrid:check:pins:part_net).
+   * - M3
+     - The resistor ports of tia_filter_d and tia_filter_b were block pins of
+       no width: the part's 0.84 um pin snapped to one column of the 0.7 um
+       met3 grid, and the LEFs held zero-width rectangles for ID, GD, IB and
+       GB, which signoff's lef check passed.
+     - medium
+     - A block's pin is drawn on its part's own pin box, on a grid of the
+       placement pitch (bigrid.tia.blocks), and the blocks' LEFs were
+       written again.
+     - The pins check on every built cell (a pin of no area fails);
+       tests/cases/geometry_pins.toml, pin_of_no_width.
    * - F1
      - The sizing takes each filter capacitor's finger at the gm/ID table's
        C_gg, which is tabled in saturation, so cells/bigrid_tia.toml gives

@@ -8,7 +8,7 @@ from bigrid import cells, checks
 from bigrid.backend import own_backend
 from bigrid.tech import units
 from bigrid.tech.sky130 import LAYERS
-from bigrid.cli import write_views
+from bigrid.views.cell import write_views
 
 from conftest import CASES
 
