@@ -29,7 +29,7 @@ layer = "met2"
 direction = "horizontal"
 dy = -5
 fails = ["grid", "pins"]
-says = ["is drawn 0 nm in x and -5 nm in y off track", "met2 pin of S (2.560, 1.130)-(17.920, 1.390) runs off its met2"]
+says = ["is drawn 0 nm in x and -5 nm in y off track", "met2 pin of S (1.090, 1.130)-(16.450, 1.390) runs off its met2"]
 
 # the sidecar records a grid pitch that the technology module does not give
 [[case]]
