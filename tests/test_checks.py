@@ -24,7 +24,10 @@ def cases():
             table = tomllib.load(handle)
         for case in table["case"]:
             merged = dict(table.get("synthetic", {}), **case)
-            yield pytest.param(merged, id=f"{os.path.basename(path)[9:-5]}-{case['name']}")
+            # a listed miss states what should fail and stays in as a strict xfail, so that it
+            # neither fails CI nor passes unnoticed once a check catches it
+            marks = [pytest.mark.xfail(strict=True, reason=case["miss"])] if "miss" in case else []
+            yield pytest.param(merged, id=f"{os.path.basename(path)[9:-5]}-{case['name']}", marks=marks)
 
 
 # EDITED COPIES OF BUILT CELLS

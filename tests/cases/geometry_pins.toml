@@ -69,7 +69,8 @@ says = ["wires recorded as J1 are drawn on one net, P"]
 
 # listed miss: the ID pin and label of tia_filter_d moved onto J1 inside its resistor part. The
 # metal under the pin is named ID alone, and the grid check compares a part's recorded nets with
-# no label of the block, so every check passes it.
+# no label of the block, so every check passes it; the same move in a resistor cell (the case
+# above) fails the grid check
 [[case]]
 name = "pin_on_an_unlabelled_net_of_a_part"
 cell = "tia_filter_d"
@@ -77,4 +78,6 @@ edit = "move_pin"
 net = "ID"
 dx = 840
 dy = 10920
-fails = []
+fails = ["grid"]
+says = ["wires recorded as J1 are drawn on one net, ID"]
+miss = "signoff/pending, bigrid:check:pins:part_net"
