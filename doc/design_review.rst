@@ -29,7 +29,11 @@ and the sizing attempts at commit 1e28169, which ran its cases in scratch
 copies through the project's runner. Rows P1 to P5 come from a reading review
 of the uncommitted move of the amplifier's code into bigrid/tia on top of
 commit d83ea2e, which ran its cases in a scratch copy (not signoff, not the
-full pytest run). Rows M1 and M2 come from the generator mutations that a random draw of 30 at
+full pytest run). After the fixes of rows D37, D39, D41 and D44, two random draws of array
+parameter sets (60 and 150 rows, mirrors, arrays and series stacks of all
+five devices at L from the least to 20 um, from a generator in a scratch
+clone with fixed seeds 7 and 8) were built at commit 627ed05, and all 210
+passed ``bigrid check`` and ``signoff run --only drc,lvs`` there. Rows M1 and M2 come from the generator mutations that a random draw of 30 at
 commit aeeba57 left uncaught, and row M3 from the pins check that M2 brought
 in, whose first run failed the two filter sub-blocks. Rows F1 and F2 come from drawing the filter passives on
 top of commit c0219e6 (an ngspice .ac of the MOS capacitor's finger and

@@ -272,7 +272,7 @@ deleted fails) and with zero offset (within 0.05 mV, which a copy with one B
 unit deleted fails by 14.9 mV).
 
 | row | limit | figure | run |
-|---|---|---|---|
+|---|---|---|---|---|
 | mirror_ratio | 1 % | 0.022 % at worst (ff) | `signoff run signoff/prims.toml` inside `bash .ci/run` on a clean clone at commit cd831fe |
 | diffpair_offset | 0.5 mV | 0.11 uV at worst (ff) | the same run |
 | mirror_spread (stretch) | 1 % | 0.69 % (sigma/mean, 30 samples at tt) | the same run |
@@ -402,35 +402,38 @@ The design review table is doc/design_review.rst.
 A clean clone with an empty HOME and a copy of the shared folder beside it,
 `bash .ci/run` on the 8-core development machine at commit 2c0ab71, and under
 `taskset -c 0,1` at commit 4570e10, which moved the amplifier's code into
-bigrid/tia, and at commit 7833a9a, which added the passives and the seven
-sub-blocks of bigrid_tia. All drew with the laygo2 backend (probe passed).
+bigrid/tia, at commit 7833a9a, which added the passives and the seven
+sub-blocks of bigrid_tia, and at commit 759af1b, which drew the margins in nm
+and added the pins check and two planted faults. All drew with the laygo2 backend (probe passed).
 The pytest and group times are those printed inside each run. signoff runs
 its groups side by side, so they overlap. pytest runs in one process, so the
 columns differ there by the machine's load and by the cells added. The
 sizing, study and attempts runs were timed on the development machine at the
 commits named, with two ngspice processes each.
 
-| what | 8 cores, 2c0ab71 | 2 cores, 4570e10 | 2 cores, 7833a9a |
-|---|---|---|---|
-| .ci/run, whole | 205 s | 272 s | 296 s |
-| make test (venv, build, example, sub-blocks, pytest, geometry checks, signoff) | 202 s | 269 s | 294 s |
-| pytest (both backends draw every cell, the example and, from 7833a9a, the sub-blocks; two pattern-fault patches each rebuild a copy; the sizing and bench tests run ngspice with about 5 s of model loading a run) | 131 s, 587 passed and 1 listed miss | 150 s, 621 passed and 2 listed misses | 151 s, 698 passed and 2 listed misses |
-| signoff drc (62 cells at the first two commits, 75 at 7833a9a) | 12 s | 20 s | 26 s |
-| signoff lvs | 7 s | 31 s | 36 s |
-| signoff pex | 7 s | 31 s | 36 s |
-| signoff spec (mirror and diffpair benches, 3 corners and 30 samples) | 8 s | 32 s | 35 s |
-| signoff faults (four patched copies, each rebuilt and checked) | 26 s | 45 s | 66 s |
-| signoff lock, lef, rebuilt | 2 s or less each | 3 s or less each | 4 s or less each |
-| `make sizing` (not in CI) | 58 s at commit 598100a | | |
-| `make study` (not in CI) | 119 s at commit 598100a | | |
-| `make attempts` (not in CI) | 270 s at commit 9b5659c | | |
-| `make tables` (not in CI) | 53 s, with the tables committed at 598100a | | |
+| what | 8 cores, 2c0ab71 | 2 cores, 4570e10 | 2 cores, 7833a9a | 2 cores, 759af1b |
+|---|---|---|---|---|
+| .ci/run, whole | 205 s | 272 s | 296 s | 385 s |
+| make test (venv, build, example, sub-blocks, pytest, geometry checks, signoff) | 202 s | 269 s | 294 s | 381 s |
+| pytest (both backends draw every cell, the example and, from 7833a9a, the sub-blocks; two pattern-fault patches each rebuild a copy; the sizing and bench tests run ngspice with about 5 s of model loading a run) | 131 s, 587 passed and 1 listed miss | 150 s, 621 passed and 2 listed misses | 151 s, 698 passed and 2 listed misses | 193 s, 746 passed and 3 listed misses |
+| signoff drc (62 cells at the first two commits, 75 at 7833a9a, 76 at 759af1b) | 12 s | 20 s | 26 s | 24 s |
+| signoff lvs | 7 s | 31 s | 36 s | 37 s |
+| signoff pex | 7 s | 31 s | 36 s | 37 s |
+| signoff spec (mirror and diffpair benches, 3 corners and 30 samples) | 8 s | 32 s | 35 s | 36 s |
+| signoff faults (four patched copies, six from 759af1b, each rebuilt and checked) | 26 s | 45 s | 66 s | 104 s |
+| signoff lock, lef, rebuilt | 2 s or less each | 3 s or less each | 4 s or less each | 4 s or less each |
+| `make sizing` (not in CI) | 58 s at commit 598100a | | | |
+| `make study` (not in CI) | 119 s at commit 598100a | | | |
+| `make attempts` (not in CI) | 270 s at commit 9b5659c | | | |
+| `make tables` (not in CI) | 53 s, with the tables committed at 598100a | | | |
 
-The two listed misses of pytest are strict xfails, and neither fails CI. One
-is the weak-inversion slope at ff in tests/test_report.py, and the other is an
-import of bigrid.tia by a name built at run time inside a function of a sizing
-module, which neither direction test in tests/test_tia_package.py finds.
-tests/test_pattern_faults.py also lists the four MOS capacitors as cells that
-the fault upper_rows_unflipped draws otherwise without a failing check. Their
-drain and source are one net, so the unflipped rows are the same capacitor
-(signoff/pending gives the row).
+The three listed misses of pytest are strict xfails, and none fails CI. One
+is the weak-inversion slope at ff in tests/test_report.py, one is an import
+of bigrid.tia by a name built at run time inside a function of a sizing
+module, which neither direction test in tests/test_tia_package.py finds, and
+one is a block pin moved onto its resistor part's inner net, which no
+geometry check fails (tests/cases/geometry_pins.toml). tests/test_pattern_faults.py
+also lists the four MOS capacitors and the two filter sub-blocks that hold
+them as cells that the fault upper_rows_unflipped draws otherwise without a
+failing check. Their drain and source are one net, so the unflipped rows are
+the same capacitor. signoff/pending gives a row for each of the last two.
