@@ -1,3 +1,4 @@
+import json
 import os
 import tomllib
 
@@ -125,7 +126,6 @@ def test_width_is_the_units_plus_two_margins_by_hand(drawn):
 
 def test_long_stack_fits_the_width_limit(built):
     folder, _ = built["laygo2"]
-    import json
     for name, limit in (("array_stack_nfet_01v8_w0p5_l20_ib", 90000), ("tia_ib_sink", 92000)):
         with open(os.path.join(folder, "gds", f"{name}.json")) as handle:
             assert json.load(handle)["size"][0] <= limit, name

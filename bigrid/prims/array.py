@@ -134,8 +134,8 @@ def array(backend, name, device, w, l, fingers, rows, nets, bulk, ports, source_
     # the strips take the row's offset grid; the ring and the dummies' ties sit on the 10 nm
     # placement step, each at the rules' reach rather than a whole finger pitch away
     step = tech.PLACEMENT_PITCH[0]
-    left_x, ring_line = units.ring_lines(dev.polarity, tech.PLACEMENT_PITCH, dev.thick_oxide)
-    left_x *= step
+    left_x = units.ring_x(device)
+    ring_line = units.ring_lines(dev.polarity, tech.PLACEMENT_PITCH, dev.thick_oxide)[1]
     start, _ = units.row_origin(device, l)
     reach = units.strip_reach(device)
     width = max(plan.shift + len(plan.terminals) for plan in plans)
