@@ -1244,3 +1244,9 @@ commit 7052c5e, where both verdicts stand.
      - tests/test_resistor.py (the drawn value against an ngspice .op within
        2 %) and tests/test_tia_blocks.py (the resistor within 1 % of the
        schematic's).
+   * - C1
+     - Charge into IN fails the INL row. At ss and −40 °C I_B no longer sets
+       the gain. At ff, 85 °C and 1.14 V the ENC fails.
+     - high
+     - None yet. The rows stay pending.
+     - Pending rows tia:spec:inl, tia:spec:enc, bigrid:review:id_compliance.

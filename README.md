@@ -364,7 +364,9 @@ target kappa at 450 kOhm into every device's W, L, fingers and units, the
 gate filters and the fixed bias, through the gm/ID tables and the equations of
 "A Transimpedance Amplifier Using a Novel Current Mode Feedback Loop"
 (sections 2 and 3). The design, its sizing run, the noise budget and the
-fault predictions are written up in doc/sizing.md.
+fault predictions are written up in doc/sizing.md. The rows are specified at
+1.2 V and 27 °C at tt, ss and ff, and of the plan's crossings ss at −40 °C and
+ff at 85 °C with 1.14 V fail on the sized schematic (doc/sizing.md).
 
 The amplifier's code is one package, bigrid/tia, placed above bigrid/sizing.
 The sizing package holds the gm/ID tables, the equations, the ENC figures and

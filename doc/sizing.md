@@ -132,7 +132,9 @@ to 29 mV at 150 kOhm, where I_B is about 458 nA. MP_f keeps 109 mV at ff and
 450 kOhm, because OUTV moves with V_SG of MP_f while V_F is fixed (review
 item R2). The ID pin stays at 0.139 V or above at the three corners, as
 before the resizing, because the smaller MD1 carries the smaller reference
-at the same V_SG. The ss, −40 °C crossing of review item R1 is not run yet.
+at the same V_SG. The ss, −40 °C crossing of review item R1 fails. There the
+fixed bias takes MD2 out of saturation, and the 1 fC pulse falls far below its
+27 °C height whether I_B is held or set again.
 
 At 300 kOhm and tt, M1 is in weak inversion (g_m/I_D 22.3), MD2, MP_f and
 MP_0 are in moderate inversion (14.1, 15.4 and 10.7), and the MB stacks are
@@ -253,7 +255,8 @@ has room to add capacitance at IN. Each attempt is a design from size() run
 through the sizing report's benches at tt, ss and ff (`make attempts`,
 commit 9b5659c). The full table, with the supply
 current, the ID pin, the saturation margins, the phase margin, the rise time
-and the INL of each, is in doc/sizing_attempts.md.
+and the INL of each, is in doc/sizing_attempts.md. Every INL there and below
+is for charge drawn from IN, and charge into IN fails the row (Linearity).
 
 | # | attempt | larger ENC, tt / ss / ff (e) | result |
 |---|---|---|---|
@@ -273,7 +276,7 @@ and the INL of each, is in doc/sizing_attempts.md.
 | 14 | the same at kappa 0.02 | 529 / 527 / 534 | meets the aim; INL 1.98 % |
 | 15 | I_D 190 uA through 1:16 | | refused by size(): 202.1 uA against the supply row |
 
-Attempts 11 to 14 all meet the aim and keep the INL under its row, and a
+Attempts 11 to 14 all meet the aim and keep this INL under its row, and a
 lower kappa trades a few electrons of ENC for INL margin. We chose attempt 12,
 where the ENC keeps 9 e under the aim and 69 e under the row at ff, and the
 INL keeps 0.66 % under its row at ss. The supply current is then 184.2 uA at
@@ -304,7 +307,11 @@ The levers behave as follows.
 
 One pulse train of nine charges from 0.5 to 12 fC, drawn from IN (the polarity
 that raises I_f), at I_B = 300 nA (`make sizing`, commit 598100a). The INL is
-the largest residual from the least-squares line over the 12 fC peak.
+the largest residual from the least-squares line over the 12 fC peak. The
+figures hold for this polarity only. The row binds in each polarity, and
+charge into IN fails it on the sized schematic with no load on OUTV. That
+polarity lowers MP_f's current, and in weak inversion the gain then grows with
+the signal.
 
 | corner | peak at 12 fC | INL |
 |---|---|---|
@@ -382,9 +389,12 @@ moved (What moved).
 
 ## The rows most at risk
 
-On the schematic, the supply current is closest to its limit by fraction
-(184.2 of 200 uA at ff, 92 %), and the ENC next (531 of 600 e at ff, 88 %),
-then the INL (2.34 of 3 % at ss, 78 %). Extraction adds no DC path, so the
+The INL fails its row on the sized schematic for charge into IN
+(Linearity), and the ENC fails its row at ff, 85 °C and 1.14 V, because the
+thermal noise grows with temperature. At 1.2 V and 27 °C the supply current is
+closest to its limit by fraction (184.2 of 200 uA at ff, 92 %), and the ENC
+next (531 of 600 e at ff, 88 %), then the INL of charge drawn from IN (2.34 of
+3 % at ss, 78 %). Extraction adds no DC path, so the
 supply current should hold. It adds wiring capacitance at IN, which raises
 the larger ENC figure by about 67 e per pF, so the ENC is the row most at
 risk, with about 1.1 pF of room. Wiring at OUTV slows the loop and changes
