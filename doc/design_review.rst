@@ -1245,8 +1245,9 @@ commit 7052c5e, where both verdicts stand.
        2 %) and tests/test_tia_blocks.py (the resistor within 1 % of the
        schematic's).
    * - C1
-     - Charge into IN fails the INL row. At ss and −40 °C I_B no longer sets
+     - Charge into IN fails the INL row. At ss, −40 °C I_B no longer sets
        the gain. At ff, 85 °C and 1.14 V the ENC fails.
      - high
-     - None yet. The rows stay pending.
-     - Pending rows tia:spec:inl, tia:spec:enc, bigrid:review:id_compliance.
+     - None yet.
+     - An uncommitted schematic run. Pending rows tia:spec:inl, tia:spec:enc,
+       bigrid:review:id_compliance.

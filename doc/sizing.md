@@ -30,6 +30,10 @@ Figures come from these runs, each named beside its table:
 | sizing attempts (doc/sizing_attempts.md) | `make attempts` (`python3 -m bigrid.tia.attempts`, then bigrid.sizing.attempts) | 9b5659c |
 | the sizes of commit 2ca23c8 in the mode | `bigrid sizing --corners tt --faults --params P --netlist N --bias B`, with P, N and B that commit's cells/bigrid_tia.toml, cells/bigrid_tia.spice and benches/bias.inc (`git show 2ca23c8:FILE`) | 7052c5e |
 
+Three verdicts below come from a run of the sized schematic outside these
+commands, and no committed bench makes them yet: charge into IN fails the INL
+row, the ss, −40 °C crossing fails, and the ENC fails at ff, 85 °C and 1.14 V.
+
 The sizing and its benches are the same at 598100a, 7052c5e and 9b5659c.
 6645d53 added the attempts command, the `--params`, `--netlist` and `--bias`
 options of `bigrid sizing`, and the fault runs' use of the bias beside their
@@ -307,8 +311,8 @@ The levers behave as follows.
 
 One pulse train of nine charges from 0.5 to 12 fC, drawn from IN (the polarity
 that raises I_f), at I_B = 300 nA (`make sizing`, commit 598100a). The INL is
-the largest residual from the least-squares line over the 12 fC peak. The
-figures hold for this polarity only. The row binds in each polarity, and
+the largest residual from the least-squares line over the 12 fC peak. These
+figures are for that polarity only. The row binds in both, and
 charge into IN fails it on the sized schematic with no load on OUTV. That
 polarity lowers MP_f's current, and in weak inversion the gain then grows with
 the signal.
@@ -391,11 +395,11 @@ moved (What moved).
 
 The INL fails its row on the sized schematic for charge into IN
 (Linearity), and the ENC fails its row at ff, 85 °C and 1.14 V, because the
-thermal noise grows with temperature. At 1.2 V and 27 °C the supply current is
-closest to its limit by fraction (184.2 of 200 uA at ff, 92 %), and the ENC
-next (531 of 600 e at ff, 88 %), then the INL of charge drawn from IN (2.34 of
-3 % at ss, 78 %). Extraction adds no DC path, so the
-supply current should hold. It adds wiring capacitance at IN, which raises
+thermal noise grows with temperature. At 1.2 V and 27 °C (`make sizing`,
+commit 598100a) the supply current is closest to its limit by fraction (184.2
+of 200 uA at ff, 92 %), and the ENC next (531 of 600 e at ff, 88 %), then the
+INL of charge drawn from IN (2.34 of 3 % at ss, 78 %). Extraction adds no DC
+path, so the supply current should hold. It adds wiring capacitance at IN, which raises
 the larger ENC figure by about 67 e per pF, so the ENC is the row most at
 risk, with about 1.1 pF of room. Wiring at OUTV slows the loop and changes
 the peak signal current, so the INL must also be run again on the extracted
